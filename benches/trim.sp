@@ -1,0 +1,104 @@
+Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mode (chord 0 to 100 uA)
+* The IP: ip/alnorm_tia.spice, its leaf blocks supplied by the sign-off run. The logic alnorm_ctrl
+* runs as its RTL in d_cosim (Icarus), with a bench-side fuse model (benches/cosim/ctrl_fuse.sv,
+* compiled by `make cosim` to build/cosim/ctrl_fuse.vvp).
+* Timeline: TEST rises at 1 us; 8 waiting clocks and 24 search clocks at 1 MHz; DONE about 33 us;
+* the fuse takes CODE_OUT at DONE. At 35 us the tester lets go: TEST low, its 100 uA sink off,
+* clock stopped low; rst_n falls at 36 us and stays low, as in the field at power-on (R4).
+* Normal mode: photodiode dark to 39 us, then 100 uA; Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA.
+.include ip/alnorm_tia.spice
+
+* supplies from the corner, 1 Ohm and 100 nF of decoupling each
+VSA vdda_src 0 {vdd}
+RSA vdda_src VDDA 1
+CDA VDDA 0 100n
+VSD vddd_src 0 {vddd}
+RSD vddd_src VDDD 1
+CDD VDDD 0 100n
+* common-mode reference 1.0 V, 100 Ohm source, decoupled
+VCMS vcm_src 0 1.0
+RCM vcm_src VCM 100
+CCM VCM 0 10n
+* tester: VREF = VCM + 1.0 V through 50 Ohm, 20 pF of cable and pad
+VREFS vref_src 0 2.0
+RREF vref_src VREF 50
+CREF VREF 0 20p
+* tester force: 100 uA sink at ITEST with 20 pF of probe and pad (R6); 1 GOhm when idle
+ITST ITEST 0 PWL(0 0 1u 0 1.2u 100u 35u 100u 35.2u 0)
+CTST ITEST 0 20p
+RTST ITEST 0 1G
+* photodiode: current drawn out of IIN, 2 pF; dark during the search
+IPD IIN 0 PWL(0 0 39u 0 39.05u 100u)
+CPD IIN 0 2p
+* next stage
+CL VOUT 0 1p
+
+* tester's clock, TEST and the logic's reset, VDDD level, 5 ns edges through 100 Ohm
+VCLKF clk_free 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+BCLK clk_src 0 V = time < 35u ? v(clk_free) : 0
+RCLK clk_src clk 100
+CCLK clk 0 10f
+VTST test_src 0 PWL(0 0 1u 0 1.005u {vddd} 35u {vddd} 35.005u 0)
+RTE test_src TEST 100
+VRST rst_src 0 PWL(0 0 0.3u 0 0.305u {vddd} 36u {vddd} 36.005u 0)
+RRS rst_src rst_n 100
+CRS rst_n 0 10f
+
+* the IP
+XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
+
+* the logic: RTL in d_cosim; one threshold at VDDD/2 into it, 0.2 ns bridge edges and a 1 kOhm
+* driver resistance on each code line (a standard cell's output)
+AIN [clk rst_n TEST CMP] [dclk drst dtest dcmp] adcb
+.model adcb adc_bridge in_low={vddd/2} in_high={vddd/2}
+ALOG [dclk drst dtest dcmp] [ddone do7 do6 do5 do4 do3 do2 do1 do0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_fuse.vvp"]
+AOUT [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [q7 q6 q5 q4 q3 q2 q1 q0] dacb
+AMON [ddone do7 do6 do5 do4 do3 do2 do1 do0] [done co7 co6 co5 co4 co3 co2 co1 co0] dacb
+.model dacb dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+RD7 q7 D7 1k
+RD6 q6 D6 1k
+RD5 q5 D5 1k
+RD4 q4 D4 1k
+RD3 q3 D3 1k
+RD2 q2 D2 1k
+RD1 q1 D1 1k
+RD0 q0 D0 1k
+
+.control
+save VOUT IIN VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0 CMP
+tran 5n 45u 0 20n
+meas tran vddd_v find v(VDDD) at=1u
+let vth = vddd_v / 2
+meas tran t_done when v(done)=vth rise=1
+* code read by the tester from CODE_OUT after DONE, and the code on D in normal mode (fuse)
+let code = 0
+let coden = 0
+let k = 0
+foreach b co0 co1 co2 co3 co4 co5 co6 co7
+  meas tran vb find v($b) at=34u
+  if vb > vth
+    let code = code + 2^k
+  end
+  let k = k + 1
+end
+let k = 0
+foreach b D0 D1 D2 D3 D4 D5 D6 D7
+  meas tran vb find v($b) at=44u
+  if vb > vth
+    let coden = coden + 2^k
+  end
+  let k = k + 1
+end
+meas tran v_dark avg v(VOUT) from=38u to=39u
+meas tran v_lit avg v(VOUT) from=44u to=45u
+let zt = (v_lit - v_dark) / 100u
+let zt_err_pct = (zt / 10k - 1) * 100
+let t_done_us = t_done * 1e6
+echo "code = $&code"
+echo "code_normal = $&coden"
+echo "done_us = $&t_done_us"
+echo "zt_ohm = $&zt"
+echo "zt_err_pct = $&zt_err_pct"
+.endc
+.end

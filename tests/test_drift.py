@@ -1,0 +1,54 @@
+"""Short tests of the drift bench's measurement (benches/drift.py): known answers, both orders
+where it picks a worst, and garbled input that must fail."""
+import importlib.util
+import os
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "drift", os.path.join(os.path.dirname(__file__), "..", "benches", "drift.py"))
+drift = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(drift)
+
+
+def test_pp_known_answer():
+    # 10 k at 27 C, 10.1 k cold, 9.95 k hot: (10.1 - 9.95) / 10 = 1.5 %
+    pp, t_lo, t_hi = drift.drift_pp_pct([-40, 27, 125], [10100.0, 10000.0, 9950.0])
+    assert pp == pytest.approx(1.5, abs=1e-9)
+    assert (t_lo, t_hi) == (125, -40)
+
+
+def test_pp_both_orders():
+    # the same values listed the other way round give the same figure, extremes swapped
+    pp1, lo1, hi1 = drift.drift_pp_pct([-40, 27, 125], [9950.0, 10000.0, 10100.0])
+    pp2, lo2, hi2 = drift.drift_pp_pct([125, 27, -40], [10100.0, 10000.0, 9950.0])
+    assert pp1 == pytest.approx(1.5) and pp2 == pytest.approx(1.5)
+    assert (lo1, hi1) == (-40, 125) and (lo2, hi2) == (-40, 125)
+
+
+def test_pp_is_relative_to_27c_not_to_the_extremes():
+    # a factor of 2 in Zt at 27 C halves the figure: the reference is Zt(27 C)
+    pp, _, _ = drift.drift_pp_pct([-40, 27, 125], [100.0, 200.0, 103.0])
+    assert pp == pytest.approx(50.0)
+
+
+def test_pp_rejects_bad_input():
+    with pytest.raises(ValueError):
+        drift.drift_pp_pct([-40, 125], [1.0, 2.0])          # no 27 C point
+    with pytest.raises(ValueError):
+        drift.drift_pp_pct([-40, 27], [1.0])                # unequal lengths
+    with pytest.raises(ValueError):
+        drift.drift_pp_pct([-40, 27], [1.0, -2.0])          # a sign flipped
+
+
+def test_figures_parse_and_reject():
+    log = 'noise\n"code = 162"\nzt_ohm = 1.0e4\nzt_ohm = 9.9e3\n'
+    f = drift.figures(log)
+    assert drift.one(f, "code") == 162
+    assert f["zt_ohm"] == [1.0e4, 9.9e3]
+    with pytest.raises(ValueError):
+        drift.one(f, "zt_ohm")                               # two values, one expected
+    with pytest.raises(ValueError):
+        drift.one(f, "pp_pct")                               # missing
+    with pytest.raises(ValueError):
+        drift.figures("code = nan_or_garbage\n")             # garbled value
