@@ -6,37 +6,45 @@ Alnorm loop: loop gain and phase margin of the TIA at code 0 and code 255 (doubl
 *   Ti = -I(probe) / (1 + I(probe))    I(probe): current from the op-amp into VOUT
 *   T  = (Tv Ti - 1) / (Tv + Ti + 2)
 * pm_deg = 180 + phase(T) where |T| = 1; ugf_mhz that frequency; a0_db = |T| at 10 kHz.
+* The deck writes Tv and I(probe) of each case (loop_n0_*, loop_n255_*, loop_t128_*); the post
+* script `python3 benches/measure.py loop` combines them and prints the figures.
+* Then the test-mode loop (R6): TEST high, the ITEST switch closed, the tester's 100 uA sink with
+* its 20 pF (1 pF pad of the bench environment + 19 pF) at ITEST, comparator on, code 128 (the MSB
+* trial): printed as pm_test_deg, ugf_test_mhz.
 .include benches/lib/normal_mode.spice
 IPD IIN 0 0
 IINJ 0 VOUT dc 0 ac 0
+ITSX ITEST 0 dc 0
+CTSX ITEST 0 19p
 
 .control
-save VOUT xdut.voa v.xdut.vprb#branch
-foreach c 0 255
+set wr_singlescale
+set wr_vecnames
+save VOUT VDDD xdut.voa v.xdut.vprb#branch
+op
+let vdddv = v(VDDD)
+set vddds = "$&vdddv"
+* normal mode at both code ends, then test mode at code 128; each case writes its two tables
+foreach c 0 255 128
   alter vcode dc = $c
+  set stem = loop_n{$c}
+  if $c = 128
+    alter vtst dc = $vddds
+    alter itsx dc = 100u
+    set stem = loop_t{$c}
+  end
   alter @v.xdut.vprb[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 40 10k 2G
   let tv = -v(xdut.voa) / v(VOUT)
-  set pv = $curplot
+  set tab = {$stem}_v.txt
+  wrdata $tab tv
   alter @v.xdut.vprb[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 40 10k 2G
   let ip = i(v.xdut.vprb)
-  let ti = -ip / (1 + ip)
-  let tvv = {$pv}.tv
-  let t = (tvv * ti - 1) / (tvv + ti + 2)
-  let tmag = abs(t)
-  let tph = 180 / pi * cph(t)
-  meas ac f_ugf when tmag=1 fall=1
-  meas ac ph_ugf find tph at=f_ugf
-  let pm_deg = 180 + ph_ugf
-  let ugf_mhz = f_ugf / 1e6
-  let a0_db = 20 * log10(tmag[0])
-  echo "code = $c"
-  echo "a0_db = $&a0_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
+  set tab = {$stem}_i.txt
+  wrdata $tab ip
 end
 .endc
 .end

@@ -4,12 +4,14 @@ Alnorm startup: bias start-up from the zero-current state and from supply ramps 
 *   forced: VDDA and VDDD already up; .ic forces the beta multiplier into its zero-current state
 *           (PMOS gates at VDDA, NMOS diode, start-up detector and both consumers' diodes at 0 V)
 *   ramp_1us, ramp_1ms: VDDA and VDDD ramp from 0 V with every node at 0 V.
-* Settled (R3, and the case that a dead bias must fail): the IP's VDDA current, which is the
-* bias plus the op-amp's and comparator's mirrors of IB1 and IB2, stays within 5 % of its value at
-* the conducting operating point of this corner; that value must itself be above 0.5 mA (the op-amp
-* alone draws about 1 mA), or the bias is taken as dead. settle_us counts from VDDA reaching 90 %
-* (from t = 0 in the forced case); it is 0 when already settled, and the run's length when the
-* current is not settled at the end (a failing figure, never a pass).
+* Settled (R3; and a bias that never starts must fail): each of the bias block's two outputs,
+* IB1 and IB2 (read through the top's 0 V probes), stays within 5 % of its current at the conducting
+* operating point of this corner; that current must itself be at least 5 uA (half the nominal
+* 10 uA), or the bias is taken as dead and every case fails. settle_us counts from VDDA reaching
+* 90 % of its final value (from t = 0 in the forced case); it is 0 when already settled, and the
+* run's length when a current is outside its band at the end (a failing figure, never a pass).
+* The deck writes its tables (startup_ref.txt, startup_case1..3.txt); the post script
+* `python3 benches/measure.py startup` computes and prints settle_us for each case.
 .include ip/alnorm_tia.spice
 .param v0 = {vdd}
 .param tr = 1u
@@ -49,16 +51,20 @@ XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm
 .ic v(xdut.xbias.pgate)={v0} v(xdut.xbias.nbias)=0 v(xdut.xbias.su)=0 v(xdut.ib1)=0 v(xdut.ib2)=0
 
 .control
-save VDDA vdda_src vam#branch
+set wr_singlescale
+set wr_vecnames
+save VDDA vdda_src v.xdut.vib1#branch v.xdut.vib2#branch
 * reference: the conducting operating point at this corner, supplies up
 op
-let iref_abs = abs(i(vam))
-let iref_ma = iref_abs * 1e3
+let i1 = i(v.xdut.vib1)
+let i2 = i(v.xdut.vib2)
+let ib1_ua = abs(i1) * 1e6
+let ib2_ua = abs(i2) * 1e6
+echo "ib1_ua = $&ib1_ua"
+echo "ib2_ua = $&ib2_ua"
+wrdata startup_ref.txt i1 i2
 let vddv = v(vdda_src)
-echo "iref_ma = $&iref_ma"
-* kept as strings: vectors of this plot are not seen from the transients' plots
 set vdds = "$&vddv"
-set irefs = "$&iref_abs"
 * case 1: forced zero-current state; case 2: 1 us ramp; case 3: 1 ms ramp
 foreach case 1 2 3
   if $case = 1
@@ -81,39 +87,11 @@ foreach case 1 2 3
   end
   reset
   tran 10n $tstop 0 $tmax
-  let vfin = v(VDDA)[length(v(VDDA)) - 1]
-  let err = abs(abs(i(vam)) - $irefs) / $irefs
-  if $case = 1
-    let t90 = 0
-  else
-    meas tran t90v when v(VDDA)=0.9*vfin rise=1
-    let t90 = t90v
-  end
-  let efin = err[length(err) - 1]
-  let tend = time[length(time) - 1]
-  if $irefs lt 0.5m
-    let settle = tend
-  else
-    if efin gt 0.05
-      let settle = tend
-    else
-      * the last time the current leaves or enters the 5 % band; 0 if it never left it
-      let out = err gt 0.05
-      let nout = mean(out) * length(out)
-      if nout eq 0
-        let settle = 0
-      else
-        meas tran t_last when err=0.05 cross=LAST
-        let settle = t_last - t90
-        if settle lt 0
-          let settle = 0
-        end
-      end
-    end
-  end
-  let settle_us = settle * 1e6
-  echo "startup case $case (1 forced, 2 ramp 1 us, 3 ramp 1 ms):"
-  echo "settle_us = $&settle_us"
+  let ib1 = i(v.xdut.vib1)
+  let ib2 = i(v.xdut.vib2)
+  set tabname = startup_case{$case}.txt
+  let va = v(VDDA)
+  wrdata $tabname va ib1 ib2
 end
 .endc
 .end

@@ -47,15 +47,16 @@ CRS rst_n 0 10f
 * the IP
 XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
-* the logic: RTL in d_cosim; one threshold at VDDD/2 into it, 0.2 ns bridge edges and a 1 kOhm
-* driver resistance on each code line (a standard cell's output)
+* the logic: RTL in d_cosim; one threshold at VDDD/2 into it, 0.5 ns bridge edges (a standard
+* cell's output at 1.2 V into a route), 1 kOhm of driver resistance and 20 fF of route to the
+* level shifters on each code line
 AIN [clk rst_n TEST CMP] [dclk drst dtest dcmp] adcb
 .model adcb adc_bridge in_low={vddd/2} in_high={vddd/2}
 ALOG [dclk drst dtest dcmp] [ddone do7 do6 do5 do4 do3 do2 do1 do0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_fuse.vvp"]
 AOUT [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [q7 q6 q5 q4 q3 q2 q1 q0] dacb
 AMON [ddone do7 do6 do5 do4 do3 do2 do1 do0] [done co7 co6 co5 co4 co3 co2 co1 co0] dacb
-.model dacb dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+.model dacb dac_bridge out_low=0 out_high={vddd} t_rise=0.5n t_fall=0.5n
 RD7 q7 D7 1k
 RD6 q6 D6 1k
 RD5 q5 D5 1k
@@ -64,6 +65,14 @@ RD3 q3 D3 1k
 RD2 q2 D2 1k
 RD1 q1 D1 1k
 RD0 q0 D0 1k
+CD7 D7 0 20f
+CD6 D6 0 20f
+CD5 D5 0 20f
+CD4 D4 0 20f
+CD3 D3 0 20f
+CD2 D2 0 20f
+CD1 D1 0 20f
+CD0 D0 0 20f
 
 .control
 save VOUT IIN VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0 CMP

@@ -12,7 +12,11 @@
 .subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS
 
 * bias: beta multiplier, IB1 10 uA to the op-amp, IB2 10 uA to the comparator
-XBIAS IB1 IB2 VDDA VSS bias
+XBIAS IB1S IB2S VDDA VSS bias
+* current probes on the two bias lines: 0 V, a wire; the startup bench reads i(v.xdut.vib1) and
+* i(v.xdut.vib2) (R3, a dead bias must fail). Not drawn.
+VIB1 IB1S IB1 0
+VIB2 IB2S IB2 0
 
 * op-amp: INP = VCM, INN = summing node; photodiode current drawn out of IIN moves VOUT up
 XOA VCM IIN VOA IB1 VDDA VSS opamp

@@ -20,4 +20,5 @@ XMBN2 OUTB outi VSS VSS sg13_hv_nmos w=4u l=0.45u
 * estimated wire load, removed once drawn
 CW_outi outi VSS 2f
 CW_outbi outbi VSS 2f
+CW_inb inb VSS 1f
 .ends ls_up

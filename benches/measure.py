@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Alnorm's own measurements on what a bench deck wrote (ngspice wrdata tables), as post scripts.
+
+    python3 benches/measure.py startup    settle_us of each start-up case (benches/startup.sp)
+    python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
+    python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
+
+Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
+missing table, a garbled line or a figure that can't be decided raises, so the script exits
+non-zero and the run gives no value (a check that can't run fails).
+"""
+import math
+import os
+import sys
+
+# ---------------------------------------------------------------------------------------------
+# tables
+
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames: a header of names, then rows of
+    numbers. Returns {name: [float, ...]}. A missing file, no rows, a ragged or non-numeric row, or a
+    NaN raises ValueError."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such table")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no rows")
+    names = lines[0]
+    cols = [[] for _ in names]
+    for n, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{n}: {len(row)} values for {len(names)} names")
+        for c, text in zip(cols, row):
+            try:
+                x = float(text)
+            except ValueError:
+                raise ValueError(f"{path}:{n}: {text!r} is no number") from None
+            if math.isnan(x):
+                raise ValueError(f"{path}:{n}: NaN")
+            c.append(x)
+    return dict(zip(names, cols))
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise ValueError(f"{path}: no column {name!r} (has {', '.join(table)})")
+    return table[name]
+
+
+# ---------------------------------------------------------------------------------------------
+# startup (R3): settled = each bias output within band of its conducting operating-point current
+
+DEAD_A = 5e-6      # a reference current below this (half the nominal 10 uA) is a dead bias
+BAND = 0.05        # settled: within 5 % of the reference current
+
+
+def rise_time(t, v, level):
+    """First time v rises through level (linear interpolation); ValueError if it never does."""
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    if v and v[0] >= level:
+        return t[0]
+    raise ValueError(f"the supply never reaches {level:.4g} V")
+
+
+def settle_us(t, vdda, ib1, ib2, i1ref, i2ref, forced, band=BAND, dead=DEAD_A):
+    """settle_us of one start-up case.
+
+    t, vdda, ib1, ib2: the transient (s, V, A; ib signed as the reference is). i1ref, i2ref: each
+    output's current at the conducting operating point of the corner. Counts from VDDA reaching
+    90 % of its final value (from t = 0 when forced); 0 when already settled; the run's length
+    (t[-1], in us) when a reference is below `dead` or an output is outside the band at the end."""
+    n = len(t)
+    if n < 2 or not (len(vdda) == len(ib1) == len(ib2) == n):
+        raise ValueError("the transient's columns differ in length or are too short")
+    if any(t[i] <= t[i - 1] for i in range(1, n)):
+        raise ValueError("time does not increase")
+    run_us = t[-1] * 1e6
+    if abs(i1ref) < dead or abs(i2ref) < dead:
+        return run_us
+    err = [max(abs(a / i1ref - 1.0), abs(b / i2ref - 1.0)) for a, b in zip(ib1, ib2)]
+    if err[-1] > band:
+        return run_us
+    t0 = 0.0 if forced else rise_time(t, vdda, 0.9 * vdda[-1])
+    last_out = max((i for i in range(n) if err[i] > band), default=None)
+    if last_out is None:
+        return 0.0
+    # the crossing back into the band after the last point outside it
+    i = last_out
+    tx = t[i] + (err[i] - band) * (t[i + 1] - t[i]) / (err[i] - err[i + 1])
+    return max(0.0, tx - t0) * 1e6
+
+
+def startup(folder):
+    ref = read_table(os.path.join(folder, "startup_ref.txt"))
+    i1ref = column(ref, "i1", "startup_ref.txt")[0]
+    i2ref = column(ref, "i2", "startup_ref.txt")[0]
+    out = []
+    for case, forced in ((1, True), (2, False), (3, False)):
+        name = f"startup_case{case}.txt"
+        tab = read_table(os.path.join(folder, name))
+        t = column(tab, "time", name)
+        s = settle_us(t, column(tab, "va", name), column(tab, "ib1", name),
+                      column(tab, "ib2", name), i1ref, i2ref, forced)
+        out.append(("settle_us", s))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# range (R2): every code at 0 and 100 uA, with the virtual-ground guard
+
+GUARD_V = 2e-3       # the summing node within 2 mV of VCM
+HEADROOM_V = 0.25    # VOUT below VDDA - 0.25 V
+I_TEST = 100e-6
+
+
+def range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda, target=10e3):
+    """Figures of the range bench from per-code tables (index = code, 0..255).
+
+    v_dark, v_lit: VOUT at 0 and 100 uA; vg_dark, vg_lit: V(IIN) - V(VCM). Returns a list of
+    (name, value): r0_kohm, r255_kohm, cover_low_pct, cover_high_pct, code_10k, clipped_codes,
+    and step_max_pct only when no code clips (a missing figure fails its row)."""
+    n = len(v_dark)
+    if n != 256 or not (len(v_lit) == len(vg_dark) == len(vg_lit) == n):
+        raise ValueError(f"expected 256 codes in every column, got {n}")
+    r = [(b - a) / I_TEST for a, b in zip(v_dark, v_lit)]
+    if any(x <= 0 for x in r):
+        raise ValueError("a code has a transimpedance that is not positive")
+    top = vdda - HEADROOM_V
+    clipped = sum(1 for k in range(n) if abs(vg_dark[k]) > GUARD_V or abs(vg_lit[k]) > GUARD_V
+                  or v_lit[k] > top)
+    above = [k for k in range(n) if r[k] > target]
+    code_10k = max(above) if above else -1
+    figs = [("r0_kohm", r[0] / 1e3), ("r255_kohm", r[255] / 1e3),
+            ("cover_low_pct", (1 - target / r[0]) * 100), ("cover_high_pct", (target / r[255] - 1) * 100),
+            ("code_10k", code_10k), ("clipped_codes", clipped)]
+    if clipped == 0:
+        figs.append(("step_max_pct", max(abs(r[k + 1] - r[k]) / r[k] for k in range(n - 1)) * 100))
+    return figs
+
+
+def range_bench(folder):
+    dark = read_table(os.path.join(folder, "range_dark.txt"))
+    lit = read_table(os.path.join(folder, "range_lit.txt"))
+    sup = read_table(os.path.join(folder, "range_vdda.txt"))
+    for name, tab in (("range_dark.txt", dark), ("range_lit.txt", lit)):
+        codes = column(tab, "v-sweep", name)
+        if [round(c) for c in codes] != list(range(256)):
+            raise ValueError(f"{name}: the sweep is not the codes 0..255")
+    return range_figures(column(dark, "vout", "range_dark.txt"), column(lit, "vout", "range_lit.txt"),
+                         column(dark, "vg", "range_dark.txt"), column(lit, "vg", "range_lit.txt"),
+                         column(sup, "vdda_v", "range_vdda.txt")[0])
+
+
+# ---------------------------------------------------------------------------------------------
+# loop (R1, R6): Middlebrook's double injection, as in Tian's method
+
+
+def read_complex_table(path):
+    """A wrdata table of complex vectors: a header 'frequency a a b b ...' (each complex vector as
+    its real and imaginary columns) and rows of numbers. Returns (freq, {name: [complex, ...]})."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such table")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two rows")
+    head = lines[0]
+    if head[0] != "frequency" or (len(head) - 1) % 2 or any(
+            head[i] != head[i + 1] for i in range(1, len(head), 2)):
+        raise ValueError(f"{path}: header {' '.join(head)!r} is not 'frequency' and complex pairs")
+    names = head[1::2]
+    freq, cols = [], {n: [] for n in names}
+    for n, row in enumerate(lines[1:], start=2):
+        if len(row) != len(head):
+            raise ValueError(f"{path}:{n}: {len(row)} values for {len(head)} columns")
+        try:
+            x = [float(v) for v in row]
+        except ValueError:
+            raise ValueError(f"{path}:{n}: a value is no number") from None
+        if any(math.isnan(v) for v in x):
+            raise ValueError(f"{path}:{n}: NaN")
+        freq.append(x[0])
+        for k, name in enumerate(names):
+            cols[name].append(complex(x[1 + 2 * k], x[2 + 2 * k]))
+    return freq, cols
+
+
+def loop_gain(tv, ip):
+    """T = (Tv Ti - 1) / (Tv + Ti + 2) from the voltage ratio Tv = -v(y)/v(x) of the voltage
+    injection and the probe current ip of the current injection, Ti = -ip / (1 + ip)."""
+    out = []
+    for v, i in zip(tv, ip):
+        ti = -i / (1 + i)
+        out.append((v * ti - 1) / (v + ti + 2))
+    return out
+
+
+def phase_margin(freq, t):
+    """(a0_db, ugf_hz, pm_deg) of a loop gain T(f): a0 at the lowest frequency; ugf where |T|
+    first falls through 1 (interpolated in log f and dB); pm = 180 + the phase of T there, the
+    phase unwrapped from the lowest frequency. ValueError if |T| never falls through 1."""
+    if len(freq) != len(t) or len(freq) < 2:
+        raise ValueError("the loop gain needs two or more points")
+    if any(freq[i] <= freq[i - 1] or freq[i - 1] <= 0 for i in range(1, len(freq))):
+        raise ValueError("frequency does not increase")
+    db = [20 * math.log10(abs(x)) for x in t]
+    ph = [math.degrees(math.atan2(t[0].imag, t[0].real))]
+    for x in t[1:]:
+        p = math.degrees(math.atan2(x.imag, x.real))
+        p += 360 * round((ph[-1] - p) / 360)
+        ph.append(p)
+    for i in range(1, len(t)):
+        if db[i - 1] >= 0 > db[i]:
+            a = db[i - 1] / (db[i - 1] - db[i])
+            lf = math.log10(freq[i - 1]) + a * (math.log10(freq[i]) - math.log10(freq[i - 1]))
+            return db[0], 10 ** lf, 180 + ph[i - 1] + a * (ph[i] - ph[i - 1])
+    raise ValueError("the loop gain never falls through 0 dB")
+
+
+LOOP_CASES = (("loop_n0", "normal", 0), ("loop_n255", "normal", 255), ("loop_t128", "test", 128))
+
+
+def loop_bench(folder):
+    out = []
+    for stem, mode, code in LOOP_CASES:
+        fv, cv = read_complex_table(os.path.join(folder, stem + "_v.txt"))
+        fi, ci = read_complex_table(os.path.join(folder, stem + "_i.txt"))
+        if len(fv) != len(fi) or any(abs(a - b) > 1e-9 * a for a, b in zip(fv, fi)):
+            raise ValueError(f"{stem}: the two injections ran at different frequencies")
+        tv = cv.get("tv")
+        ip = ci.get("ip")
+        if tv is None or ip is None:
+            raise ValueError(f"{stem}: no tv or ip column")
+        a0, ugf, pm = phase_margin(fv, loop_gain(tv, ip))
+        out.append(("code", code))
+        if mode == "normal":
+            out += [("a0_db", a0), ("ugf_mhz", ugf / 1e6), ("pm_deg", pm)]
+        else:
+            out += [("ugf_test_mhz", ugf / 1e6), ("pm_test_deg", pm)]
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[argv[1]](folder)
+    except ValueError as e:
+        print(f"measure {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,253 @@
+"""Short tests of the benches' own measurements (benches/measure.py): known answers tight enough to
+catch a factor of 2 or a swapped sign or edge, both orders where a worst is picked, and missing or
+garbled input, which must fail."""
+import importlib.util
+import math
+import os
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "measure", os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py"))
+measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# --- startup -----------------------------------------------------------------------------------
+
+def ramp_case(tau_us=2.0, t_on_us=5.0, n=2001, t_end_us=20.0, forced=True, iref=10e-6, other=None):
+    """A supply up from t = 0 (forced) or ramping 0..3.3 V over 1 us; one output that switches on
+    at t_on and settles as 1 - exp(-(t - t_on) / tau), the other at its reference throughout."""
+    t = [t_end_us * 1e-6 * i / (n - 1) for i in range(n)]
+    vdda = [3.3 if forced else min(3.3, 3.3 * x / 1e-6) for x in t]
+    ib = [0.0 if x < t_on_us * 1e-6 else iref * (1 - math.exp(-(x - t_on_us * 1e-6) / (tau_us * 1e-6)))
+          for x in t]
+    ok = [iref] * n if other is None else other
+    return t, vdda, ib, ok
+
+
+def test_settle_known_answer_forced():
+    # back within 5 %: t_on + tau * ln(20) = 5 + 2 * 3.0 = 10.99 us
+    t, v, ib, ok = ramp_case()
+    s = measure.settle_us(t, v, ib, ok, 10e-6, 10e-6, forced=True)
+    assert s == pytest.approx(5 + 2 * math.log(20), abs=0.02)
+
+
+def test_settle_counts_from_90_percent_of_the_ramp():
+    # the 1 us ramp reaches 90 % at 0.9 us: the same output settles 0.9 us earlier in the figure
+    t, v, ib, ok = ramp_case(forced=False)
+    s = measure.settle_us(t, v, ib, ok, 10e-6, 10e-6, forced=False)
+    assert s == pytest.approx(5 + 2 * math.log(20) - 0.9, abs=0.02)
+
+
+def test_settle_worst_output_in_both_orders():
+    # ib1 settles at ~11 us, ib2 at ~7 us: the figure is the later one, whichever line it is on
+    t, v, slow, _ = ramp_case(tau_us=2.0)
+    _, _, fast, _ = ramp_case(tau_us=0.67)
+    s12 = measure.settle_us(t, v, slow, fast, 10e-6, 10e-6, forced=True)
+    s21 = measure.settle_us(t, v, fast, slow, 10e-6, 10e-6, forced=True)
+    assert s12 == pytest.approx(s21) == pytest.approx(5 + 2 * math.log(20), abs=0.02)
+
+
+def test_settle_zero_when_never_out_of_band():
+    t, v, _, ok = ramp_case()
+    assert measure.settle_us(t, v, ok, ok, 10e-6, 10e-6, forced=True) == 0.0
+
+
+def test_dead_bias_fails_with_the_run_length():
+    # a bias that never starts: its operating point is the zero-current state, and the output
+    # "agrees" with it from t = 0; the floor makes the figure the run's length, 20 us
+    t, v, _, _ = ramp_case()
+    zero = [1e-12] * len(t)
+    assert measure.settle_us(t, v, zero, zero, 1e-12, 1e-12, forced=True) == pytest.approx(20.0)
+
+
+def test_unsettled_at_the_end_fails_with_the_run_length():
+    t, v, ib, ok = ramp_case(t_on_us=19.5)
+    assert measure.settle_us(t, v, ok, ib, 10e-6, 10e-6, forced=True) == pytest.approx(20.0)
+
+
+def test_reversed_current_is_not_settled():
+    # a current of the wrong sign is 200 % off its reference, never within the band
+    t, v, _, ok = ramp_case()
+    neg = [-x for x in ok]
+    assert measure.settle_us(t, v, neg, ok, 10e-6, 10e-6, forced=True) == pytest.approx(20.0)
+
+
+def test_settle_rejects_bad_transients():
+    t, v, ib, ok = ramp_case()
+    with pytest.raises(ValueError):
+        measure.settle_us(t, v[:-1], ib, ok, 10e-6, 10e-6, forced=True)
+    with pytest.raises(ValueError):
+        measure.settle_us(list(reversed(t)), v, ib, ok, 10e-6, 10e-6, forced=True)
+    # a ramp that never reaches 90 % of its end value
+    with pytest.raises(ValueError):
+        measure.rise_time([0, 1, 2], [0.0, 0.1, 0.2], 0.9)
+
+
+def test_read_table_case_and_garbled_tables():
+    tab = measure.read_table(os.path.join(CASES, "wrdata_ok.txt"))
+    assert tab["ib1"] == [0.0, 5e-06, 1e-05]
+    for name in ("wrdata_ragged.txt", "wrdata_text.txt", "wrdata_header_only.txt",
+                 "wrdata_nan.txt", "no_such_table.txt"):
+        with pytest.raises(ValueError):
+            measure.read_table(os.path.join(CASES, name))
+
+
+def test_startup_fails_on_a_missing_case(tmp_path):
+    (tmp_path / "startup_ref.txt").write_text(" vdda i1 i2\n 3.3 1e-05 1e-05\n")
+    with pytest.raises(ValueError):
+        measure.startup(str(tmp_path))
+
+
+# --- range -------------------------------------------------------------------------------------
+
+def linear_range(r0=13.6e3, lsb=23.0, vcm=1.0):
+    r = [r0 - lsb * k for k in range(256)]
+    dark = [vcm] * 256
+    lit = [vcm + 100e-6 * x for x in r]
+    zero = [0.0] * 256
+    return r, dark, lit, zero
+
+
+def figs(pairs):
+    return dict(pairs)
+
+
+def test_range_known_answer():
+    r, dark, lit, zero = linear_range()
+    f = figs(measure.range_figures(dark, lit, zero, zero, 3.3))
+    assert f["r0_kohm"] == pytest.approx(13.6)
+    assert f["r255_kohm"] == pytest.approx((13.6e3 - 23 * 255) / 1e3)
+    assert f["cover_low_pct"] == pytest.approx((1 - 10 / 13.6) * 100)
+    assert f["cover_high_pct"] == pytest.approx((10e3 / (13.6e3 - 23 * 255) - 1) * 100)
+    # the largest step of a linear R is the last one: 23 / R(254)
+    assert f["step_max_pct"] == pytest.approx(23 / (13.6e3 - 23 * 254) * 100)
+    # 13.6 k - 23 k > 10 k up to k = 156
+    assert f["code_10k"] == 156
+    assert f["clipped_codes"] == 0
+
+
+def test_range_step_is_the_largest_in_either_direction():
+    # one step of +60 Ohm (non-monotonic) and one of -40 Ohm: the +60 Ohm one is the figure
+    for up, dn in ((100, 200), (200, 100)):
+        r, dark, lit, zero = linear_range()
+        lit = list(lit)
+        lit[up] += 100e-6 * (23 + 60)          # R(up) - R(up - 1) = +60 Ohm
+        lit[dn] -= 100e-6 * (40 - 23)          # R(dn) - R(dn - 1) = -40 Ohm
+        f = figs(measure.range_figures(dark, lit, zero, zero, 3.3))
+        rk = [(b - a) / 100e-6 for a, b in zip(dark, lit)]
+        assert f["step_max_pct"] == pytest.approx(max(abs(rk[up] - rk[up - 1]) / rk[up - 1],
+                                                       abs(rk[up + 1] - rk[up]) / rk[up]) * 100)
+
+
+def test_range_guard_withholds_the_step_figure():
+    r, dark, lit, zero = linear_range()
+    vg = list(zero)
+    vg[40] = 3e-3                                # the summing node 3 mV off at code 40
+    f = figs(measure.range_figures(dark, lit, zero, vg, 3.3))
+    assert f["clipped_codes"] == 1 and "step_max_pct" not in f
+    # VOUT at code 0 is 2.36 V: above VDDA - 0.25 V with VDDA 2.5 V
+    f = figs(measure.range_figures(dark, lit, zero, zero, 2.5))
+    assert f["clipped_codes"] > 0 and "step_max_pct" not in f
+
+
+def test_range_rejects_bad_tables():
+    r, dark, lit, zero = linear_range()
+    with pytest.raises(ValueError):
+        measure.range_figures(dark[:255], lit[:255], zero[:255], zero[:255], 3.3)
+    with pytest.raises(ValueError):
+        # swapped dark and lit: every transimpedance negative
+        measure.range_figures(lit, dark, zero, zero, 3.3)
+
+
+def test_main_needs_its_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "startup"]) == 2
+    assert measure.main(["measure.py", "nosuchbench"]) == 2
+
+
+# --- loop --------------------------------------------------------------------------------------
+
+def two_pole(f, a0=1e4, f1=1e3, f2=1e6):
+    return a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+
+def exact_ugf_pm(a0=1e4, f1=1e3, f2=1e6):
+    lo, hi = 1e3, 1e9
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(two_pole(mid, a0, f1, f2)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    return lo, 180 - math.degrees(math.atan(lo / f1) + math.atan(lo / f2))
+
+
+def injections(t, r):
+    """Tv and the probe current ip that a loop with T and a source-to-load impedance ratio r gives:
+    Tv = T (1 + r) + r, Ti = T (1 + 1/r) + 1/r, ip = -Ti / (1 + Ti)."""
+    tv = [x * (1 + r) + r for x in t]
+    ti = [x * (1 + 1 / r) + 1 / r for x in t]
+    return tv, [-x / (1 + x) for x in ti]
+
+
+FREQ = [10 ** (1 + k / 200) for k in range(8 * 200 + 1)]
+
+
+def test_loop_known_two_pole_answer():
+    # A0 80 dB, poles at 1 kHz and 1 MHz: ugf about 2.9 MHz, pm about 19 deg (exact by bisection)
+    t = [two_pole(f) for f in FREQ]
+    ugf, pm = exact_ugf_pm()
+    for r in (0.01, 1.0, 30.0):
+        tv, ip = injections(t, r)
+        a0, u, p = measure.phase_margin(FREQ, measure.loop_gain(tv, ip))
+        assert a0 == pytest.approx(80, abs=0.01)
+        assert u == pytest.approx(ugf, rel=1e-3)
+        assert p == pytest.approx(pm, abs=0.2)
+
+
+def test_loop_sign_of_the_voltage_ratio_matters():
+    # Tv taken without its minus sign: the figure must not come out as the true one
+    t = [two_pole(f, f2=30e6) for f in FREQ]
+    tv, ip = injections(t, 1.0)
+    _, _, p_true = measure.phase_margin(FREQ, measure.loop_gain(tv, ip))
+    try:
+        _, _, p_bad = measure.phase_margin(FREQ, measure.loop_gain([-x for x in tv], ip))
+    except ValueError:
+        return
+    assert abs(p_bad - p_true) > 10
+
+
+def test_loop_pm_tracks_the_second_pole():
+    # a second pole 10x higher gives much more margin: 10 MHz pole vs 100 MHz pole, same A0 f1
+    t_lo = [two_pole(f, a0=1e3, f1=1e4, f2=10e6) for f in FREQ]
+    t_hi = [two_pole(f, a0=1e3, f1=1e4, f2=100e6) for f in FREQ]
+    _, _, p_lo = measure.phase_margin(FREQ, t_lo)
+    _, _, p_hi = measure.phase_margin(FREQ, t_hi)
+    assert p_lo == pytest.approx(exact_ugf_pm(1e3, 1e4, 10e6)[1], abs=0.2)
+    assert p_hi == pytest.approx(exact_ugf_pm(1e3, 1e4, 100e6)[1], abs=0.2)
+    assert p_hi > p_lo + 20
+
+
+def test_loop_never_crossing_fails():
+    with pytest.raises(ValueError):
+        measure.phase_margin([1e3, 1e4, 1e5], [100 + 0j, 50 + 0j, 10 + 0j])
+
+
+def test_complex_table_garbled(tmp_path):
+    good = tmp_path / "g.txt"
+    good.write_text(" frequency tv tv\n 1e3 1 0\n 1e4 0.5 -0.5\n")
+    f, cols = measure.read_complex_table(str(good))
+    assert f == [1e3, 1e4] and cols["tv"][1] == complex(0.5, -0.5)
+    for text in (" frequency tv\n 1e3 1\n 1e4 2\n",            # a real column where a pair is due
+                 " frequency tv tv\n 1e3 1 0\n 1e4 x 0\n",      # no number
+                 " frequency tv tv\n 1e3 1 0\n"):               # one row only
+        bad = tmp_path / "b.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_complex_table(str(bad))
+    with pytest.raises(ValueError):
+        measure.loop_bench(str(tmp_path))                        # the case tables are missing
