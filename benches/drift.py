@@ -16,6 +16,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402  (the trim bench's own measurement)
 TEMPS = [-40, -20, 0, 20, 27, 42.5, 60, 80, 100, 125]
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -125,8 +127,9 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header = f.read()
     spiceinit(folder)
-    trim = run(folder, "trim27", deck("Alnorm drift: trim at 27 C", header, body_of("benches/trim.sp"), 27))
-    code = int(round(one(trim, "code")))
+    run(folder, "trim27", deck("Alnorm drift: trim at 27 C", header, body_of("benches/trim.sp"), 27))
+    trim = dict(measure.trim(folder))
+    code = int(trim["code"])
     # each temperature runs two operating points: op1, op2 for the first, op3, op4 ...
     steps = "".join(STEP.format(t=t, n0=2 * i + 1) for i, t in enumerate(TEMPS))
     normal = run(folder, "normal", deck("Alnorm drift: normal mode over temperature", header,

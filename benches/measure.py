@@ -4,6 +4,7 @@
     python3 benches/measure.py startup    settle_us of each start-up case (benches/startup.sp)
     python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
+    python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
 
 Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
 missing table, a garbled line or a figure that can't be decided raises, so the script exits
@@ -27,7 +28,9 @@ def read_table(path):
         lines = [ln.split() for ln in f if ln.strip()]
     if len(lines) < 2:
         raise ValueError(f"{path}: no rows")
-    names = lines[0]
+    names = [n.lower() for n in lines[0]]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a column name repeats")
     cols = [[] for _ in names]
     for n, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -44,6 +47,7 @@ def read_table(path):
 
 
 def column(table, name, path="table"):
+    name = name.lower()
     if name not in table:
         raise ValueError(f"{path}: no column {name!r} (has {', '.join(table)})")
     return table[name]
@@ -245,8 +249,76 @@ def loop_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# trim: the code the on-chip search found, and Zt in normal mode after it
 
-BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench}
+# the timeline of benches/trim.sp (s)
+T_VDDD = 1e-6          # VDDD read here: the bridges' threshold is VDDD / 2
+T_READ = 34e-6         # the tester reads CODE_OUT (after DONE, before it lets go at 35 us)
+T_NORMAL = 44e-6       # the fused code on D7..D0 in normal mode
+DARK = (38e-6, 39e-6)  # VOUT averaged dark ...
+LIT = (44e-6, 45e-6)   # ... and at 100 uA
+MARGIN = 0.2           # a logic level must be this share of VDDD away from VDDD / 2
+
+
+def value_at(t, y, t0):
+    """y at time t0, by linear interpolation; ValueError outside the run."""
+    if not t or t0 < t[0] or t0 > t[-1]:
+        raise ValueError(f"time {t0:.4g} s is outside the run")
+    for i in range(1, len(t)):
+        if t[i] >= t0:
+            if t[i] == t[i - 1]:
+                return y[i]
+            return y[i - 1] + (y[i] - y[i - 1]) * (t0 - t[i - 1]) / (t[i] - t[i - 1])
+    return y[-1]
+
+
+def average(t, y, t1, t2):
+    """Time average of y over [t1, t2] (trapezoids, ends interpolated)."""
+    if not t1 < t2:
+        raise ValueError("the window is empty")
+    pts = [(t1, value_at(t, y, t1))] + [(a, b) for a, b in zip(t, y) if t1 < a < t2] + \
+        [(t2, value_at(t, y, t2))]
+    area = sum((pts[i][0] - pts[i - 1][0]) * (pts[i][1] + pts[i - 1][1]) / 2 for i in range(1, len(pts)))
+    return area / (t2 - t1)
+
+
+def decode(levels, vddd):
+    """The code of eight logic levels, bit 0 first; a level near VDDD / 2 raises (undecided)."""
+    if len(levels) != 8:
+        raise ValueError("a code has eight bits")
+    code = 0
+    for k, v in enumerate(levels):
+        if abs(v - vddd / 2) < MARGIN * vddd:
+            raise ValueError(f"bit {k} is undecided: {v:.3g} V at VDDD {vddd:.3g} V")
+        code |= (v > vddd / 2) << k
+    return code
+
+
+def trim_figures(tab, path="trim_wave.txt"):
+    t = column(tab, "time", path)
+    vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
+    done = column(tab, "v(done)", path)
+    try:
+        t_done = rise_time(t, done, vddd / 2)
+    except ValueError:
+        raise ValueError("DONE never rose: the search did not finish") from None
+    if t_done > T_READ or done[0] > vddd / 2:
+        raise ValueError(f"DONE rose at {t_done * 1e6:.3g} us, not within the search")
+    code = decode([value_at(t, column(tab, f"v(co{k})", path), T_READ) for k in range(8)], vddd)
+    coden = decode([value_at(t, column(tab, f"v(d{k})", path), T_NORMAL) for k in range(8)], vddd)
+    vout = column(tab, "v(vout)", path)
+    zt = (average(t, vout, *LIT) - average(t, vout, *DARK)) / I_TEST
+    return [("code", code), ("code_normal", coden), ("done_us", t_done * 1e6), ("zt_ohm", zt),
+            ("zt_err_pct", (zt / 10e3 - 1) * 100)]
+
+
+def trim(folder):
+    return trim_figures(read_table(os.path.join(folder, "trim_wave.txt")))
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim}
 
 
 def main(argv):

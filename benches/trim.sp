@@ -75,39 +75,14 @@ CD1 D1 0 20f
 CD0 D0 0 20f
 
 .control
-save VOUT IIN VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0 CMP
+set wr_singlescale
+set wr_vecnames
+save VOUT VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
 tran 5n 45u 0 20n
-meas tran vddd_v find v(VDDD) at=1u
-let vth = vddd_v / 2
-meas tran t_done when v(done)=vth rise=1
-* code read by the tester from CODE_OUT after DONE, and the code on D in normal mode (fuse)
-let code = 0
-let coden = 0
-let k = 0
-foreach b co0 co1 co2 co3 co4 co5 co6 co7
-  meas tran vb find v($b) at=34u
-  if vb > vth
-    let code = code + 2^k
-  end
-  let k = k + 1
-end
-let k = 0
-foreach b D0 D1 D2 D3 D4 D5 D6 D7
-  meas tran vb find v($b) at=44u
-  if vb > vth
-    let coden = coden + 2^k
-  end
-  let k = k + 1
-end
-meas tran v_dark avg v(VOUT) from=38u to=39u
-meas tran v_lit avg v(VOUT) from=44u to=45u
-let zt = (v_lit - v_dark) / 100u
-let zt_err_pct = (zt / 10k - 1) * 100
-let t_done_us = t_done * 1e6
-echo "code = $&code"
-echo "code_normal = $&coden"
-echo "done_us = $&t_done_us"
-echo "zt_ohm = $&zt"
-echo "zt_err_pct = $&zt_err_pct"
+* the post script `python3 benches/measure.py trim` reads this table: the code read by the tester
+* from CODE_OUT at 34 us, the code on D in normal mode at 44 us (the fuse), DONE's time and the
+* chord (VOUT averaged 44-45 us minus 38-39 us) / 100 uA; it prints code, code_normal, done_us,
+* zt_ohm and zt_err_pct, and fails if DONE never rose or a bit is undecided
+wrdata trim_wave.txt v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT)
 .endc
 .end

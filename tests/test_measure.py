@@ -251,3 +251,64 @@ def test_complex_table_garbled(tmp_path):
             measure.read_complex_table(str(bad))
     with pytest.raises(ValueError):
         measure.loop_bench(str(tmp_path))                        # the case tables are missing
+
+
+# --- trim --------------------------------------------------------------------------------------
+
+def trim_table(code=157, coden=None, t_done=32.5e-6, v_dark=1.0, v_lit=2.0, vddd=1.2):
+    """A trim run as the deck writes it: DONE at t_done, CODE_OUT = code from DONE on, the fused
+    code on D from 36 us, VOUT v_dark to 39 us then v_lit (a 50 ns edge)."""
+    coden = code if coden is None else coden
+    t = [i * 20e-9 for i in range(45 * 50 + 1)]
+    tab = {"time": t, "v(vddd)": [vddd] * len(t),
+           "v(done)": [vddd if x >= t_done else 0.0 for x in t]}
+    for k in range(8):
+        tab[f"v(co{k})"] = [vddd * ((code >> k) & 1) if x >= t_done else 0.0 for x in t]
+        tab[f"v(d{k})"] = [vddd * ((coden >> k) & 1) if x >= 36e-6 else 0.0 for x in t]
+    tab["v(vout)"] = [v_dark if x < 39e-6 else v_lit if x > 39.05e-6 else
+                      v_dark + (v_lit - v_dark) * (x - 39e-6) / 50e-9 for x in t]
+    return tab
+
+
+def test_trim_known_answer():
+    f = dict(measure.trim_figures(trim_table(v_lit=2.0002)))
+    assert f["code"] == 157 and f["code_normal"] == 157
+    assert f["zt_ohm"] == pytest.approx(10002, abs=0.01)
+    assert f["zt_err_pct"] == pytest.approx(0.02, abs=1e-4)
+    assert f["done_us"] == pytest.approx(32.5, abs=0.03)
+    # a Zt of 5 kOhm (half) reads -50 %, and a VOUT that falls reads negative
+    assert dict(measure.trim_figures(trim_table(v_lit=1.5)))["zt_err_pct"] == pytest.approx(-50)
+    assert dict(measure.trim_figures(trim_table(v_lit=0.5)))["zt_err_pct"] == pytest.approx(-150)
+
+
+def test_trim_bit_order_and_two_codes():
+    # bit 0 alone is code 1 and bit 7 alone 128; the tester's and the fused code are read apart
+    f = dict(measure.trim_figures(trim_table(code=1, coden=128)))
+    assert (f["code"], f["code_normal"]) == (1, 128)
+    f = dict(measure.trim_figures(trim_table(code=128, coden=1)))
+    assert (f["code"], f["code_normal"]) == (128, 1)
+
+
+def test_trim_fails_without_done_or_with_undecided_bits():
+    with pytest.raises(ValueError):
+        measure.trim_figures(trim_table(t_done=50e-6))      # DONE never rose in the run
+    with pytest.raises(ValueError):
+        measure.trim_figures(trim_table(t_done=34.5e-6))    # DONE after the tester read the code
+    tab = trim_table()
+    tab["v(co3)"] = [0.6] * len(tab["time"])                 # a bit at VDDD / 2
+    with pytest.raises(ValueError):
+        measure.trim_figures(tab)
+    tab = trim_table()
+    del tab["v(vout)"]
+    with pytest.raises(ValueError):
+        measure.trim_figures(tab)
+
+
+def test_average_known_answer():
+    t = [0.0, 1.0, 2.0, 3.0]
+    y = [0.0, 1.0, 2.0, 3.0]
+    assert measure.average(t, y, 0.5, 2.5) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        measure.average(t, y, 2.0, 1.0)
+    with pytest.raises(ValueError):
+        measure.value_at(t, y, 4.0)
