@@ -5,6 +5,7 @@
     python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
+    python3 benches/measure.py noise      the integrated input noise split into its parts (benches/noise.sp)
 
 Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
 missing table, a garbled line or a figure that can't be decided raises, so the script exits
@@ -317,8 +318,92 @@ def trim(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# noise (R10): the integrated input-referred noise split into the matrix, the op-amp's input pair,
+# the rest of the op-amp, the bias and everything else
 
-BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim}
+
+def read_raw_point(path):
+    """The one point of an ASCII raw file (ngspice `write` of the integrated-noise plot), as
+    {name: float}. A missing file, a count that does not match or a non-number raises."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such raw file")
+    with open(path) as f:
+        lines = f.read().split("\n")
+    try:
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        i = lines.index("Variables:")
+        j = next(k for k, ln in enumerate(lines) if ln.startswith("Values:"))
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+    names = []
+    for ln in lines[i + 1:j]:
+        parts = ln.split("\t")
+        if len(parts) < 4:
+            raise ValueError(f"{path}: garbled variable line {ln!r}")
+        names.append(parts[2])
+    tokens = " ".join(lines[j + 1:]).split()
+    if len(names) != nvar or len(tokens) != nvar + 1:
+        raise ValueError(f"{path}: {len(names)} names and {len(tokens) - 1} values for {nvar}")
+    try:
+        vals = [float(x) for x in tokens[1:]]
+    except ValueError:
+        raise ValueError(f"{path}: a value is no number") from None
+    return dict(zip(names, vals))
+
+
+NOISE_PARTS = (("in_matrix_na", r"\.xdut\.xmat\."),
+               ("in_pair_na", r"\.xdut\.xoa\.xm[12]\."),
+               ("in_opamp_rest_na", r"\.xdut\.xoa\."),
+               ("in_bias_na", r"\.xdut\.xbias\."))
+
+
+def noise_parts(point, tol=0.01):
+    """[(part, nA rms)] of the input-referred noise, and the total, from the integrated-noise
+    point. Each noise source's own total (inoise_total_DEV, not its sub-parts) goes to the first
+    part whose pattern its name matches, else to in_other_na; parts add in power. Their sum must
+    equal inoise_total within tol, or ValueError."""
+    import re
+    total = point.get("i(inoise_total)")
+    if total is None or total <= 0:
+        raise ValueError("no positive inoise_total")
+    src = {n[len("i(inoise_total_"):-1]: v for n, v in point.items()
+           if n.startswith("i(inoise_total_") and n.endswith(")")}
+    if not src:
+        raise ValueError("no noise source is listed: was the noise run given its summary points?")
+
+    def has_parent(n):
+        return any(n[k] == "_" and n[:k] in src for k in range(1, len(n)))
+
+    power = {name: 0.0 for name, _ in NOISE_PARTS}
+    power["in_other_na"] = 0.0
+    for n, v in src.items():
+        if has_parent(n):
+            continue
+        for name, pat in NOISE_PARTS:
+            if re.search(pat, n):
+                power[name] += v * v
+                break
+        else:
+            power["in_other_na"] += v * v
+    if power["in_matrix_na"] == 0 or power["in_pair_na"] == 0:
+        raise ValueError("no noise from the matrix or from the op-amp's input pair (xdut.xoa.xm1/xm2)")
+    s = sum(power.values())
+    if abs(math.sqrt(s) / total - 1) > tol:
+        raise ValueError(f"the sources add to {math.sqrt(s):.4g} A, the total is {total:.4g} A")
+    return [(name, math.sqrt(p) * 1e9) for name, p in power.items()] + [("in_parts_total_na", total * 1e9)]
+
+
+def noise_bench(folder):
+    out = []
+    for code in (0, 255):
+        out.append(("code", code))
+        out += noise_parts(read_raw_point(os.path.join(folder, f"noise_c{code}.raw")))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench}
 
 
 def main(argv):

@@ -2,18 +2,25 @@ Alnorm noise: input-referred current noise, 10 kHz to 10 MHz, dark, at code 0 an
 * Normal mode, .noise from the photodiode current source to VOUT; the row holds it at 125 C at
 * every corner. in_rms_na: the integrated input-referred noise (inoise_total) in nA rms.
 * ngspice has no periodic noise analysis: this is the continuous-time circuit, which it is in
-* normal mode (nothing switches).
+* normal mode (nothing switches). The deck also writes each code's integrated-noise plot, every
+* source's own total included (noise_c0.raw, noise_c255.raw); the post script
+* `python3 benches/measure.py noise` prints the parts (R10): in_matrix_na (resistors and switches
+* of the matrix), in_pair_na (the op-amp's input pair), in_opamp_rest_na, in_bias_na, in_other_na,
+* which add in power to the total.
 .include benches/lib/normal_mode.spice
 IPD IIN 0 dc 0 ac 1
 
 .control
+set filetype=ascii
 foreach c 0 255
   alter vcode dc = $c
-  noise v(VOUT) IPD dec 20 10k 10Meg
+  noise v(VOUT) IPD dec 20 10k 10Meg 1
   * the integrated plot is the current one; the spectra are the plot before it
   let in_rms_na = inoise_total * 1e9
   echo "code = $c"
   echo "in_rms_na = $&in_rms_na"
+  set rawname = noise_c{$c}.raw
+  write $rawname
   setplot previous
   * spectral density at 1 MHz: point 40 of the 20-a-decade grid from 10 kHz
   let in_1mhz_pa = inoise_spectrum[40] * 1e12

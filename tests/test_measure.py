@@ -312,3 +312,63 @@ def test_average_known_answer():
         measure.average(t, y, 2.0, 1.0)
     with pytest.raises(ValueError):
         measure.value_at(t, y, 4.0)
+
+
+# --- noise -------------------------------------------------------------------------------------
+
+def noise_point(mat=4e-9, pair=3e-9, rest=2e-9, bias=1e-9, other=0.5e-9):
+    """An integrated-noise point: each source's own total, some with sub-parts (which must not be
+    counted twice), and the total that they add to in power."""
+    p = {"i(inoise_total_n.xdut.xmat.xrn7h.nr1)": mat * math.sqrt(0.5),
+         "i(inoise_total_n.xdut.xmat.xrn7h.nr1_body thermal noise)": mat * 0.7,
+         "i(inoise_total_n.xdut.xmat.xmn7.nsg13_hv_nmos)": mat * math.sqrt(0.5),
+         "i(inoise_total_n.xdut.xoa.xm1.nsg13_hv_pmos)": pair * math.sqrt(0.5),
+         "i(inoise_total_n.xdut.xoa.xm1.nsg13_hv_pmos_flicker)": pair * 0.6,
+         "i(inoise_total_n.xdut.xoa.xm2.nsg13_hv_pmos)": pair * math.sqrt(0.5),
+         "i(inoise_total_n.xdut.xoa.xm3.nsg13_hv_nmos)": rest,
+         "i(inoise_total_n.xdut.xbias.xr.nr1)": bias,
+         "v(onoise_total_r.xdut.xcf.r1_thermal)": 1.0,
+         "i(inoise_total_r.xdut.xcf.r1_thermal)": other}
+    p["i(inoise_total)"] = math.sqrt(mat ** 2 + pair ** 2 + rest ** 2 + bias ** 2 + other ** 2)
+    return p
+
+
+def test_noise_parts_known_answer():
+    f = dict(measure.noise_parts(noise_point()))
+    assert f["in_matrix_na"] == pytest.approx(4.0)
+    assert f["in_pair_na"] == pytest.approx(3.0)
+    assert f["in_opamp_rest_na"] == pytest.approx(2.0)
+    assert f["in_bias_na"] == pytest.approx(1.0)
+    assert f["in_other_na"] == pytest.approx(0.5)
+    assert f["in_parts_total_na"] == pytest.approx(math.sqrt(16 + 9 + 4 + 1 + 0.25))
+
+
+def test_noise_parts_unequal_values_either_way():
+    f = dict(measure.noise_parts(noise_point(mat=1e-9, pair=4e-9)))
+    assert (f["in_matrix_na"], f["in_pair_na"]) == (pytest.approx(1.0), pytest.approx(4.0))
+
+
+def test_noise_parts_must_add_up_and_name_their_devices():
+    p = noise_point()
+    p["i(inoise_total)"] *= 2                        # a total twice the sources' sum
+    with pytest.raises(ValueError):
+        measure.noise_parts(p)
+    p = {k: v for k, v in noise_point().items() if ".xoa.xm1." not in k and ".xoa.xm2." not in k}
+    with pytest.raises(ValueError):                  # no input pair found under its names
+        measure.noise_parts(p)
+    with pytest.raises(ValueError):                  # a run without summary points
+        measure.noise_parts({"i(inoise_total)": 1e-9})
+
+
+def test_raw_point_garbled(tmp_path):
+    good = ("Title: t\nPlotname: Integrated Noise\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+            "\t0\ti(inoise_total)\tcurrent\n\t1\ti(inoise_total_r.r1)\tcurrent\nValues:\n"
+            "0\t1.0e-09\n\t1.0e-09\n")
+    (tmp_path / "ok.raw").write_text(good)
+    assert measure.read_raw_point(str(tmp_path / "ok.raw"))["i(inoise_total)"] == 1e-9
+    (tmp_path / "short.raw").write_text(good.rsplit("\t1.0e-09\n", 1)[0] + "\n")
+    (tmp_path / "text.raw").write_text(good.replace("\t1.0e-09\n", "\tabc\n"))
+    (tmp_path / "noraw.raw").write_text("hello\n")
+    for name in ("short.raw", "text.raw", "noraw.raw", "missing.raw"):
+        with pytest.raises(ValueError):
+            measure.read_raw_point(str(tmp_path / name))
