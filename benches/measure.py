@@ -5,6 +5,7 @@
     python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
+    python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
     python3 benches/measure.py noise      the integrated input noise split into its parts (benches/noise.sp)
 
 Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
@@ -402,8 +403,41 @@ def noise_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# ac (R1): closed-loop bandwidth
 
-BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench}
+
+def bandwidth(freq, z):
+    """(z0_ohm, bw_hz, peaking_db) of a transimpedance Zt(f): z0 = |Zt| at the lowest frequency;
+    bw where |Zt| first falls 3 dB below z0 (interpolated in log f and dB); peaking = the highest
+    |Zt| over z0, in dB. ValueError if |Zt| never falls 3 dB."""
+    if len(freq) != len(z) or len(freq) < 2:
+        raise ValueError("Zt needs two or more points")
+    if any(freq[i] <= freq[i - 1] or freq[i - 1] <= 0 for i in range(1, len(freq))):
+        raise ValueError("frequency does not increase")
+    db = [20 * math.log10(abs(x)) for x in z]
+    edge = db[0] - 20 * math.log10(math.sqrt(2))
+    for i in range(1, len(db)):
+        if db[i - 1] >= edge > db[i]:
+            a = (db[i - 1] - edge) / (db[i - 1] - db[i])
+            lf = math.log10(freq[i - 1]) + a * (math.log10(freq[i]) - math.log10(freq[i - 1]))
+            return abs(z[0]), 10 ** lf, max(db) - db[0]
+    raise ValueError("|Zt| never falls 3 dB")
+
+
+def ac_bench(folder):
+    out = []
+    for code in (0, 255):
+        f, cols = read_complex_table(os.path.join(folder, f"ac_c{code}.txt"))
+        if "zt" not in cols:
+            raise ValueError(f"ac_c{code}.txt: no zt column")
+        z0, bw, pk = bandwidth(f, cols["zt"])
+        out += [("code", code), ("zt_kohm", z0 / 1e3), ("bw_mhz", bw / 1e6), ("peaking_db", pk)]
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
 
 
 def main(argv):

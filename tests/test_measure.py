@@ -372,3 +372,29 @@ def test_raw_point_garbled(tmp_path):
     for name in ("short.raw", "text.raw", "noraw.raw", "missing.raw"):
         with pytest.raises(ValueError):
             measure.read_raw_point(str(tmp_path / name))
+
+
+# --- ac ----------------------------------------------------------------------------------------
+
+def test_bandwidth_known_answers():
+    # one pole at 12 MHz on 10 kOhm: bw 12 MHz, no peaking
+    z = [10e3 / (1 + 1j * f / 12e6) for f in FREQ]
+    z0, bw, pk = measure.bandwidth(FREQ, z)
+    assert z0 == pytest.approx(10e3, rel=1e-6)
+    assert bw == pytest.approx(12e6, rel=2e-3)
+    assert pk == pytest.approx(0, abs=1e-6)
+    # two poles with Q = 1 at 10 MHz: |H| peaks by 1.25 dB; -3 dB at 12.72 MHz
+    w0 = 10e6
+    z = [1 / (1 - (f / w0) ** 2 + 1j * f / w0) for f in FREQ]
+    _, bw, pk = measure.bandwidth(FREQ, z)
+    assert pk == pytest.approx(1.249, abs=0.01)
+    assert bw == pytest.approx(12.72e6, rel=3e-3)
+
+
+def test_bandwidth_garbled():
+    with pytest.raises(ValueError):
+        measure.bandwidth([1e3, 1e4], [1 + 0j, 0.9 + 0j])          # never 3 dB down
+    with pytest.raises(ValueError):
+        measure.bandwidth([1e4, 1e3], [1 + 0j, 0.1 + 0j])          # frequency falls
+    with pytest.raises(ValueError):
+        measure.ac_bench("/nonexistent")
