@@ -259,6 +259,9 @@ T_READ = 34e-6         # the tester reads CODE_OUT (after DONE, before it lets g
 T_NORMAL = 44e-6       # the fused code on D7..D0 in normal mode
 DARK = (38e-6, 39e-6)  # VOUT averaged dark ...
 LIT = (44e-6, 45e-6)   # ... and at 100 uA
+LIT_RUN = (47e-6, 48e-6)    # the same chord with the clock running and rst_n high (R4)
+DARK_RUN = (51e-6, 52e-6)
+T_NORMAL_RUN = 50e-6
 MARGIN = 0.2           # a logic level must be this share of VDDD away from VDDD / 2
 
 
@@ -310,8 +313,11 @@ def trim_figures(tab, path="trim_wave.txt"):
     coden = decode([value_at(t, column(tab, f"v(d{k})", path), T_NORMAL) for k in range(8)], vddd)
     vout = column(tab, "v(vout)", path)
     zt = (average(t, vout, *LIT) - average(t, vout, *DARK)) / I_TEST
+    coden_run = decode([value_at(t, column(tab, f"v(d{k})", path), T_NORMAL_RUN) for k in range(8)], vddd)
+    zt_run = (average(t, vout, *LIT_RUN) - average(t, vout, *DARK_RUN)) / I_TEST
     return [("code", code), ("code_normal", coden), ("done_us", t_done * 1e6), ("zt_ohm", zt),
-            ("zt_err_pct", (zt / 10e3 - 1) * 100)]
+            ("zt_err_pct", (zt / 10e3 - 1) * 100), ("code_clock_running", coden_run),
+            ("zt_clock_running_ohm", zt_run), ("clock_shift_pct", (zt_run / zt - 1) * 100)]
 
 
 def trim(folder):

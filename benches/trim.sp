@@ -6,6 +6,8 @@ Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mo
 * the fuse takes CODE_OUT at DONE. At 35 us the tester lets go: TEST low, its 100 uA sink off,
 * clock stopped low; rst_n falls at 36 us and stays low, as in the field at power-on (R4).
 * Normal mode: photodiode dark to 39 us, then 100 uA; Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA.
+* Then the same chord with the clock running again and rst_n high (R4: normal mode must not
+* depend on them): clock and rst_n back at 46 us, lit 47-48 us, dark again from 49 us, 51-52 us.
 .include ip/alnorm_tia.spice
 
 * supplies from the corner, 1 Ohm and 100 nF of decoupling each
@@ -28,19 +30,19 @@ ITST ITEST 0 PWL(0 0 1u 0 1.2u 100u 35u 100u 35.2u 0)
 CTST ITEST 0 20p
 RTST ITEST 0 1G
 * photodiode: current drawn out of IIN, 2 pF; dark during the search
-IPD IIN 0 PWL(0 0 39u 0 39.05u 100u)
+IPD IIN 0 PWL(0 0 39u 0 39.05u 100u 49u 100u 49.05u 0)
 CPD IIN 0 2p
 * next stage
 CL VOUT 0 1p
 
 * tester's clock, TEST and the logic's reset, VDDD level, 5 ns edges through 100 Ohm
 VCLKF clk_free 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
-BCLK clk_src 0 V = time < 35u ? v(clk_free) : 0
+BCLK clk_src 0 V = (time < 35u || time > 46u) ? v(clk_free) : 0
 RCLK clk_src clk 100
 CCLK clk 0 10f
 VTST test_src 0 PWL(0 0 1u 0 1.005u {vddd} 35u {vddd} 35.005u 0)
 RTE test_src TEST 100
-VRST rst_src 0 PWL(0 0 0.3u 0 0.305u {vddd} 36u {vddd} 36.005u 0)
+VRST rst_src 0 PWL(0 0 0.3u 0 0.305u {vddd} 36u {vddd} 36.005u 0 46u 0 46.005u {vddd})
 RRS rst_src rst_n 100
 CRS rst_n 0 10f
 
@@ -78,11 +80,12 @@ CD0 D0 0 20f
 set wr_singlescale
 set wr_vecnames
 save VOUT VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
-tran 5n 45u 0 20n
+tran 5n 52u 0 20n
 * the post script `python3 benches/measure.py trim` reads this table: the code read by the tester
 * from CODE_OUT at 34 us, the code on D in normal mode at 44 us (the fuse), DONE's time and the
-* chord (VOUT averaged 44-45 us minus 38-39 us) / 100 uA; it prints code, code_normal, done_us,
-* zt_ohm and zt_err_pct, and fails if DONE never rose or a bit is undecided
+* chord (VOUT averaged 44-45 us minus 38-39 us) / 100 uA, and the chord with the clock running
+* (47-48 us minus 51-52 us); it prints code, code_normal, done_us, zt_ohm, zt_err_pct and
+* clock_shift_pct, and fails if DONE never rose or a bit is undecided
 wrdata trim_wave.txt v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT)
 .endc
 .end

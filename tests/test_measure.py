@@ -255,18 +255,21 @@ def test_complex_table_garbled(tmp_path):
 
 # --- trim --------------------------------------------------------------------------------------
 
-def trim_table(code=157, coden=None, t_done=32.5e-6, v_dark=1.0, v_lit=2.0, vddd=1.2):
+def trim_table(code=157, coden=None, t_done=32.5e-6, v_dark=1.0, v_lit=2.0, vddd=1.2, v_lit_run=None):
     """A trim run as the deck writes it: DONE at t_done, CODE_OUT = code from DONE on, the fused
-    code on D from 36 us, VOUT v_dark to 39 us then v_lit (a 50 ns edge)."""
+    code on D from 36 us, VOUT v_dark to 39 us then v_lit (a 50 ns edge); from 46 us (clock
+    running) v_lit_run, and v_dark again from 49 us."""
     coden = code if coden is None else coden
-    t = [i * 20e-9 for i in range(45 * 50 + 1)]
+    v_lit_run = v_lit if v_lit_run is None else v_lit_run
+    t = [i * 20e-9 for i in range(52 * 50 + 1)]
     tab = {"time": t, "v(vddd)": [vddd] * len(t),
            "v(done)": [vddd if x >= t_done else 0.0 for x in t]}
     for k in range(8):
         tab[f"v(co{k})"] = [vddd * ((code >> k) & 1) if x >= t_done else 0.0 for x in t]
         tab[f"v(d{k})"] = [vddd * ((coden >> k) & 1) if x >= 36e-6 else 0.0 for x in t]
-    tab["v(vout)"] = [v_dark if x < 39e-6 else v_lit if x > 39.05e-6 else
-                      v_dark + (v_lit - v_dark) * (x - 39e-6) / 50e-9 for x in t]
+    tab["v(vout)"] = [v_dark if x < 39e-6 or x > 49e-6 else v_lit_run if x > 46e-6 else
+                      v_lit if x > 39.05e-6 else v_dark + (v_lit - v_dark) * (x - 39e-6) / 50e-9
+                      for x in t]
     return tab
 
 
@@ -279,6 +282,16 @@ def test_trim_known_answer():
     # a Zt of 5 kOhm (half) reads -50 %, and a VOUT that falls reads negative
     assert dict(measure.trim_figures(trim_table(v_lit=1.5)))["zt_err_pct"] == pytest.approx(-50)
     assert dict(measure.trim_figures(trim_table(v_lit=0.5)))["zt_err_pct"] == pytest.approx(-150)
+
+
+def test_trim_clock_shift():
+    # the chord with the clock running 1 % larger, then 1 % smaller: +1 % and -1 %
+    up = dict(measure.trim_figures(trim_table(v_lit=2.0, v_lit_run=2.01)))
+    dn = dict(measure.trim_figures(trim_table(v_lit=2.0, v_lit_run=1.99)))
+    assert up["clock_shift_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert dn["clock_shift_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert up["zt_clock_running_ohm"] == pytest.approx(10100, abs=0.01)
+    assert up["code_clock_running"] == 157
 
 
 def test_trim_bit_order_and_two_codes():
