@@ -264,9 +264,23 @@ def trim_table(code=157, coden=None, t_done=32.5e-6, v_dark=1.0, v_lit=2.0, vddd
     t = [i * 20e-9 for i in range(52 * 50 + 1)]
     tab = {"time": t, "v(vddd)": [vddd] * len(t),
            "v(done)": [vddd if x >= t_done else 0.0 for x in t]}
+    # the search on D: trial k set at 9.5 + 3 (7 - k) us, kept if the final code has bit k
+    def d_code(x):
+        if x >= 35e-6:
+            return coden
+        c = 0
+        for k in range(7, -1, -1):
+            t0 = (9.5 + 3 * (7 - k)) * 1e-6
+            if x < t0:
+                return c
+            if x < t0 + 3e-6:
+                return c | (1 << k)
+            c |= code & (1 << k)
+        return c
+    dc = [d_code(x) for x in t]
     for k in range(8):
         tab[f"v(co{k})"] = [vddd * ((code >> k) & 1) if x >= t_done else 0.0 for x in t]
-        tab[f"v(d{k})"] = [vddd * ((coden >> k) & 1) if x >= 36e-6 else 0.0 for x in t]
+        tab[f"v(d{k})"] = [vddd * ((c >> k) & 1) for c in dc]
     tab["v(vout)"] = [v_dark if x < 39e-6 or x > 49e-6 else v_lit_run if x > 46e-6 else
                       v_lit if x > 39.05e-6 else v_dark + (v_lit - v_dark) * (x - 39e-6) / 50e-9
                       for x in t]
@@ -282,6 +296,22 @@ def test_trim_known_answer():
     # a Zt of 5 kOhm (half) reads -50 %, and a VOUT that falls reads negative
     assert dict(measure.trim_figures(trim_table(v_lit=1.5)))["zt_err_pct"] == pytest.approx(-50)
     assert dict(measure.trim_figures(trim_table(v_lit=0.5)))["zt_err_pct"] == pytest.approx(-150)
+
+
+def test_trim_decision_settling():
+    assert dict(measure.trim_figures(trim_table()))["decision_settle_mv"] == pytest.approx(0)
+    # VOUT 3 mV away from its settled value at the decision of the bit-4 trial (set at 18.5 us)
+    tab = trim_table()
+    tab["v(vout)"] = [v + (3e-3 if 18.6e-6 < x < 19.6e-6 else 0) for x, v in zip(tab["time"], tab["v(vout)"])]
+    assert dict(measure.trim_figures(tab))["decision_settle_mv"] == pytest.approx(3.0, abs=1e-6)
+    # a search that made only seven trials fails
+    tab = trim_table()
+    for k in range(8):
+        col = tab[f"v(d{k})"]
+        tab[f"v(d{k})"] = [col[i] if x < 30.5e-6 or x >= 35e-6 else col[int(30.4e-6 / 20e-9)]
+                           for i, x in enumerate(tab["time"])]
+    with pytest.raises(ValueError):
+        measure.trim_figures(tab)
 
 
 def test_trim_clock_shift():
