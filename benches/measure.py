@@ -322,17 +322,14 @@ def trim_figures(tab, path="trim_wave.txt"):
             ("zt_clock_running_ohm", zt_run), ("clock_shift_pct", (zt_run / zt - 1) * 100)]
 
 
-def decision_settling(t, d_cols, vout, vddd, t_from=1e-6, t_to=34e-6):
-    """R6: how far VOUT at each of the search's decisions lies from its settled value, in mV.
+def search_trials(t, d_cols, vddd, t_from=1e-6, t_to=34e-6):
+    """The start times of the search's eight trials, seen on D.
 
     The code on D is read at every whole microsecond (mid-way between the 1 MHz clock's rising
     edges at 0.5 us + n us, where the code lines move); a trial starts at the edge before the first
-    reading with its code; the comparator is sampled one clock later (rtl/alnorm_ctrl.sv), and the
-    trial's settled value is VOUT 20 ns before its third edge, when the next trial is set. Returns
-    the largest |VOUT(decision) - VOUT(settled)| over the eight trials; ValueError unless D shows
-    exactly the eight trials (bit k set, the bits below it clear), and at most the final clearing
-    of bit 0 after them."""
-    starts, changes, last = [], [], None
+    reading with its code. ValueError unless D shows exactly the eight trials (bit k set, the bits
+    below it clear, MSB first), and at most the final clearing of bit 0 after them."""
+    changes, last = [], None
     n = int(round(t_from * 1e6))
     while n * 1e-6 <= t_to:
         code = decode([value_at(t, d, n * 1e-6) for d in d_cols], vddd)
@@ -340,21 +337,35 @@ def decision_settling(t, d_cols, vout, vddd, t_from=1e-6, t_to=34e-6):
             changes.append((n * 1e-6 - 0.5e-6, last, code))
         last = code
         n += 1
-    # each trial sets one bit, MSB first; the last decision may clear bit 0 (no trial)
     if len(changes) == 9 and changes[8][2] == changes[8][1] & ~1 and changes[8][1] & 1:
         changes = changes[:8]
-    for i, (t0, _, code) in enumerate(changes):
+    if len(changes) != 8:
+        raise ValueError(f"{len(changes)} trials seen on D during the search, not 8")
+    for i, (_, _, code) in enumerate(changes):
         if not code & (1 << (7 - i)) or code & ((1 << (7 - i)) - 1):
             raise ValueError(f"change {i + 1} on D ({code}) is not the trial of bit {7 - i}")
-        starts.append(t0)
-    if len(starts) != 8:
-        raise ValueError(f"{len(starts)} trials seen on D during the search, not 8")
+    return [c[0] for c in changes]
+
+
+def decision_settling(t, d_cols, vout, vddd):
+    """R6: the largest |VOUT(decision) - VOUT(settled)| over the eight trials, in mV. The comparator
+    is sampled one clock after a trial starts (rtl/alnorm_ctrl.sv); the trial's settled value is
+    VOUT 20 ns before its third edge, when the next trial is set."""
     worst = 0.0
-    for t0 in starts:
+    for t0 in search_trials(t, d_cols, vddd):
         v_dec = value_at(t, vout, t0 + 1e-6 - 5e-9)
         v_set = value_at(t, vout, t0 + 3e-6 - 20e-9)
         worst = max(worst, abs(v_dec - v_set))
     return worst * 1e3
+
+
+def last_decision(tab, path="trim_wave.txt"):
+    """(VOUT, VREF) at the comparator's sampling of the last trial (bit 0), in V (R5)."""
+    t = column(tab, "time", path)
+    vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
+    t0 = search_trials(t, [column(tab, f"v(d{k})", path) for k in range(8)], vddd)[-1]
+    at = t0 + 1e-6 - 5e-9
+    return value_at(t, column(tab, "v(vout)", path), at), value_at(t, column(tab, "v(vref)", path), at)
 
 
 def trim(folder):

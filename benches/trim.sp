@@ -22,7 +22,9 @@ VCMS vcm_src 0 1.0
 RCM vcm_src VCM 100
 CCM VCM 0 10n
 * tester: VREF = VCM + 1.0 V through 50 Ohm, 20 pF of cable and pad
-VREFS vref_src 0 2.0
+* vref_ofs: an offset of the tester's reference, 0 here; the trim_vref bench sets it (R5)
+.param vref_ofs = 0
+VREFS vref_src 0 {2.0 + vref_ofs}
 RREF vref_src VREF 50
 CREF VREF 0 20p
 * tester force: 100 uA sink at ITEST with 20 pF of probe and pad (R6); 1 GOhm when idle
@@ -79,13 +81,13 @@ CD0 D0 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
+save VOUT VREF VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
 tran 5n 52u 0 20n
 * the post script `python3 benches/measure.py trim` reads this table: the code read by the tester
 * from CODE_OUT at 34 us, the code on D in normal mode at 44 us (the fuse), DONE's time and the
 * chord (VOUT averaged 44-45 us minus 38-39 us) / 100 uA, and the chord with the clock running
 * (47-48 us minus 51-52 us); it prints code, code_normal, done_us, zt_ohm, zt_err_pct and
 * clock_shift_pct, and fails if DONE never rose or a bit is undecided
-wrdata trim_wave.txt v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT)
+wrdata trim_wave.txt v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT) v(VREF)
 .endc
 .end

@@ -284,6 +284,7 @@ def trim_table(code=157, coden=None, t_done=32.5e-6, v_dark=1.0, v_lit=2.0, vddd
     tab["v(vout)"] = [v_dark if x < 39e-6 or x > 49e-6 else v_lit_run if x > 46e-6 else
                       v_lit if x > 39.05e-6 else v_dark + (v_lit - v_dark) * (x - 39e-6) / 50e-9
                       for x in t]
+    tab["v(vref)"] = [2.0] * len(t)
     return tab
 
 
@@ -441,3 +442,27 @@ def test_bandwidth_garbled():
         measure.bandwidth([1e4, 1e3], [1 + 0j, 0.1 + 0j])          # frequency falls
     with pytest.raises(ValueError):
         measure.ac_bench("/nonexistent")
+
+
+# --- trim_vref (R5) ----------------------------------------------------------------------------
+
+_spec_v = importlib.util.spec_from_file_location(
+    "trim_vref", os.path.join(os.path.dirname(__file__), "..", "benches", "trim_vref.py"))
+trim_vref = importlib.util.module_from_spec(_spec_v)
+_spec_v.loader.exec_module(trim_vref)
+
+
+def test_last_decision_and_offset():
+    tab = trim_table(v_dark=1.9987)
+    vout, vref = measure.last_decision(tab)
+    assert (vout, vref) == (pytest.approx(1.9987), pytest.approx(2.0))
+    # VOUT - VREF = -1.3 mV now; to make it +0.5 mV, VREF moves down by 1.8 mV, and to -0.5 mV by 0.8
+    assert trim_vref.vref_offset(vout, vref, 0.5e-3) == pytest.approx(-1.8e-3)
+    assert trim_vref.vref_offset(vout, vref, -0.5e-3) == pytest.approx(-0.8e-3)
+    assert trim_vref.vref_offset(vout, vref, 0.0, ofs_now=1e-3) == pytest.approx(-0.3e-3)
+
+
+def test_with_offset_needs_its_line():
+    assert ".param vref_ofs = -0.0018" in trim_vref.with_offset(".param vref_ofs = 0\nX\n", -1.8e-3)
+    with pytest.raises(ValueError):
+        trim_vref.with_offset("no such line\n", 1e-3)
