@@ -148,17 +148,34 @@ def range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda, target=10e3):
     return figs
 
 
+def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
+    """R2: the largest |R(k) at 100 uA / R(k) at 50 uA - 1| in % over the given codes."""
+    worst = 0.0
+    for k in codes:
+        r100 = (v_lit[k] - v_dark[k]) / I_TEST
+        r50 = (v_half[k] - v_dark[k]) / (I_TEST / 2)
+        if r100 <= 0 or r50 <= 0:
+            raise ValueError(f"code {k}: a transimpedance is not positive")
+        worst = max(worst, abs(r100 / r50 - 1) * 100)
+    return worst
+
+
 def range_bench(folder):
     dark = read_table(os.path.join(folder, "range_dark.txt"))
     lit = read_table(os.path.join(folder, "range_lit.txt"))
+    half = read_table(os.path.join(folder, "range_half.txt"))
     sup = read_table(os.path.join(folder, "range_vdda.txt"))
-    for name, tab in (("range_dark.txt", dark), ("range_lit.txt", lit)):
+    for name, tab in (("range_dark.txt", dark), ("range_lit.txt", lit), ("range_half.txt", half)):
         codes = column(tab, "v-sweep", name)
         if [round(c) for c in codes] != list(range(256)):
             raise ValueError(f"{name}: the sweep is not the codes 0..255")
-    return range_figures(column(dark, "vout", "range_dark.txt"), column(lit, "vout", "range_lit.txt"),
+    figs = range_figures(column(dark, "vout", "range_dark.txt"), column(lit, "vout", "range_lit.txt"),
                          column(dark, "vg", "range_dark.txt"), column(lit, "vg", "range_lit.txt"),
                          column(sup, "vdda_v", "range_vdda.txt")[0])
+    figs.append(("r_50_100_max_pct", current_shift_pct(column(dark, "vout", "range_dark.txt"),
+                                                       column(lit, "vout", "range_lit.txt"),
+                                                       column(half, "vout", "range_half.txt"))))
+    return figs
 
 
 # ---------------------------------------------------------------------------------------------

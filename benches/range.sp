@@ -7,7 +7,9 @@ Alnorm range: transimpedance at every code, 0 and 100 uA, with the virtual-groun
 * step_max_pct = max |R(k+1) - R(k)| / R(k) * 100 over k = 0..254.
 * The deck writes its tables (range_vdda.txt, range_dark.txt, range_lit.txt); the post script
 * `python3 benches/measure.py range` computes and prints the figures, and code_10k, the highest
-* code whose R is still above 10 kOhm, where the search should land (R8).
+* code whose R is still above 10 kOhm, where the search should land (R8), and r_50_100_max_pct,
+* the largest |R(k) at 100 uA / R(k) at 50 uA - 1| over codes 0..100 (R2: a code near clipping
+* shows there first).
 .include benches/lib/normal_mode.spice
 IPD IIN 0 0
 
@@ -28,5 +30,10 @@ dc vcode 0 255 1
 let vout = v(VOUT)
 let vg = v(IIN) - v(VCM)
 wrdata range_lit.txt vout vg
+alter ipd dc = 50u
+dc vcode 0 255 1
+let vout = v(VOUT)
+let vg = v(IIN) - v(VCM)
+wrdata range_half.txt vout vg
 .endc
 .end

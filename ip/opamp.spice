@@ -1,10 +1,14 @@
 * opamp: two-stage Miller op-amp of the Alnorm TIA (sg13_hv MOS, VDDA 3.0-3.6 V)
-* PMOS input pair (input common mode 1.0 V), NMOS mirror load, NMOS common-source
-* second stage with a PMOS current-source load, Miller cap_cmim with an rppd nulling resistor.
+* PMOS input pair (input common mode 1.0 V), NMOS mirror load, NMOS common-source second stage
+* with a PMOS current-source load, Miller cap_cmim with an rppd lead resistor.
+* Budget (architecture, "Blocks and ports"): GBW >= 100 MHz tt, >= 70 MHz slow; A0 >= 70 dB; out to
+* 2.75 V at 3.0 V sourcing 150 uA; sigma(Vos) <= 0.7 mV, systematic <= 0.5 mV; en <= 6 nV/rtHz.
 * IB: 10 uA sourced by the bias block into the diode XMB1; everything is mirrored from it.
-* Currents at tt: first stage 250 uA, second stage 750 uA, PMOS-gate bias branch 25 uA.
-* Systematic offset: XM6/XM4 = 6 and XM7/XM5 = 3 (same L, same current density), so the
-* second stage sits balanced at the mirror's diode voltage.
+* Currents at tt (schematic, operating point in the TIA): first stage 407 uA, second stage 836 uA,
+* PMOS-gate bias branch 25 uA; 1.27 mA in all (opamp_ol.sp idd_opamp_ua, tt).
+* The TIA's loop crosses over at 27-48 MHz (loop.sp, five corners, schematic) with a feedback
+* factor of about 0.2 (Cf over the summing node's 4 pF): the op-amp's own phase there sets the
+* loop's phase margin at code 255 (R1), so p2 is answered by a lead zero (XRZ) below it.
 .subckt opamp INP INN OUT IB VDDA VSS
 * --- bias: IB -> NMOS diode, x2.5 copy into the PMOS-gate diode (pgate)
 * NMOS diode for IB: 2 x 4u/2u, about 0.8 V at 10 uA (the bias expects 0.6-1.2 V)
@@ -14,25 +18,40 @@ XMB1B IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMB2 pgate IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=5
 * PMOS diode, 2 units of 10u/0.5u at 12.5 uA each: the unit current density of XM5 and XM7
 XMB3 pgate pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=2
-* --- first stage (250 uA)
-* tail: 20 units = 250 uA; its drain sits near 1.7-1.9 V, leaving > 1 V across it
-XM5 tail pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=20
-* input pair: 400u/1u each at 125 uA, weak inversion (gm/Id ~ 16): gm1 ~ 2 mS for en < 6 nV/rtHz
-* at 125 C; L = 1u for rout (first-stage gain) and area (sigma Vos, flicker). Body tied to tail.
-XM1 d1 INN tail tail sg13_hv_pmos w=10u l=1u ng=1 m=40
-XM2 out1 INP tail tail sg13_hv_pmos w=10u l=1u ng=1 m=40
-* mirror load: 4 x 10u/0.5u at 125 uA (gm/Id ~ 9, Vgs ~ 0.75 V); halves drawn separately
-XM3 d1 d1 VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=4
-XM4 out1 d1 VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=4
-* --- second stage (750 uA)
-* driver: 24 units = 6 x XM4 at the same density: gm6 ~ 7.5 mS, p2 well above GBW
-XM6 OUT out1 VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=24
-* load: 60 units = 3 x XM5 = 750 uA; wide for headroom: |Vdsat| ~ 0.19 V (out to 2.75 V at 3.0 V)
+* --- first stage (407 uA at tt)
+* tail: 30 units = 375 uA nominal (407 uA with its drain at 1.76 V); > 1 V across it.
+* Sized for gm1 (GBW, en at 125 C), not for the 1.0 mA plan: the IP draws 1.30 mA (supply.sp, tt)
+XM5 tail pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=30
+* input pair: 400u/0.7u each at 204 uA, gm/Id ~ 11, gm1 = 2.2 mS: GBW = gm1/(2 pi Cc) ~ 145 MHz
+* and en 5.0 nV/rtHz at tt. L = 0.7u, not 1u: Cgg 0.77 pF, not 1.1 pF, on the summing node (the
+* loop's feedback factor); 280 um2 each: sigma(Vt) 0.27 mV (Avt 4.5 mV um). Body tied to tail.
+XM1 d1 INN tail tail sg13_hv_pmos w=10u l=0.7u ng=1 m=40
+XM2 out1 INP tail tail sg13_hv_pmos w=10u l=0.7u ng=1 m=40
+* mirror load: 10 x 10u/2u each (200 um2, sigma(Vt) 0.5 mV, Avt 7 mV um), gm/Id ~ 6.5: gm4 = 0.6
+* gm1, so its noise and offset count 0.6 times; gds 8 uS: first-stage gain ~ 170 (A0 >= 70 dB).
+* Halves drawn separately.
+XM3 d1 d1 VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=10
+XM4 out1 d1 VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=10
+* --- second stage (836 uA at tt)
+* driver: 16 x 10u/0.7u, near weak inversion: gm6 = 6.2 mS with Cgg 0.30 pF on out1 (p2); L 0.7u,
+* not 0.5u, halves gds6 (90 uS against the 7.75 kOhm load's 129 uS) for A0. Its Vgs at 836 uA is
+* the mirror's diode voltage within 2 mV (out1 0.885 V, d1 0.887 V): systematic offset within
+* +-0.09 mV at every corner (opamp_ol.sp, schematic)
+XM6 OUT out1 VSS VSS sg13_hv_nmos w=10u l=0.7u ng=1 m=16
+* load: 60 units = 3 x XM5 = 750 uA nominal; wide for headroom: |Vdsat| ~ 0.18 V (out to 2.98 V
+* at 3.0 V sourcing 155 uA, opamp_ol.sp slow_cold and slow_hot, schematic)
 XM7 OUT pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=60
 * --- Miller compensation
-* nulling resistor: rppd 2u x 2u (~ 1 sq, about 300 Ohm with heads) > 1/gm6: zero moved to the LHP
-XRZ out1 cz VSS rppd w=2u l=2u b=0
-* Miller cap: 40u x 40u cmim = 2.4 pF: GBW = gm1/(2 pi Cc) ~ 110 MHz at tt
+* lead resistor: rppd 2u x 10u (5 sq x 260 Ohm + heads ~ 1.4 kOhm) >> 1/gm6 = 160 Ohm: its LHP
+* zero 1/(2 pi Cc (Rz - 1/gm6)) ~ 50 MHz gives back the phase of p2 at the loop's crossover (the
+* op-amp leads by 6-14 deg at 35 MHz, opamp_ol.sp lag_35mhz_deg); the pole Rz*C(out1) sits near
+* 400 MHz, where the TIA's loop gain is below 0.11 (gain margin >= 19.5 dB, phase -180 deg at
+* 420-550 MHz: loop.sp's loop gain at tt, slow_cold, fast_cold, fast_hot, schematic).
+* rppd tracks the bias's rppd, so gm6*Rz holds over the corners.
+* Not unity-gain stable alone (opamp_ol.sp pm_unity_deg 19-37 deg): it is made for the TIA's
+* feedback factor of <= 0.3 at high frequency (Cf against the photodiode), in both modes.
+XRZ out1 cz VSS rppd w=2u l=10u b=0
+* Miller cap: 40u x 40u cmim = 2.4 pF: GBW 135 MHz tt, 100 MHz slow_hot (opamp_ol.sp, schematic)
 XCC cz OUT cap_cmim w=40u l=40u
 * estimated wire loads, removed once drawn
 CW_out1 out1 VSS 20f

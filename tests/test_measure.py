@@ -466,3 +466,21 @@ def test_with_offset_needs_its_line():
     assert ".param vref_ofs = -0.0018" in trim_vref.with_offset(".param vref_ofs = 0\nX\n", -1.8e-3)
     with pytest.raises(ValueError):
         trim_vref.with_offset("no such line\n", 1e-3)
+
+
+def test_current_shift_known_answer_and_worst():
+    r, dark, lit, zero = linear_range()
+    half = [1.0 + 50e-6 * x for x in r]
+    assert measure.current_shift_pct(dark, lit, half) == pytest.approx(0, abs=1e-9)
+    # code 30 reads 1 % low at 100 uA (clipping), code 70 0.5 % high: 1 % either way round
+    for a, b in ((30, 70), (70, 30)):
+        lit2 = list(lit)
+        lit2[a] = 1.0 + 100e-6 * r[a] * 0.99
+        lit2[b] = 1.0 + 100e-6 * r[b] * 1.005
+        assert measure.current_shift_pct(dark, lit2, half) == pytest.approx(1.0, abs=1e-6)
+    # a code past 100 is not counted
+    lit3 = list(lit)
+    lit3[200] = 1.0 + 100e-6 * r[200] * 0.9
+    assert measure.current_shift_pct(dark, lit3, half) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.current_shift_pct(dark, dark, half)

@@ -1,4 +1,8 @@
-* tia_loop: closed-loop bandwidth and loop phase margin of the op-amp in the TIA (fixed kit feedback resistor, Cf, 2 pF photodiode, 1.3 pF at VOUT)
+* tia_loop: closed-loop bandwidth and loop phase margin of the op-amp in the TIA (kit rhigh + rsil feedback resistor, Cf, 2 pF photodiode, 1.4 pF at VOUT)
+* The op-amp and the bias alone in the TIA's feedback, with the matrix replaced by one rhigh + rsil
+* resistor of the same nominal value at code 0 (13.6 kOhm) and code 255 (7.75 kOhm); the corner's sheet
+* values move it as they move the matrix (6.2 to 16.7 kOhm). The matrix's 1.4 pF is put half at
+* each end. Prints, per case: r_kohm, bw_mhz (-3 dB of Zt) and pm_deg (Tian's method at INN).
 * supply from the corner through 1 Ohm
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
@@ -8,76 +12,69 @@ XDCMP ib2 ib2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=2
 * VCM reference through a real source resistance, decoupled as on chip
 VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
-CCM vcm 0 10p
+CCM vcm 0 10n
 XDUT vcm inn out ib1 vdda 0 opamp
 * loop break for Tian's method at the op-amp's INN: probe source (+ at INN) and injection into INN
 VPRB inn sumj dc 0 ac 0
 IPRB 0 inn dc 0 ac 0
-* summing node: photodiode 2 pF and its signal current (AC 1 A for the transimpedance)
+* summing node: photodiode 2 pF, the matrix's A half 0.7 pF, wire 40 fF; signal current IPD
 CPD sumj 0 2p
+CMATA sumj 0 0.7p
+CWS sumj 0 40f
 IPD sumj 0 dc 0 ac 0
-* feedback: rhigh in series with rsil in the ratio that cancels their first-order drifts
-* (-2300 and +3100 ppm/K), lengths from the corner's sheet resistances so that R = rfb
-* at every corner; Cf a kit cap_cmim (0.9 pF: 24.5 um square)
-.param rfb=7.8k cfw=24.5u
-.param rh_part={0.574*rfb} rs_part={0.426*rfb}
-XRH out fbm 0 rhigh w=1u l={(rh_part-160)*0.92e-6/rsh_rhigh} b=0
-XRS fbm sumj 0 rsil w=4u l={(rs_part-2.3)*4.02e-6/rsh_rsil} b=0
-XCF out sumj cap_cmim w={cfw} l={cfw}
-* loads at VOUT: next stage 1 pF, comparator input 0.3 pF
+* feedback: rhigh in series with rsil, R_rsil/R_rhigh = 0.719 at 27 C as in the matrix (their
+* first-order drifts, -2300 and +3100 ppm/K, cancel); rhigh 1 um wide (0.96 um effective), 1360
+* Ohm/sq at tt, two heads of 80 Ohm; rsil 1 um wide, 7.0 Ohm/sq. r_kohm prints what it came to.
+.param rfb=7.75k
+XRH out fbm 0 rhigh w=1u l={(0.582*rfb-160)*0.96e-6/1360} b=0
+XRS fbm sumj 0 rsil w=1u l={0.418*rfb*1e-6/7.0} b=0
+* Cf: kit cap_cmim as in the top (24.4 um square, 0.9 pF)
+XCF out sumj cap_cmim w=24.4u l=24.4u
+* loads at VOUT: next stage 1 pF, comparator input 0.4 pF, the matrix's B half 0.7 pF, wire 40 fF
 CNEXT out 0 1p
-CCMP out 0 0.3p
+CCMP out 0 0.4p
+CMATB out 0 0.7p
+CWO out 0 40f
 .control
-let rlist = vector(4)
-let rlist[0] = 6.2e3
-let rlist[1] = 7.8e3
-let rlist[2] = 13.6e3
-let rlist[3] = 16.7e3
-let idx = 0
-foreach tag r6k2 r7k8 r13k6 r16k7
-  let rv = const.rlist[const.idx]
-  alterparam rfb = $&rv
-  let const.idx = const.idx + 1
+foreach rv 13.6e3 7.75e3
+  alterparam rfb = $rv
   reset
   * transimpedance: the photodiode current alone
-  alter IPD acmag=1
-  alter VPRB acmag=0
-  alter IPRB acmag=0
-  ac dec 40 1k 1g
-  let zt = vdb(out)
-  meas ac zt0 find zt at=10k
-  let zt3 = zt0 - 3
-  meas ac bw when zt=zt3 fall=1
-  meas ac ztpk max zt
-  let rk = 10^(zt0/20)/1000
-  let bwm = bw/1e6
-  let pk = ztpk - zt0
-  echo "case $tag"
-  echo "{$tag}_r_kohm = $&rk"
-  echo "{$tag}_bw_mhz = $&bwm"
-  echo "{$tag}_peak_db = $&pk"
+  alter @ipd[acmag] = 1
+  alter @vprb[acmag] = 0
+  alter @iprb[acmag] = 0
+  ac dec 40 10k 1g
+  let zt = mag(v(out))
+  let z0 = zt[0]
+  let zbw = z0 / sqrt(2)
+  meas ac fbw when zt=zbw fall=1
+  let r_kohm = z0 / 1k
+  let bw_mhz = fbw / 1e6
+  echo "rnom = $rv"
+  echo "r_kohm = $&r_kohm"
+  echo "bw_mhz = $&bw_mhz"
   * Tian: voltage injection, then current injection, at INN
-  alter IPD acmag=0
-  alter VPRB acmag=1
-  ac dec 40 1k 1g
+  alter @ipd[acmag] = 0
+  alter @vprb[acmag] = 1
+  ac dec 40 10k 1g
   set pv = $curplot
-  alter VPRB acmag=0
-  alter IPRB acmag=1
-  ac dec 40 1k 1g
-  set pi = $curplot
+  alter @vprb[acmag] = 0
+  alter @iprb[acmag] = 1
+  ac dec 40 10k 1g
+  set pc = $curplot
   let vy1 = {$pv}.v(inn)
   let iv1 = {$pv}.i(vprb)
-  let vy2 = {$pi}.v(inn)
-  let iv2 = {$pi}.i(vprb)
+  let vy2 = {$pc}.v(inn)
+  let iv2 = {$pc}.i(vprb)
   let tl = -1/(1-1/(2*(iv1*vy2-vy1*iv2)+vy1+iv2))
-  let tdb = db(tl)
+  let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
-  meas ac fc when tdb=0
-  meas ac phc find tph when tdb=0
-  let pm = 180 + phc
-  let fcm = fc/1e6
-  echo "{$tag}_fc_mhz = $&fcm"
-  echo "{$tag}_pm_deg = $&pm"
+  meas ac fc when tmag=1 fall=1
+  meas ac phc find tph at=fc
+  let pm_deg = 180 + phc
+  let ugf_mhz = fc / 1e6
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
 end
 .endc
 .end

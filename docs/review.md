@@ -8,7 +8,7 @@ plan (S1, S2), with the test or run of this project that covers it, and what is 
 | # | finding | test or run here | state |
 |---|---|---|---|
 | R1 | fixed Cf against PM at code 255 and BW at code 0 | `loop` at codes 0 and 255 at all five corners, comparator connected (unpowered in normal mode); `ac` at codes 0 and 255 at all five corners, slow_cold and slow_hot included | `ac` meets 10 MHz at every corner; `pm` unmet at code 255 (pending, with its value). A Cf sweep on the schematic and the D7-switched Cf option: not run yet |
-| R2 | op-amp output ceiling hides clipped codes in the step figure | `range` checks the virtual ground (2 mV) and VOUT below VDDA - 0.25 V at every code and both currents, prints `clipped_codes` and no step figure when one clips; run at all five corners | clipped_codes = 0 at every corner. R(k) at 100 uA against 50 uA for codes 0..100 and the op-amp swing bench at ss 3.0 V: not run yet (pending) |
+| R2 | op-amp output ceiling hides clipped codes in the step figure | `range` checks the virtual ground (2 mV) and VOUT below VDDA - 0.25 V at every code and both currents, prints `clipped_codes` and no step figure when one clips, and prints `r_50_100_max_pct`, R(k) at 100 uA against 50 uA over codes 0..100; run at all five corners | clipped_codes = 0 at every corner (signoff run); r_50_100_max_pct 0.18 % at tt, 0.28 % at slow_cold (sim, schematic). The op-amp swing bench at ss 3.0 V: not run yet (pending) |
 | R3 | start-up bench passes with the start-up device removed | `startup`: forced zero-current state by .ic with VDDA up, 1 us and 1 ms ramps, at all five corners; planted fault `no_startup` (tests/faults/no_startup.patch, start-up injector left out) must fail the `startup` row | fault caught at tt by sim (forced case 20 us = run length); in CI the fault runs at every corner. The start-up leg's leftover current is not printed yet (pending) |
 | R4 | normal mode depends on clock and reset | logic: combinational `code = test_en ? sar : trim_in` (rtl/alnorm_ctrl.sv); tests/rtl/ctrl_tb.sv checks trim_in = 0xA5 with the clock static and rst_n low and high; planted fault `registered_trim` must fail that test; `trim` stops the clock and holds rst_n low before the chord, then runs the chord again with the clock running and rst_n high (row `trim_clock` of signoff/alnorm.toml, `trim.clock_shift_pct` within +-0.05 %) | met: code_normal = code; clock_shift_pct -6e-7 % at tt (sim, schematic) |
 | R5 | comparator undecided at the last clock edges | cmp through a two-flop synchroniser; bridges with one threshold (VDDD/2); ctrl_tb runs a search with cmp toggling at every sampling edge and checks a known code next to the target; the `trim_vref` command bench (benches/trim_vref.py) runs the search again with VREF moved so that the last difference is 0, +0.05, -0.05, +0.5 and -0.5 mV (row `trim_vref` of signoff/alnorm.toml, at tt) | tt (sim, schematic): codes 157, 157, 156, 157, 156, every code line decided, zt_err_pct +0.02 to +0.25 % |
