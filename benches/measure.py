@@ -118,7 +118,8 @@ def startup(folder):
 # ---------------------------------------------------------------------------------------------
 # range (R2): every code at 0 and 100 uA, with the virtual-ground guard
 
-GUARD_V = 2e-3       # the summing node within 2 mV of VCM
+GUARD_V = 2e-3       # the summing node moves less than 2 mV from dark to 100 uA
+OFFSET_V = 20e-3     # and sits within 20 mV of VCM dark (the op-amp's offset is a few mV)
 HEADROOM_V = 0.25    # VOUT below VDDA - 0.25 V
 I_TEST = 100e-6
 
@@ -126,7 +127,10 @@ I_TEST = 100e-6
 def range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda, target=10e3):
     """Figures of the range bench from per-code tables (index = code, 0..255).
 
-    v_dark, v_lit: VOUT at 0 and 100 uA; vg_dark, vg_lit: V(IIN) - V(VCM). Returns a list of
+    v_dark, v_lit: VOUT at 0 and 100 uA; vg_dark, vg_lit: V(IIN) - V(VCM). A code clips when its
+    summing node moves more than GUARD_V between the two currents (the op-amp's offset, which
+    does not move, is not a clip), sits more than OFFSET_V off VCM dark, or VOUT at 100 uA is above
+    VDDA - HEADROOM_V. Returns a list of
     (name, value): r0_kohm, r255_kohm, cover_low_pct, cover_high_pct, code_10k, clipped_codes,
     and step_max_pct only when no code clips (a missing figure fails its row)."""
     n = len(v_dark)
@@ -136,8 +140,8 @@ def range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda, target=10e3):
     if any(x <= 0 for x in r):
         raise ValueError("a code has a transimpedance that is not positive")
     top = vdda - HEADROOM_V
-    clipped = sum(1 for k in range(n) if abs(vg_dark[k]) > GUARD_V or abs(vg_lit[k]) > GUARD_V
-                  or v_lit[k] > top)
+    clipped = sum(1 for k in range(n) if abs(vg_lit[k] - vg_dark[k]) > GUARD_V
+                  or abs(vg_dark[k]) > OFFSET_V or v_lit[k] > top)
     above = [k for k in range(n) if r[k] > target]
     code_10k = max(above) if above else -1
     figs = [("r0_kohm", r[0] / 1e3), ("r255_kohm", r[255] / 1e3),

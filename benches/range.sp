@@ -1,6 +1,7 @@
 Alnorm range: transimpedance at every code, 0 and 100 uA, with the virtual-ground guard (R2)
 * Normal mode, DC sweeps of the code 0..255, dark and at 100 uA. R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA.
-* Guard: at every code and both currents the summing node must stay within 2 mV of VCM and VOUT
+* Guard: at every code the summing node must move less than 2 mV from dark to 100 uA (and sit
+* within 20 mV of VCM dark: the op-amp's offset is a few mV and does not move), and VOUT stay
 * below VDDA - 0.25 V; if any code clips (op-amp out of its range) the step figure is not printed
 * (a missing figure fails its row), and clipped_codes says how many codes clipped.
 * cover_low_pct = (1 - 10k / R(0)) * 100; cover_high_pct = (10k / R(255) - 1) * 100;

@@ -25,13 +25,15 @@ XM5 tail pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=30
 * input pair: 400u/0.7u each at 204 uA, gm/Id ~ 11, gm1 = 2.2 mS: GBW = gm1/(2 pi Cc) ~ 145 MHz
 * and en 5.0 nV/rtHz at tt. L = 0.7u, not 1u: Cgg 0.77 pF, not 1.1 pF, on the summing node (the
 * loop's feedback factor); 280 um2 each: sigma(Vt) 0.27 mV (Avt 4.5 mV um). Body tied to tail.
-XM1 d1 INN tail tail sg13_hv_pmos w=10u l=0.7u ng=1 m=40
-XM2 out1 INP tail tail sg13_hv_pmos w=10u l=0.7u ng=1 m=40
+* One instance of 40 fingers each (ng), not m copies: copies made with m share one mismatch draw
+* of a single 10u x 0.7u unit (sigma(Vos) 1.31 mV in 10 samples; 0.73 mV with ng, opamp_ol, tt).
+XM1 d1 INN tail tail sg13_hv_pmos w=400u l=0.7u ng=40
+XM2 out1 INP tail tail sg13_hv_pmos w=400u l=0.7u ng=40
 * mirror load: 10 x 10u/2u each (200 um2, sigma(Vt) 0.5 mV, Avt 7 mV um), gm/Id ~ 6.5: gm4 = 0.6
 * gm1, so its noise and offset count 0.6 times; gds 8 uS: first-stage gain ~ 170 (A0 >= 70 dB).
-* Halves drawn separately.
-XM3 d1 d1 VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=10
-XM4 out1 d1 VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=10
+* Halves drawn separately, 10 fingers each (ng: one mismatch draw of the whole device).
+XM3 d1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XM4 out1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
 * --- second stage (836 uA at tt)
 * driver: 16 x 10u/0.7u, near weak inversion: gm6 = 6.2 mS with Cgg 0.30 pF on out1 (p2); L 0.7u,
 * not 0.5u, halves gds6 (90 uS against the 7.75 kOhm load's 129 uS) for A0. Its Vgs at 836 uA is

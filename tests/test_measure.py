@@ -146,9 +146,17 @@ def test_range_step_is_the_largest_in_either_direction():
 def test_range_guard_withholds_the_step_figure():
     r, dark, lit, zero = linear_range()
     vg = list(zero)
-    vg[40] = 3e-3                                # the summing node 3 mV off at code 40
+    vg[40] = 3e-3                                # the summing node moves 3 mV at code 40
     f = figs(measure.range_figures(dark, lit, zero, vg, 3.3))
     assert f["clipped_codes"] == 1 and "step_max_pct" not in f
+    # an offset of -2.5 mV that does not move with the current is no clip, in either sign
+    for off in (-2.5e-3, 2.5e-3):
+        vo = [off] * 256
+        f = figs(measure.range_figures(dark, lit, vo, [off + 0.4e-3] * 256, 3.3))
+        assert f["clipped_codes"] == 0 and "step_max_pct" in f
+    # an op-amp stuck 50 mV off VCM dark at every code is
+    f = figs(measure.range_figures(dark, lit, [50e-3] * 256, [50e-3] * 256, 3.3))
+    assert f["clipped_codes"] == 256
     # VOUT at code 0 is 2.36 V: above VDDA - 0.25 V with VDDA 2.5 V
     f = figs(measure.range_figures(dark, lit, zero, zero, 2.5))
     assert f["clipped_codes"] > 0 and "step_max_pct" not in f
