@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  ?= signoff/alnorm.toml
 BENCH   ?= trim
 CORNER  ?= tt
+SAMPLES ?= 0
 PYTHON  ?= python3
 VVP     := build/cosim/ctrl_fuse.vvp
 
@@ -19,11 +20,11 @@ $(VVP): rtl/alnorm_ctrl.sv benches/cosim/ctrl_fuse.sv
 
 # The main job: the whole TIA finds its own trim code at typical, then its transimpedance.
 trim: cosim
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
 
-# One bench at one corner while designing: make sim BENCH=loop CORNER=slow_cold
+# One bench at one corner while designing: make sim BENCH=loop CORNER=slow_cold [SAMPLES=20]
 sim: cosim
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # A block's own design bench (benches/blocks/NAME.sp) at one corner: make block BENCH=opamp_ol
 # CORNER=slow_cold [AT=vdd=3.0,3.6]. The configuration build/blocks/NAME.toml is generated here, and is not kept.
