@@ -1,12 +1,17 @@
 """Alnorm feedback matrix: equations of the trimmable rsil+rhigh resistor network.
 
-R(code) = R_FIX + sum_k [ R_Nk - b_k * D_k ],   D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk)
+R(code) = R_FIX + sum_k [ R_Nk - b_k * D_k ],   D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk(V_k))
 
 Eight series branches (after the seed paper "Design and investigation of resistor matrix for
 active analog RC filters", translated title, sections 1-2): branch k is a resistor R_Nk in the
 current path with R_Pk + a transmission gate (TG) across it; setting bit k closes the TG and
-lowers the total by D_k. All branches are series ones (no parallel branch): series branches add
-linearly, so the steps are uniform in Ohm and carries need no correction.
+lowers the total by D_k. All branches are series ones (no parallel branch), chained from A in
+ascending order (bit 0 next to A, bit 7 last, then R_FIX to B).
+
+The TG resistance depends on its node voltage V_k = 1.0 V + I * (resistance between A and the
+TG), which depends on the bits below k: R_TG = 1 / (Wn gn(V) + Wp gp(V)), gn and gp per um of
+width from benches/blocks/matrix_tgw.sp at each corner. resistance() solves the chain from A
+at the bench current (100 uA, as the range bench), so the model shows the DNL that the TGs make.
 
 Every resistor is a composite: rhigh in series with rsil, drawn so that R_rsil/R_rhigh = 0.719
 at 27 C (heads included), which centres the first-order temperature cancellation on 42.5 C:
@@ -31,22 +36,43 @@ HEAD_RHIGH, HEAD_RSIL = 80.0, 4.5        # Ohm um, per end
 RATIO_27 = 0.719                          # R_rsil / R_rhigh at 27 C (0.781 is the 42.5 C ratio)
 CAP_POLY_FF_UM2 = 0.115                   # body + fringe to substrate, matrix_tg.sp (rsil 2x170 um)
 
-# --- transmission gate estimate --------------------------------------------------------------
-# R_TG * W (nmos W = pmos W, L = 0.45 um) from benches/blocks/matrix_tg.sp at tt, 10 uA:
-# 2.01 kOhm um at node 1.0 V, 2.79 at 1.5 V, 4.97 at 2.0 V, 7.9 at 2.5 V.
-RTG_W = {"tt": (2.01e3, 2.79e3, 4.97e3, 7.89e3),
-         "slow_cold": (1.95e3, 3.66e3, 11.6e3, 7.79e3),
-         "slow_hot": (3.74e3, 6.18e3, 13.5e3, 10.4e3),
-         "fast_cold": (1.27e3, 1.56e3, 2.16e3, 4.63e3)}
-RTG_V = (1.0, 1.5, 2.0, 2.5)
-CAP_TG_FF_UM = 0.36                       # junctions of one TG per um of W (7.2 fF at 10u+10u)
+# --- transmission gate -----------------------------------------------------------------------
+# Conductance per um of W (uS/um, L = 0.45 um) of each TG half at node 1.0, 1.1, .. 2.5 V, gates at
+# VDDA and 0, from benches/blocks/matrix_tgw.sp at each corner (its process, supply, temperature).
+# The nmos carries the current up to about 1.5 V, the pmos above 1.8 V.
+RTG_V = tuple(1.0 + 0.1 * i for i in range(16))
+G_TG = {
+    "tt": ((496, 467, 436, 404, 369, 332, 293, 252, 209, 164, 119, 75, 35, 7, 0, 0),
+           (0.0, 0.0, 0.2, 3.9, 12.9, 23.8, 35.2, 46.7, 58.0, 69.0, 79.7, 89.9, 99.8, 109.3, 118.5, 127.4)),
+    "slow_cold": ((510, 464, 415, 362, 305, 246, 185, 124, 67, 21, 1, 0, 0, 0, 0, 0),
+                  (0.0, 0.0, 0.0, 1.9, 11.1, 23.5, 36.7, 49.8, 62.4, 74.3, 85.4, 95.7, 105.1, 113.8, 121.7, 129.0)),
+    "slow_hot": ((266, 242, 217, 191, 163, 136, 107, 78, 51, 25, 7, 1, 0, 0, 0, 0),
+                 (0.0, 0.2, 2.0, 7.8, 15.9, 24.7, 33.6, 42.4, 50.7, 58.7, 66.1, 73.1, 79.6, 85.7, 91.4, 96.7)),
+    "fast_cold": ((785, 756, 724, 691, 654, 615, 572, 527, 477, 424, 367, 306, 243, 178, 114, 56),
+                  (0.0, 0.0, 0.0, 2.1, 11.6, 24.1, 37.6, 51.4, 65.3, 79.0, 92.6, 106.0, 119.1, 132.0, 144.7, 157.2)),
+    "fast_hot": ((429, 410, 390, 369, 347, 324, 300, 275, 249, 222, 194, 165, 135, 104, 74, 44),
+                 (0.0, 0.2, 1.9, 7.7, 15.8, 24.9, 34.2, 43.7, 53.1, 62.4, 71.6, 80.6, 89.6, 98.4, 107.1, 115.6)),
+}
+# Resistor process and temperature of each corner (signoff/alnorm.limits.toml).
+CORNERS = {"tt": ("typ", 27.0), "slow_cold": ("wcs", -40.0), "slow_hot": ("wcs", 125.0),
+           "fast_cold": ("bcs", -40.0), "fast_hot": ("bcs", 125.0)}
+# Capacitance per um of W (fF/um, both ends of the TG driven together, matrix_tgw.sp, tt): on, the
+# channel couples to the gate, which sits at a supply (AC ground); off, overlap and junctions only.
+CAP_TG_ON = (2.96, 2.78)                  # nmos, pmos
+CAP_TG_OFF = (0.96, 0.70)
+# Poly to substrate, body and fringe, rhigh and rsil alike: 0.155 fF/um2, from matrix_temp.sp at
+# tt code 157 (669.8 fF) less the TG estimate above and the 10 fF of wire load.
+CAP_POLY_FF_UM2 = 0.155
+I_BENCH = 100e-6                          # A, the range and trim benches' current
 
 
-def rtg(w_um, v_node=1.0, corner="tt"):
-    """TG on-resistance (Ohm) for nmos W = pmos W = w_um at a node voltage v_node."""
-    if w_um <= 0:
-        raise ValueError("TG width must be positive")
-    return float(np.interp(v_node, RTG_V, RTG_W[corner])) / w_um
+def rtg(wn_um, wp_um, v_node=1.0, corner="tt"):
+    """TG on-resistance (Ohm): nmos wn_um and pmos wp_um wide, at a node voltage v_node."""
+    if wn_um <= 0 or wp_um <= 0:
+        raise ValueError("TG widths must be positive")
+    gn, gp = G_TG[corner]
+    g = (wn_um * np.interp(v_node, RTG_V, gn) + wp_um * np.interp(v_node, RTG_V, gp)) * 1e-6
+    return 1.0 / g
 
 
 # --- composite resistor --------------------------------------------------------------------
@@ -84,54 +110,85 @@ def size_composite(r_ohm, wh, ws=0.5):
 
 
 # --- the matrix ----------------------------------------------------------------------------
-# Drawn sizes (um) of ip/matrix.spice: (wh, lh, ws, ls) for R_FIX, and R_Nk, R_Pk per bit; TG W.
-# Chain from A: bits 0, 1, 2, 3, 7, 6, 5, 4, then R_FIX to B. V_TG: estimated TG node voltage
-# at 100 uA (volts). R_P sized by R_P = R_N^2/D - R_N - R_TG with LSB 23.0 Ohm, R0 = 13.62 kOhm.
-R_FIX = (55.47, 3.99, 0.5, 4.05)
+# Drawn sizes (um) of ip/matrix.spice: (wh, lh, ws, ls) for R_FIX, and R_Nk, R_Pk per bit; TG widths
+# (nmos, pmos). Chain from A: bits 0..7, then R_FIX to B. Every rhigh piece is 4 um long.
+# Sizing (the search in the attempt-2 note): R_Nk and the TG widths chosen for the step at every
+# corner, the switch share at code 157 and R(150 uA)/R(100 uA); R_Pk then set so that the weights
+# fitted over all 256 codes at tt are 2^k LSB, LSB 23.0 Ohm, R(code 0) = 13.62 kOhm.
+ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
+R_FIX = (29.69, 4.0, 0.5, 8.77)
 BITS = {
-    0: ((38.51, 3.99, 0.5, 6.43), (4.51, 3.93, 0.5, 64.92)),
-    1: ((32.09, 3.99, 0.5, 7.98), (7.31, 3.96, 0.5, 39.57)),
-    2: ((24.07, 3.99, 0.5, 11.09), (8.91, 3.96, 0.5, 32.21)),
-    3: ((16.04, 3.98, 0.5, 17.31), (7.87, 3.96, 0.5, 36.69)),
-    7: ((1.58, 3.8, 0.5, 188.2), (1.48, 3.79, 0.5, 201.16)),
-    6: ((3.11, 3.9, 0.5, 94.98), (2.83, 3.88, 0.5, 104.22)),
-    5: ((6.02, 3.95, 0.5, 48.38), (5.32, 3.94, 0.5, 54.89)),
-    4: ((8.75, 3.96, 0.5, 32.84), (4.65, 3.93, 0.5, 63.04)),
+    0: ((26.16, 4.0, 0.5, 10.13), (1.97, 4.0, 0.5, 156.93)),
+    1: ((23.76, 4.0, 0.5, 11.3), (3.23, 4.0, 0.5, 93.53)),
+    2: ((14.41, 4.0, 0.5, 19.54), (2.46, 4.0, 0.5, 124.06)),
+    3: ((9.9, 4.0, 0.5, 29.1), (2.44, 4.0, 0.5, 125.5)),
+    4: ((7.38, 4.0, 0.5, 39.6), (2.98, 4.0, 0.5, 101.63)),
+    5: ((6.45, 4.0, 0.5, 45.59), (6.29, 4.0, 0.5, 46.82)),
+    6: ((2.62, 4.0, 0.5, 116.1), (1.73, 4.0, 0.5, 179.21)),
+    7: ((2.34, 4.0, 0.5, 131.04), (5.49, 4.0, 0.5, 53.93)),
 }
-W_TG = {0: 6, 1: 6, 2: 8, 3: 16, 7: 100, 6: 100, 5: 60, 4: 40}
-V_TG = {0: 1.0, 1: 1.02, 2: 1.04, 3: 1.07, 7: 1.12, 6: 1.57, 5: 1.81, 4: 1.93}
+W_TG = {0: (4.2, 1.0), 1: (14.1, 2.0), 2: (9.8, 1.0), 3: (12.9, 1.0),
+        4: (23.6, 1.5), 5: (54.9, 2.2), 6: (21.4, 13.5), 7: (23.1, 51.1)}
 
 
+def set_design(r_fix, bits, w_tg, order=ORDER):
+    """Replace the element values (used by the sizing search; ip/matrix.spice uses the above)."""
+    global R_FIX, BITS, W_TG, ORDER
+    R_FIX, BITS, W_TG, ORDER = r_fix, dict(bits), dict(w_tg), tuple(order)
 
 
-def set_design(r_fix, bits, w_tg, v_tg):
-    """Replace the element values (used by the sizing script; ip/matrix.spice uses the above)."""
-    global R_FIX, BITS, W_TG, V_TG
-    R_FIX, BITS, W_TG, V_TG = r_fix, dict(bits), dict(w_tg), dict(v_tg)
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255:
+        raise ValueError("code must be an integer 0..255, got %r" % (code,))
+
+
+def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
+    """Solve the chain from A (1.0 V) at current i_a: (R of A-B, {k: (V_k, R_TGk or None)})."""
+    _check_code(code)
+    v, r, tgs = 1.0, 0.0, {}
+    for k in ORDER:
+        rn = composite(BITS[k][0], temp_c, process)
+        if (code >> k) & 1:
+            rp = composite(BITS[k][1], temp_c, process)
+            vt = v
+            for _ in range(3):                # TG at its low node plus half its own drop
+                rt = rtg(W_TG[k][0], W_TG[k][1], vt, corner)
+                vt = v + 0.5 * i_a * rn / (rn + rp + rt) * rt
+            rs = rn * (rp + rt) / (rn + rp + rt)
+            tgs[k] = (v, rt)
+        else:
+            rs = rn
+            tgs[k] = (v, None)
+        r += rs
+        v += i_a * rs
+    return r + composite(R_FIX, temp_c, process), tgs
+
+
+def resistance(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
+    """Matrix resistance A-B (Ohm) at an integer code 0..255 (bit set = TG on = lower R)."""
+    return chain(code, temp_c, process, corner, i_a)[0]
 
 
 def branch_weight(k, temp_c=27.0, process="typ", corner="tt"):
-    """D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk), Ohm."""
-    rn = composite(BITS[k][0], temp_c, process)
-    rp = composite(BITS[k][1], temp_c, process)
-    rt = rtg(W_TG[k], V_TG[k], corner)
-    return rn * rn / (rn + rp + rt)
+    """D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk), Ohm, with bit k alone on (its carry code 2^k)."""
+    return resistance(0, temp_c, process, corner) - resistance(1 << k, temp_c, process, corner)
 
 
-def resistance(code, temp_c=27.0, process="typ", corner="tt"):
-    """Matrix resistance A-B (Ohm) at an integer code 0..255 (bit set = TG on = lower R)."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 255:
-        raise ValueError("code must be an integer 0..255, got %r" % (code,))
-    r = composite(R_FIX, temp_c, process)
-    for k in range(8):
-        r += composite(BITS[k][0], temp_c, process)
-        if (code >> k) & 1:
-            r -= branch_weight(k, temp_c, process, corner)
-    return r
+def all_codes(temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
+    return np.array([resistance(c, temp_c, process, corner, i_a) for c in range(256)])
 
 
-def all_codes(temp_c=27.0, process="typ", corner="tt"):
-    return np.array([resistance(c, temp_c, process, corner) for c in range(256)])
+def corner_codes(corner, i_a=I_BENCH):
+    """All 256 codes at a named corner: its resistor process, temperature and TG table."""
+    process, temp_c = CORNERS[corner]
+    return all_codes(temp_c, process, corner, i_a)
+
+
+def fitted_weights(r):
+    """Least-squares bit weights (Ohm) of a 256-code table: R(code) ~ R0 - sum b_k w_k."""
+    bits = ((np.arange(256)[:, None] >> np.arange(8)) & 1).astype(float)
+    a = np.hstack([np.ones((256, 1)), -bits])
+    return np.linalg.lstsq(a, r, rcond=None)[0][1:]
 
 
 def dnl_lsb(r):
@@ -141,10 +198,14 @@ def dnl_lsb(r):
     return steps / lsb - 1.0
 
 
+def step_pct(r):
+    """|R(k+1) - R(k)| / R(k) * 100, as the range bench's step_max_pct."""
+    return abs(np.diff(r)) / r[:-1] * 100.0
+
+
 def summary(temp_c=27.0, process="typ", corner="tt"):
     r = all_codes(temp_c, process, corner)
-    steps = -np.diff(r)
-    pct = steps / r[1:] * 100.0
+    pct = step_pct(r)
     dnl = dnl_lsb(r)
     c10 = int(np.argmin(abs(r - 10e3)))
     return {
@@ -166,15 +227,37 @@ def rsil_rhigh_ratio():
     return rs / rh
 
 
+def switch_share(code, corner="tt"):
+    """Part of R (fraction) carried by the TGs: sum over on bits of R_TG (R_N / S)^2, over R."""
+    process, temp_c = CORNERS[corner]
+    r, tgs = chain(code, temp_c, process, corner)
+    tot = 0.0
+    for k, (v, rt) in tgs.items():
+        if rt is not None:
+            rn, rp = composite(BITS[k][0], temp_c, process), composite(BITS[k][1], temp_c, process)
+            tot += rt * (rn / (rn + rp + rt)) ** 2
+    return tot / r
+
+
+def capacitance_ff(code):
+    """Capacitance of the network to AC ground (A and B driven together), fF, at a code."""
+    _check_code(code)
+    geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
+    c = sum(g[0] * g[1] + g[2] * g[3] for g in geos) * CAP_POLY_FF_UM2 + 10.0
+    for k in range(8):
+        cn, cp = CAP_TG_ON if (code >> k) & 1 else CAP_TG_OFF
+        c += W_TG[k][0] * cn + W_TG[k][1] * cp
+    return c
+
+
 def budgets():
     geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
-    rsil_sq = sum(g[3] / g[2] for g in geos)
-    area = sum(g[0] * g[1] + g[2] * g[3] for g in geos)
-    cap = area * CAP_POLY_FF_UM2 + sum(W_TG.values()) * 2 * CAP_TG_FF_UM
-    share = max(sum(branch_weight(k) * rtg(W_TG[k], V_TG[k]) /
-                    (composite(BITS[k][0]) + composite(BITS[k][1]) + rtg(W_TG[k], V_TG[k]))
-                    for k in range(8)) / resistance(255) * 100, 0)
-    return {"rsil_squares": rsil_sq, "poly_um2": area, "cap_ff": cap, "switch_share_pct": share}
+    return {"rsil_squares": sum(g[3] / g[2] for g in geos),
+            "poly_um2": sum(g[0] * g[1] + g[2] * g[3] for g in geos),
+            "cap0_ff": capacitance_ff(0), "cap157_ff": capacitance_ff(157),
+            "cap255_ff": capacitance_ff(255),
+            "switch_share_157_pct": switch_share(157) * 100,
+            "switch_share_255_pct": switch_share(255) * 100}
 
 
 def weight_sigma_lsb(k):
@@ -184,7 +267,8 @@ def weight_sigma_lsb(k):
         sh, ss = 0.05 / np.sqrt(g[0] * g[1]), 0.012 / np.sqrt(g[2] * g[3])
         return np.hypot(rh * sh, rs * ss) / (rh + rs)
     gn, gp = BITS[k]
-    rn, rp, rt = composite(gn), composite(gp), rtg(W_TG[k], V_TG[k])
+    rn, rp = composite(gn), composite(gp)
+    rt = chain(1 << k)[1][k][1]
     sn = 2 - rn / (rn + rp + rt)
     sp = rp / (rn + rp + rt)
     rel = np.hypot(sn * sig(gn), sp * sig(gp))
@@ -193,6 +277,7 @@ def weight_sigma_lsb(k):
 
 
 def drift(code, corner="tt", process="typ"):
+    """Resistors only (the TG table is the corner's): p-p (%) and vertex (C) over -40..125 C."""
     temps = np.arange(-40.0, 125.1, 5.0)
     r = np.array([resistance(code, t, process, corner) for t in temps])
     pp = (r.max() - r.min()) / r[np.argmin(abs(temps - 27))] * 100
@@ -205,7 +290,10 @@ if __name__ == "__main__":
         print("%s = %.4g" % (key, val))
     for key, val in budgets().items():
         print("%s = %.4g" % (key, val))
+    for name in CORNERS:
+        r = corner_codes(name)
+        print("step_max_pct_%s = %.3f" % (name, step_pct(r).max()))
     for k in range(7, -1, -1):
         print("sigma_w%d_lsb = %.3g" % (k, weight_sigma_lsb(k)))
     pp, vx = drift(summary()["code_10k"])
-    print("drift_pp_pct = %.3f (resistors only)\nvertex_c = %.1f" % (pp, vx))
+    print("drift_pp_pct = %.3f (resistors, TGs at 27 C)\nvertex_c = %.1f" % (pp, vx))

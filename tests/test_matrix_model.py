@@ -4,10 +4,10 @@ import model.matrix as m
 
 
 def test_composite_two_temperatures():
-    # R_N7 drawn sizes: 6.10 kOhm at 27 C; resfit.sp gives 0.93 % p-p: at 125 C within +-1 %
+    # R_N7 drawn sizes: 4.26 kOhm at 27 C (resfit.sp at tt: 4.2575 kOhm, 0.93 % p-p): at 125 C within +-1 %
     geo = m.BITS[7][0]
     r27 = m.composite(geo)
-    assert 6.0e3 < r27 < 6.2e3
+    assert 4.2e3 < r27 < 4.32e3
     assert abs(m.composite(geo, 125.0) / r27 - 1) < 0.01
     # each material alone moves the right way (a swapped sign would fail)
     assert m.rhigh(2, 16, 125.0) < m.rhigh(2, 16) < m.rhigh(2, 16, -40.0)
@@ -36,3 +36,27 @@ def test_split_ratio():
 def test_garbled_code_raises(bad):
     with pytest.raises(ValueError):
         m.resistance(bad)
+
+
+def test_tg_table_and_voltage():
+    # matrix_tgw.sp: a 10 um nmos alone is 202 Ohm at 1.0 V, tt; at slow_cold the nmos is off by
+    # 2.0 V and the pmos carries the current (nmos 1, pmos 85.4 uS/um at 2.0 V)
+    assert m.rtg(10, 1e-9, 1.0, "tt") == pytest.approx(1 / 496e-5, rel=1e-3)
+    assert m.rtg(10, 10, 2.0, "slow_cold") == pytest.approx(1 / (10 * (1 + 85.4) * 1e-6), rel=1e-3)
+    assert m.rtg(10, 10, 1.0, "slow_hot") > m.rtg(10, 10, 1.0, "tt") > m.rtg(10, 10, 1.0, "fast_cold")
+    with pytest.raises(ValueError):
+        m.rtg(0, 10)
+
+
+def test_tg_node_voltage_follows_lower_bits():
+    # ascending chain: bit 7's TG sits higher with the lower bits off than with them on
+    v_off = m.chain(128)[1][7][0]
+    v_on = m.chain(255)[1][7][0]
+    assert v_off > v_on > 1.0
+    assert m.chain(1)[1][0][0] == 1.0
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"])
+def test_step_at_every_corner(corner):
+    # the locked step row is 0.4 %; range.sp on the schematic gave 0.297..0.325 %
+    assert m.step_pct(m.corner_codes(corner)).max() < 0.36

@@ -1,6 +1,7 @@
 * matrix_temp: drift of the matrix at code 157 (nearest 10 kOhm at tt) from -40 to 125 C, and its capacitance to VSS
 * 100 uA into B, A at 1.0 V; pp_pct over a .dc TEMP sweep; vertex from a quadratic fit.
-* cap_ff: A and B tied, driven by an AC source, gates static; C = Im(I)/(2 pi f) at 100 kHz.
+* cap_ff: A and B tied, driven by an AC source, gates static; C = Im(I)/(2 pi f) at 100 kHz, at code 157
+* (cap_ff) and at the code ends, 0 (every TG off, cap0_ff) and 255 (every TG on, cap255_ff).
 VDD vdd_src 0 {vdd}
 RDD vdd_src vdda 1
 VCM vcm 0 1.0
@@ -10,6 +11,10 @@ XDUT a b vdda 0 0 vdda 0 vdda vdda 0 vdda 0 vdda 0 0 vdda vdda 0 vdda 0 matrix
 * second copy for the capacitance, same code, A and B driven together
 VAC ac1 0 dc 1.5 ac 1
 XCAP ac1 ac1 vdda 0 0 vdda 0 vdda vdda 0 vdda 0 vdda 0 0 vdda vdda 0 vdda 0 matrix
+VAC0 ac0 0 dc 1.5 ac 1
+XCAP0 ac0 ac0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 matrix
+VAC255 ac255 0 dc 1.5 ac 1
+XCAP255 ac255 ac255 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 matrix
 .control
 dc temp -40 125 5
 let t = vector(34)*5 - 40
@@ -36,5 +41,11 @@ ac dec 5 1e5 1e6
 let c = abs(imag(i(VAC)))/(2*pi*frequency)*1e15
 let cap_ff = c[0]
 echo "cap_ff = $&cap_ff"
+let c0 = abs(imag(i(VAC0)))/(2*pi*frequency)*1e15
+let c255 = abs(imag(i(VAC255)))/(2*pi*frequency)*1e15
+let cap0_ff = c0[0]
+let cap255_ff = c255[0]
+echo "cap0_ff = $&cap0_ff"
+echo "cap255_ff = $&cap255_ff"
 .endc
 .end

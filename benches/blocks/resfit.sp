@@ -12,10 +12,10 @@ VS1 s1 0 {vt}
 XRS1 s1 0 0 rsil w=2u l=60u b=0
 VS2 s2 0 {vt}
 XRS2 s2 0 0 rsil w=2u l=240u b=0
-* composite of the matrix: R_N7 of ip/matrix.spice, rhigh 1.58u x 3.8u + rsil 0.5u x 188.2u
+* composite of the matrix: R_N7 of ip/matrix.spice, rhigh 2.34u x 4u + rsil 0.5u x 131.04u
 VC cp 0 {vt}
-XRCH cp cm 0 rhigh w=1.58u l=3.8u b=0
-XRCS cm 0 0 rsil w=0.5u l=188.2u b=0
+XRCH cp cm 0 rhigh w=2.34u l=4u b=0
+XRCS cm 0 0 rsil w=0.5u l=131.04u b=0
 
 .control
 dc temp -40 125 5
