@@ -168,14 +168,13 @@ def range_bench(folder):
     dark = read_table(os.path.join(folder, "range_dark.txt"))
     lit = read_table(os.path.join(folder, "range_lit.txt"))
     half = read_table(os.path.join(folder, "range_half.txt"))
-    sup = read_table(os.path.join(folder, "range_vdda.txt"))
     for name, tab in (("range_dark.txt", dark), ("range_lit.txt", lit), ("range_half.txt", half)):
         codes = column(tab, "v-sweep", name)
         if [round(c) for c in codes] != list(range(256)):
             raise ValueError(f"{name}: the sweep is not the codes 0..255")
     figs = range_figures(column(dark, "vout", "range_dark.txt"), column(lit, "vout", "range_lit.txt"),
                          column(dark, "vg", "range_dark.txt"), column(lit, "vg", "range_lit.txt"),
-                         column(sup, "vdda_v", "range_vdda.txt")[0])
+                         column(dark, "vdda_v", "range_dark.txt")[0])
     figs.append(("r_50_100_max_pct", current_shift_pct(column(dark, "vout", "range_dark.txt"),
                                                        column(lit, "vout", "range_lit.txt"),
                                                        column(half, "vout", "range_half.txt"))))

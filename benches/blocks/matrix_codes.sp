@@ -45,7 +45,7 @@ let pct = vector(255)
 let i = 0
 while i < 255
   let stp[i] = rr[i] - rr[i+1]
-  let pct[i] = stp[i]/rr[i+1]*100
+  let pct[i] = abs(stp[i])/rr[i]*100
   let i = i + 1
 end
 let step_max_pct = vecmax(pct)
