@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 VVP     := build/cosim/ctrl_fuse.vvp
 
-.PHONY: all trim sim block test deps cosim model rtl-check signoff pending clean
+.PHONY: all trim sim block test deps cosim model rtl-check signoff plots pending clean
 
 all: cosim
 
@@ -56,6 +56,12 @@ rtl-check:
 # The whole sign-off, as CI runs it (minutes: start it in the background).
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# The datasheet's curves and the README's table, from the last whole run (make signoff first):
+# make plots RUN="signoff run of commit abc1234, 2026-12-23"
+plots:
+	$(PYTHON) docs/plots.py build/signoff/alnorm/spec "$(RUN)"
+	$(PYTHON) docs/results.py build/signoff/alnorm/spec/table.md "$(RUN)"
 
 pending:
 	cat signoff/pending

@@ -91,9 +91,36 @@ def rsil(w, l, temp_c=27.0, process="typ"):
 
 
 def composite(geo, temp_c=27.0, process="typ"):
-    """geo = (wh, lh, ws, ls): rhigh wh x lh in series with rsil ws x ls (um)."""
-    wh, lh, ws, ls = geo
-    return rhigh(wh, lh, temp_c, process) + rsil(ws, ls, temp_c, process)
+    """geo = (wh, lh, ws, ls[, nh]): nh rhigh pieces wh x lh (default 1, each its own instance)
+    in series with one rsil piece ws x ls (um)."""
+    wh, lh, ws, ls = geo[:4]
+    nh = geo[4] if len(geo) > 4 else 1
+    return nh * rhigh(wh, lh, temp_c, process) + rsil(ws, ls, temp_c, process)
+
+
+def _pieces(geo):
+    nh = geo[4] if len(geo) > 4 else 1
+    return nh
+
+
+def split_rhigh(geo, nh):
+    """The same composite with its rhigh part as nh series pieces, each 4 um long (the heads stay
+    the same fraction of every resistor) and nh times as wide: nh^2 the area, sigma / nh."""
+    wh, lh, ws, ls = geo[:4]
+    target = _pieces(geo) * rhigh(wh, lh) / nh
+    lo, hi = 0.2, 2000.0
+    for _ in range(100):                  # rhigh(w, lh) falls with w: bisection
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if rhigh(mid, lh) > target else (lo, mid)
+    return (round(0.5 * (lo + hi), 2), lh, ws, ls, nh)
+
+
+def widen_rsil(geo, ws):
+    """The same composite with its rsil piece ws wide (length for the same resistance)."""
+    wh, lh, ws0, ls0 = geo[:4]
+    r = rsil(ws0, ls0)
+    ls = (r - 2 * HEAD_RSIL / ws) * (ws + DW_RSIL) / RSH["typ"][1]
+    return (wh, lh, ws, round(ls, 2)) + tuple(geo[4:])
 
 
 def size_composite(r_ohm, wh, ws=0.5):
@@ -142,14 +169,15 @@ def _check_code(code):
         raise ValueError("code must be an integer 0..255, got %r" % (code,))
 
 
-def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
-    """Solve the chain from A (1.0 V) at current i_a: (R of A-B, {k: (V_k, R_TGk or None)})."""
+def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH, values=None):
+    """Solve the chain from A (1.0 V) at current i_a: (R of A-B, {k: (V_k, R_TGk or None)}).
+    values: {("N", k): Ohm, ("P", k): Ohm, "FIX": Ohm} in place of the drawn ones (mismatch)."""
     _check_code(code)
     v, r, tgs = 1.0, 0.0, {}
     for k in ORDER:
-        rn = composite(BITS[k][0], temp_c, process)
+        rn = values[("N", k)] if values else composite(BITS[k][0], temp_c, process)
         if (code >> k) & 1:
-            rp = composite(BITS[k][1], temp_c, process)
+            rp = values[("P", k)] if values else composite(BITS[k][1], temp_c, process)
             vt = v
             for _ in range(3):                # TG at its low node plus half its own drop
                 rt = rtg(W_TG[k][0], W_TG[k][1], vt, corner)
@@ -161,7 +189,7 @@ def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
             tgs[k] = (v, None)
         r += rs
         v += i_a * rs
-    return r + composite(R_FIX, temp_c, process), tgs
+    return r + (values["FIX"] if values else composite(R_FIX, temp_c, process)), tgs
 
 
 def resistance(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
@@ -222,7 +250,7 @@ def summary(temp_c=27.0, process="typ", corner="tt"):
 def rsil_rhigh_ratio():
     """R_rsil / R_rhigh of the whole drawn matrix at 27 C, typ (every composite alike)."""
     geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
-    rh = sum(rhigh(g[0], g[1]) for g in geos)
+    rh = sum(_pieces(g) * rhigh(g[0], g[1]) for g in geos)
     rs = sum(rsil(g[2], g[3]) for g in geos)
     return rs / rh
 
@@ -239,11 +267,16 @@ def switch_share(code, corner="tt"):
     return tot / r
 
 
+def _area(g):
+    """Drawn poly area (um2) of a composite: its rhigh pieces and its rsil piece."""
+    return _pieces(g) * g[0] * g[1] + g[2] * g[3]
+
+
 def capacitance_ff(code):
     """Capacitance of the network to AC ground (A and B driven together), fF, at a code."""
     _check_code(code)
     geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
-    c = sum(g[0] * g[1] + g[2] * g[3] for g in geos) * CAP_POLY_FF_UM2 + 10.0
+    c = sum(_area(g) for g in geos) * CAP_POLY_FF_UM2 + 10.0
     for k in range(8):
         cn, cp = CAP_TG_ON if (code >> k) & 1 else CAP_TG_OFF
         c += W_TG[k][0] * cn + W_TG[k][1] * cp
@@ -253,27 +286,93 @@ def capacitance_ff(code):
 def budgets():
     geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
     return {"rsil_squares": sum(g[3] / g[2] for g in geos),
-            "poly_um2": sum(g[0] * g[1] + g[2] * g[3] for g in geos),
+            "poly_um2": sum(_area(g) for g in geos),
             "cap0_ff": capacitance_ff(0), "cap157_ff": capacitance_ff(157),
             "cap255_ff": capacitance_ff(255),
             "switch_share_157_pct": switch_share(157) * 100,
             "switch_share_255_pct": switch_share(255) * 100}
 
 
+# --- mismatch ------------------------------------------------------------------------------
+# The kit's local variation (resistors_mod_mismatch.lib, r3_cmc): per instance
+#   weff += nsmm_w smm_w / sqrt(l),  leff += nsmm_l smm_l / sqrt(w),
+#   rsh *= exp(0.01 nsmm_rsh smm_rsh / sqrt(w l))          (w, l in um)
+# smm_rsh 5 %um (rhigh), 1.2 %um (rsil); smm_w = smm_l = 0.01 um^1.5; heads not varied.
+# The kit draws every nsmm_* as gauss(1, 1, 1): mean 1, sigma 1, so each instance also moves by +1
+# of its own sigma (benches/blocks/rmc.sp at tt, 10 samples x 8 instances: rhigh 2x4 um
+# +1.98 % mean, 1.72 % sd against 1.79 % from smm_rsh; 20x50 um +0.16 %, 0.14 % against 0.16 %).
+SMM = {"rhigh": (5.0, 0.01, 0.01), "rsil": (1.2, 0.01, 0.01)}
+KIT_NSMM_MEAN = 1.0
+
+
+def _piece_rel(kind, w, l, z, mean=KIT_NSMM_MEAN):
+    """Relative change of one piece's body resistance for the draws z = (z_rsh, z_w, z_l)."""
+    dw = DW_RHIGH if kind == "rhigh" else DW_RSIL
+    s_rsh, s_w, s_l = SMM[kind]
+    weff = w + dw
+    we = weff + (mean + z[1]) * s_w / np.sqrt(l)
+    le = l + (mean + z[2]) * s_l / np.sqrt(w)
+    return (le / we) / (l / weff) * np.exp(0.01 * (mean + z[0]) * s_rsh / np.sqrt(w * l)) - 1
+
+
+def _body_head(kind, w, l):
+    if kind == "rhigh":
+        return RSH["typ"][0] * l / (w + DW_RHIGH), 2 * HEAD_RHIGH / w
+    return RSH["typ"][1] * l / (w + DW_RSIL), 2 * HEAD_RSIL / w
+
+
+def sample_composite(geo, rng, mean=KIT_NSMM_MEAN):
+    """One mismatch draw of a composite (27 C, typ): each rhigh piece and the rsil piece apart."""
+    wh, lh, ws, ls = geo[:4]
+    r = 0.0
+    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, 1)):
+        body, head = _body_head(kind, w, l)
+        for _ in range(n):
+            r += body * (1 + _piece_rel(kind, w, l, rng.standard_normal(3), mean)) + head
+    return r
+
+
+def composite_sigma(geo):
+    """Relative sigma of a composite from the kit's local variation (27 C, typ)."""
+    wh, lh, ws, ls = geo[:4]
+    var, tot = 0.0, composite(geo)
+    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, 1)):
+        body, _ = _body_head(kind, w, l)
+        s_rsh, s_w, s_l = SMM[kind]
+        weff = w + (DW_RHIGH if kind == "rhigh" else DW_RSIL)
+        rel = np.sqrt((0.01 * s_rsh / np.sqrt(w * l)) ** 2 + (s_w / np.sqrt(l) / weff) ** 2
+                      + (s_l / np.sqrt(w) / l) ** 2)
+        var += n * (body * rel) ** 2
+    return np.sqrt(var) / tot
+
+
 def weight_sigma_lsb(k):
-    """Sigma of D_k from resistor mismatch (rhigh 5 %um, rsil 1.2 %um per sqrt(WL)), in LSB."""
-    def sig(g):
-        rh, rs = rhigh(g[0], g[1]), rsil(g[2], g[3])
-        sh, ss = 0.05 / np.sqrt(g[0] * g[1]), 0.012 / np.sqrt(g[2] * g[3])
-        return np.hypot(rh * sh, rs * ss) / (rh + rs)
+    """Sigma of D_k from resistor mismatch (the kit's rsh, w and l terms, each piece apart), LSB."""
     gn, gp = BITS[k]
     rn, rp = composite(gn), composite(gp)
     rt = chain(1 << k)[1][k][1]
     sn = 2 - rn / (rn + rp + rt)
     sp = rp / (rn + rp + rt)
-    rel = np.hypot(sn * sig(gn), sp * sig(gp))
+    rel = np.hypot(sn * composite_sigma(gn), sp * composite_sigma(gp))
     lsb = (resistance(0) - resistance(255)) / 255
     return branch_weight(k) * rel / lsb
+
+
+def mc_codes(rng, corner="tt", mean=KIT_NSMM_MEAN):
+    """All 256 codes for one mismatch draw of every resistor (the TGs as drawn), at a corner."""
+    process, temp_c = CORNERS[corner]
+    vals = {"FIX": sample_composite(R_FIX, rng, mean)}
+    for k in range(8):
+        for j, tag in ((0, "N"), (1, "P")):
+            nom = composite(BITS[k][j])
+            vals[(tag, k)] = sample_composite(BITS[k][j], rng, mean) / nom * composite(BITS[k][j], temp_c, process)
+    return np.array([chain(c, temp_c, process, corner, values=vals)[0] for c in range(256)])
+
+
+def mc_step_max(n=200, seed=1, corner="tt", mean=KIT_NSMM_MEAN):
+    """step_max_pct (as the range bench) of n mismatch draws."""
+    rng = np.random.default_rng(seed)
+    return np.array([step_pct(mc_codes(rng, corner, mean)).max() for _ in range(n)])
 
 
 def drift(code, corner="tt", process="typ"):
