@@ -9,7 +9,7 @@
 *   TEST   test mode, VDDD level; D7..D0 the code from the logic, VDDD level
 *   CMP    comparator decision, VDDD level, high when VOUT > VREF (R8)
 *   VDDA   3.0 to 3.6 V; VDDD 1.08 to 1.32 V; VSS ground and substrate
-.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS
+.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
 
 * bias: beta multiplier, IB1 10 uA to the op-amp, IB2 10 uA to the comparator
 XBIAS IB1S IB2S VDDA VSS bias
@@ -28,7 +28,7 @@ VPRB VOA VOUT 0
 XMAT IIN VOUT G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS matrix
 * Cf, kit MIM 1.5 fF/um2: 24.4 um square = 0.90 pF; damps the low-R end (PM >= 55 deg at code 255
 * fast) and keeps >= 10 MHz at code 0 slow (R1); top plate (Metal3) on VOUT, away from the summing node
-XCF VOUT IIN cap_cmim w=24.4u l=24.4u
+XCF VOUT IIN cap_cmim w={cf_w} l={cf_w}
 
 * level shifters VDDD -> VDDA for the code and for TEST
 XLS7 D7 G7 G7B VDDA VDDD VSS ls_up

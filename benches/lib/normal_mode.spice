@@ -5,6 +5,8 @@
 * the next stage's 1 pF on VOUT; the fused code on D7..D0 as static VDDD levels through 1 kOhm
 * (a logic output). The benches set the code with `alter vcode dc = N` in .control, or sweep it.
 .include ip/alnorm_tia.spice
+* Cf side (cap_cmim, square): the top's own 24.4 um unless a design sweep sets cf_w
+.param cf_w = 24.4u
 
 VSA vdda_src 0 {vdd}
 RSA vdda_src VDDA 1
@@ -45,4 +47,4 @@ RD2 d2_src D2 1k
 RD1 d1_src D1 1k
 RD0 d0_src D0 1k
 
-XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
+XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia cf_w={cf_w}
