@@ -48,12 +48,20 @@ RD0 0 D0 1k
 XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
 * zero-current state of the beta multiplier (used by the forced case; all 0 V in the ramps)
+* R3: the start-up injector's leftover current once the bias runs, read from a replica in the
+* bench (not in the IP): the same kit device, w 1u l 1u, at the injector's own gate and drain
+* voltages (su and pgate of the bias), source and body at VSS; left_pct = its current over IB1
+EREPG rep_g 0 xdut.xbias.su 0 1
+EREPD rep_dsrc 0 xdut.xbias.pgate 0 1
+VREP rep_dsrc rep_d 0
+XMREP rep_d rep_g 0 0 sg13_hv_nmos w=1u l=1u ng=1
+
 .ic v(xdut.xbias.pgate)={v0} v(xdut.xbias.nbias)=0 v(xdut.xbias.su)=0 v(xdut.ib1)=0 v(xdut.ib2)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save VDDA vdda_src v.xdut.vib1#branch v.xdut.vib2#branch
+save VDDA vdda_src v.xdut.vib1#branch v.xdut.vib2#branch vrep#branch
 * reference: the conducting operating point at this corner, supplies up
 op
 let i1 = i(v.xdut.vib1)
@@ -62,6 +70,8 @@ let ib1_ua = abs(i1) * 1e6
 let ib2_ua = abs(i2) * 1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
+let left_pct = abs(i(vrep)) / abs(i1) * 100
+echo "left_pct = $&left_pct"
 wrdata startup_ref.txt i1 i2
 let vddv = v(vdda_src)
 set vdds = "$&vddv"

@@ -17,6 +17,11 @@ Every resistor is a composite: rhigh in series with rsil, drawn so that R_rsil/R
 at 27 C (heads included), which centres the first-order temperature cancellation on 42.5 C:
     R(T) = R_h27 (1 + a_h dT + b_h dT^2) + R_s27 (1 + a_s dT + b_s dT^2),  dT = T - 27.
 The element values and drawn sizes below are the ones ip/matrix.spice uses.
+
+Mismatch: the kit's local variation of each piece (r3_cmc: rsh, w and l, sigma ~ 1/sqrt(W L)); a
+weight's error is dD/D = (2 - R_N/S) dR_N/R_N - (R_P/S) dR_P/R_P, S = R_N + R_P + R_TG, and the
+step at the carry 2^k - 1 -> 2^k moves by the error of D_k less those of the bits below it.
+mc_step_max() draws every piece as the kit does and gives the range bench's step_max_pct.
 """
 import numpy as np
 
@@ -91,16 +96,19 @@ def rsil(w, l, temp_c=27.0, process="typ"):
 
 
 def composite(geo, temp_c=27.0, process="typ"):
-    """geo = (wh, lh, ws, ls[, nh]): nh rhigh pieces wh x lh (default 1, each its own instance)
-    in series with one rsil piece ws x ls (um)."""
+    """geo = (wh, lh, ws, ls[, nh[, ns]]): nh rhigh pieces wh x lh in series with ns rsil pieces
+    ws x ls (um), each piece its own instance (default one of each)."""
     wh, lh, ws, ls = geo[:4]
-    nh = geo[4] if len(geo) > 4 else 1
-    return nh * rhigh(wh, lh, temp_c, process) + rsil(ws, ls, temp_c, process)
+    nh, ns = _pieces(geo), _rsil_pieces(geo)
+    return nh * rhigh(wh, lh, temp_c, process) + ns * rsil(ws, ls, temp_c, process)
 
 
 def _pieces(geo):
-    nh = geo[4] if len(geo) > 4 else 1
-    return nh
+    return geo[4] if len(geo) > 4 else 1
+
+
+def _rsil_pieces(geo):
+    return geo[5] if len(geo) > 5 else 1
 
 
 def split_rhigh(geo, nh):
@@ -112,7 +120,19 @@ def split_rhigh(geo, nh):
     for _ in range(100):                  # rhigh(w, lh) falls with w: bisection
         mid = 0.5 * (lo + hi)
         lo, hi = (mid, hi) if rhigh(mid, lh) > target else (lo, mid)
-    return (round(0.5 * (lo + hi), 2), lh, ws, ls, nh)
+    return (round(0.5 * (lo + hi), 3), lh, ws, ls, nh) + tuple(geo[5:])
+
+
+def split_rsil(geo, ns):
+    """The same composite with its rsil part as ns series pieces of the same length, each about ns
+    times as wide (the heads stay the same fraction): ns^2 the area, sigma / ns."""
+    wh, lh, ws, ls = geo[:4]
+    target = _rsil_pieces(geo) * rsil(ws, ls) / ns
+    lo, hi = 0.1, 2000.0
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if rsil(mid, ls) > target else (lo, mid)
+    return (wh, lh, round(0.5 * (lo + hi), 3), ls, _pieces(geo), ns)
 
 
 def widen_rsil(geo, ws):
@@ -137,22 +157,28 @@ def size_composite(r_ohm, wh, ws=0.5):
 
 
 # --- the matrix ----------------------------------------------------------------------------
-# Drawn sizes (um) of ip/matrix.spice: (wh, lh, ws, ls) for R_FIX, and R_Nk, R_Pk per bit; TG widths
+# Drawn sizes (um) of ip/matrix.spice: (wh, lh, ws, ls[, nh[, ns]]) for R_FIX, and R_Nk, R_Pk per
+# bit: nh rhigh pieces wh x lh and ns rsil pieces ws x ls in series, each its own instance; TG widths
 # (nmos, pmos). Chain from A: bits 0..7, then R_FIX to B. Every rhigh piece is 4 um long.
 # Sizing (the search in the attempt-2 note): R_Nk and the TG widths chosen for the step at every
 # corner, the switch share at code 157 and R(150 uA)/R(100 uA); R_Pk then set so that the weights
 # fitted over all 256 codes at tt are 2^k LSB, LSB 23.0 Ohm, R(code 0) = 13.62 kOhm.
+# Mismatch (docs/notes/matrix-mismatch-attempt3.md): the same resistances, the rhigh and rsil parts
+# of bits 2-7 split into series pieces (split_rhigh, split_rsil: the pieces keep their length, so the
+# heads stay the same fraction and the corners are unchanged), chosen one piece at a time for the
+# most fall in the share of mismatch samples with a step above 0.4 % per fF of poly, down to 0.35 %
+# of samples (the kit's draws, mean 1 sigma; mc_step_max).
 ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 R_FIX = (29.69, 4.0, 0.5, 8.77)
 BITS = {
     0: ((26.16, 4.0, 0.5, 10.13), (1.97, 4.0, 0.5, 156.93)),
     1: ((23.76, 4.0, 0.5, 11.3), (3.23, 4.0, 0.5, 93.53)),
-    2: ((14.41, 4.0, 0.5, 19.54), (2.46, 4.0, 0.5, 124.06)),
-    3: ((9.9, 4.0, 0.5, 29.1), (2.44, 4.0, 0.5, 125.5)),
-    4: ((7.38, 4.0, 0.5, 39.6), (2.98, 4.0, 0.5, 101.63)),
-    5: ((6.45, 4.0, 0.5, 45.59), (6.29, 4.0, 0.5, 46.82)),
-    6: ((2.62, 4.0, 0.5, 116.1), (1.73, 4.0, 0.5, 179.21)),
-    7: ((2.34, 4.0, 0.5, 131.04), (5.49, 4.0, 0.5, 53.93)),
+    2: ((14.41, 4.0, 0.5, 19.54), (7.224, 4.0, 0.5, 124.06, 3)),
+    3: ((9.9, 4.0, 1.019, 29.1, 1, 2), (7.164, 4.0, 0.5, 125.5, 3)),
+    4: ((14.682, 4.0, 1.019, 39.6, 2, 2), (11.686, 4.0, 0.5, 101.63, 4)),
+    5: ((19.194, 4.0, 1.019, 45.59, 3, 2), (12.502, 4.0, 0.5, 46.82, 2)),
+    6: ((20.414, 4.0, 1.02, 116.1, 8, 2), (8.338, 4.0, 0.5, 179.21, 5)),
+    7: ((20.436, 4.0, 0.5, 131.04, 9), (10.902, 4.0, 0.5, 53.93, 2)),
 }
 W_TG = {0: (4.2, 1.0), 1: (14.1, 2.0), 2: (9.8, 1.0), 3: (12.9, 1.0),
         4: (23.6, 1.5), 5: (54.9, 2.2), 6: (21.4, 13.5), 7: (23.1, 51.1)}
@@ -251,7 +277,7 @@ def rsil_rhigh_ratio():
     """R_rsil / R_rhigh of the whole drawn matrix at 27 C, typ (every composite alike)."""
     geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
     rh = sum(_pieces(g) * rhigh(g[0], g[1]) for g in geos)
-    rs = sum(rsil(g[2], g[3]) for g in geos)
+    rs = sum(_rsil_pieces(g) * rsil(g[2], g[3]) for g in geos)
     return rs / rh
 
 
@@ -269,7 +295,7 @@ def switch_share(code, corner="tt"):
 
 def _area(g):
     """Drawn poly area (um2) of a composite: its rhigh pieces and its rsil piece."""
-    return _pieces(g) * g[0] * g[1] + g[2] * g[3]
+    return _pieces(g) * g[0] * g[1] + _rsil_pieces(g) * g[2] * g[3]
 
 
 def capacitance_ff(code):
@@ -299,7 +325,7 @@ def budgets():
 #   rsh *= exp(0.01 nsmm_rsh smm_rsh / sqrt(w l))          (w, l in um)
 # smm_rsh 5 %um (rhigh), 1.2 %um (rsil); smm_w = smm_l = 0.01 um^1.5; heads not varied.
 # The kit draws every nsmm_* as gauss(1, 1, 1): mean 1, sigma 1, so each instance also moves by +1
-# of its own sigma (benches/blocks/rmc.sp at tt, 10 samples x 8 instances: rhigh 2x4 um
+# of its own sigma (benches/blocks/matrix_rmc.sp at tt, 10 samples x 8 instances: rhigh 2x4 um
 # +1.98 % mean, 1.72 % sd against 1.79 % from smm_rsh; 20x50 um +0.16 %, 0.14 % against 0.16 %).
 SMM = {"rhigh": (5.0, 0.01, 0.01), "rsil": (1.2, 0.01, 0.01)}
 KIT_NSMM_MEAN = 1.0
@@ -325,7 +351,7 @@ def sample_composite(geo, rng, mean=KIT_NSMM_MEAN):
     """One mismatch draw of a composite (27 C, typ): each rhigh piece and the rsil piece apart."""
     wh, lh, ws, ls = geo[:4]
     r = 0.0
-    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, 1)):
+    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, _rsil_pieces(geo))):
         body, head = _body_head(kind, w, l)
         for _ in range(n):
             r += body * (1 + _piece_rel(kind, w, l, rng.standard_normal(3), mean)) + head
@@ -336,7 +362,7 @@ def composite_sigma(geo):
     """Relative sigma of a composite from the kit's local variation (27 C, typ)."""
     wh, lh, ws, ls = geo[:4]
     var, tot = 0.0, composite(geo)
-    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, 1)):
+    for kind, w, l, n in (("rhigh", wh, lh, _pieces(geo)), ("rsil", ws, ls, _rsil_pieces(geo))):
         body, _ = _body_head(kind, w, l)
         s_rsh, s_w, s_l = SMM[kind]
         weff = w + (DW_RHIGH if kind == "rhigh" else DW_RSIL)
@@ -394,5 +420,7 @@ if __name__ == "__main__":
         print("step_max_pct_%s = %.3f" % (name, step_pct(r).max()))
     for k in range(7, -1, -1):
         print("sigma_w%d_lsb = %.3g" % (k, weight_sigma_lsb(k)))
+    mc = mc_step_max(200)
+    print("mc_step_max_pct = %.3f (worst of 200 draws, tt), above 0.4 %%: %d" % (mc.max(), (mc > 0.4).sum()))
     pp, vx = drift(summary()["code_10k"])
     print("drift_pp_pct = %.3f (resistors, TGs at 27 C)\nvertex_c = %.1f" % (pp, vx))

@@ -60,3 +60,36 @@ def test_tg_node_voltage_follows_lower_bits():
 def test_step_at_every_corner(corner):
     # the locked step row is 0.4 %; range.sp on the schematic gave 0.297..0.325 %
     assert m.step_pct(m.corner_codes(corner)).max() < 0.36
+
+
+def test_split_keeps_resistance_and_heads():
+    # series pieces keep their length: same resistance at 27 C and at the fast and slow corners
+    g = (2.34, 4.0, 0.5, 131.04)
+    for h in (m.split_rhigh(g, 9), m.split_rsil(g, 2), m.split_rsil(m.split_rhigh(g, 3), 2)):
+        assert m.composite(h) == pytest.approx(m.composite(g), rel=2e-4)
+        for proc, t in (("bcs", 125.0), ("wcs", -40.0)):
+            assert m.composite(h, t, proc) / m.composite(h) == pytest.approx(
+                m.composite(g, t, proc) / m.composite(g), rel=3e-4)
+    # nine pieces: nine times as wide, 81 times the area, a ninth of the rhigh sigma
+    h = m.split_rhigh((2.34, 4.0, 0.5, 1.0), 9)
+    assert h[4] == 9 and 20 < h[0] < 21
+
+
+def test_kit_mismatch_mean_and_area():
+    # rmc.sp at tt, 10 samples x 8 instances: rhigh 2x4 um +1.98 % mean, 1.72 % sd; 20x50 um
+    # +0.16 %, 0.14 % (the kit's nsmm draws have mean 1): the model's draw alike
+    import numpy as np
+    rng = np.random.default_rng(3)
+    for w, l, mean, sd in ((2.0, 4.0, 1.98, 1.72), (20.0, 50.0, 0.16, 0.14)):
+        x = np.array([m._piece_rel("rhigh", w, l, rng.standard_normal(3)) for _ in range(4000)]) * 100
+        assert x.mean() == pytest.approx(mean, rel=0.2)
+        assert x.std() == pytest.approx(sd, rel=0.2)
+
+
+def test_weight_sigma_and_step_mc():
+    # bits 0-6 near the 0.15 LSB plan, bit 7 within 0.3 LSB; every one of 40 fixed-seed draws meets
+    # the step_mc row (0.4 %), as the range bench's 20 samples are to
+    for k in range(7):
+        assert m.weight_sigma_lsb(k) < 0.16
+    assert m.weight_sigma_lsb(7) < 0.3
+    assert m.mc_step_max(40, seed=5).max() < 0.4

@@ -12,9 +12,18 @@ VS1 s1 0 {vt}
 XRS1 s1 0 0 rsil w=2u l=60u b=0
 VS2 s2 0 {vt}
 XRS2 s2 0 0 rsil w=2u l=240u b=0
-* composite of the matrix: R_N7 of ip/matrix.spice, rhigh 2.34u x 4u + rsil 0.5u x 131.04u
+* composite of the matrix: R_N7 of ip/matrix.spice, nine rhigh pieces 20.436u x 4u in series
+* (mismatch, docs/notes/matrix-mismatch-attempt3.md) + rsil 0.5u x 131.04u
 VC cp 0 {vt}
-XRCH cp cm 0 rhigh w=2.34u l=4u b=0
+XRCH1 cp ch1 0 rhigh w=20.436u l=4u b=0
+XRCH2 ch1 ch2 0 rhigh w=20.436u l=4u b=0
+XRCH3 ch2 ch3 0 rhigh w=20.436u l=4u b=0
+XRCH4 ch3 ch4 0 rhigh w=20.436u l=4u b=0
+XRCH5 ch4 ch5 0 rhigh w=20.436u l=4u b=0
+XRCH6 ch5 ch6 0 rhigh w=20.436u l=4u b=0
+XRCH7 ch6 ch7 0 rhigh w=20.436u l=4u b=0
+XRCH8 ch7 ch8 0 rhigh w=20.436u l=4u b=0
+XRCH9 ch8 cm 0 rhigh w=20.436u l=4u b=0
 XRCS cm 0 0 rsil w=0.5u l=131.04u b=0
 
 .control

@@ -9,7 +9,7 @@ plan (S1, S2), with the test or run of this project that covers it, and what is 
 |---|---|---|---|
 | R1 | fixed Cf against PM at code 255 and BW at code 0 | `loop` at codes 0 and 255 at all five corners, comparator connected (unpowered in normal mode); `ac` at codes 0 and 255 at all five corners, slow_cold and slow_hot included; a Cf sweep on the schematic: `make sim BENCH=loop CORNER=C` with `signoff sim ... --at cf_w=20u,22u,24.4u,26u` (cf_w, the side of the square cmim Cf, a parameter of the top) | with the second op-amp and the attempt-2 matrix (sim, schematic), Cf 0.6 / 0.73 / 0.9 / 1.01 pF: slow_cold code-0 bw 17.7 / 14.9 / 11.9 / 10.2 MHz; fast_hot code-255 pm 53.6 / 60.8 / 69.3 / 74.7 deg. Cf stays 0.9 pF; the D7-switched Cf is not needed |
 | R2 | op-amp output ceiling hides clipped codes in the step figure | `range` checks that the summing node moves less than 2 mV from dark to 100 uA (and sits within 20 mV of VCM) and VOUT stays below VDDA - 0.25 V at every code, prints `clipped_codes` and no step figure when one clips, and prints `r_50_100_max_pct`, R(k) at 100 uA against 50 uA over codes 0..100; run at all five corners; op-amp swing in benches/blocks/opamp_ol.sp (a second op-amp sourcing about 160 uA) | clipped_codes = 0 at every corner (signoff run); r_50_100_max_pct 0.18 % at tt, 0.28 % at slow_cold; op-amp output 2.98 V at VDDA 3.0 V sourcing 160 uA at slow_cold and slow_hot (`make block BENCH=opamp_ol`, with AT=vdd=3.0,3.6; schematic) |
-| R3 | start-up bench passes with the start-up device removed | `startup`: forced zero-current state by .ic with VDDA up, 1 us and 1 ms ramps, at all five corners; planted fault `no_startup` (tests/faults/no_startup.patch, start-up injector left out) must fail the `startup` row | fault caught at tt by sim (forced case 20 us = run length); in CI the fault runs at every corner. The start-up leg's leftover current is not printed yet (pending) |
+| R3 | start-up bench passes with the start-up device removed | `startup`: forced zero-current state by .ic with VDDA up, 1 us and 1 ms ramps, at all five corners, settled as IB1 and IB2 within 5 % of their conducting currents (S1); planted fault `no_startup` (tests/faults/no_startup.patch, start-up injector left out) must fail the `startup` row; `startup` prints `left_pct`, the injector's leftover current over IB1 with the bias running, from a replica of the injector in the bench at its own terminal voltages (row `startup_left`, at most 1 %) | fault caught (forced case 20 us, the run's length; signoff run, every corner); settle_us at most 0.15 us; left_pct 1.3e-4 % at fast_hot (sim, schematic) |
 | R4 | normal mode depends on clock and reset | logic: combinational `code = test_en ? sar : trim_in` (rtl/alnorm_ctrl.sv); tests/rtl/ctrl_tb.sv checks trim_in = 0xA5 with the clock static and rst_n low and high; planted fault `registered_trim` must fail that test; `trim` stops the clock and holds rst_n low before the chord, then runs the chord again with the clock running and rst_n high (row `trim_clock` of signoff/alnorm.toml, `trim.clock_shift_pct` within +-0.05 %) | met: code_normal = code; clock_shift_pct -6e-7 % at tt (sim, schematic) |
 | R5 | comparator undecided at the last clock edges | cmp through a two-flop synchroniser; bridges with one threshold (VDDD/2); ctrl_tb runs a search with cmp toggling at every sampling edge and checks a known code next to the target; the `trim_vref` command bench (benches/trim_vref.py) runs the search again with VREF moved so that the last difference is 0, +0.05, -0.05, +0.5 and -0.5 mV (row `trim_vref` of signoff/alnorm.toml, at tt) | tt (sim, schematic): codes 157, 157, 156, 157, 156, every code line decided, zt_err_pct +0.02 to +0.25 % |
 | R6 | tester's force path on the summing node | ITEST reaches IIN through R_iso (rhigh, about 5.1 kOhm) and a TG closed only in test mode; `trim` has the tester's 20 pF at ITEST and prints `decision_settle_mv`, the largest distance of VOUT at a decision from its settled value over the eight trials (row `trim_settle`, at most 1 mV); `loop` prints `pm_test_deg` with TEST = 1, the 100 uA sink and 20 pF, code 128 (row `pm_test`) | tt (sim, schematic): 0.002 mV; pm_test 66 deg |
