@@ -4,7 +4,8 @@ import model.matrix as m
 
 
 def test_composite_two_temperatures():
-    # R_N7 drawn sizes: 4.26 kOhm at 27 C (resfit.sp at tt: 4.2575 kOhm, 0.93 % p-p): at 125 C within +-1 %
+    # R_N7 drawn sizes (nine rhigh pieces): 4.26 kOhm at 27 C (resfit.sp at tt: 4.2577 kOhm, 0.93 % p-p):
+    # at 125 C within +-1 %
     geo = m.BITS[7][0]
     r27 = m.composite(geo)
     assert 4.2e3 < r27 < 4.32e3
