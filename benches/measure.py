@@ -164,20 +164,53 @@ def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
     return worst
 
 
+TCODE = 0.9e-6        # the code period of benches/range.sp (.param tcode)
+T_BEFORE = 10e-9      # each VOUT is taken this long before the end of its phase
+SETTLE_DT = 60e-9     # and compared with its value this much earlier
+SETTLE_V = 100e-6     # within this: settled (a residual of some 15 uV, 0.0015 % of R, for the 30 ns tail seen)
+
+
+def sample(t, y, times):
+    """y at each of the sorted times, by linear interpolation (bisection); ValueError outside."""
+    import bisect
+    out = []
+    for x in times:
+        if x < t[0] or x > t[-1]:
+            raise ValueError(f"time {x:.4g} s is outside the run")
+        i = bisect.bisect_left(t, x)
+        if t[i] == x or i == 0:
+            out.append(y[i])
+        else:
+            out.append(y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]))
+    return out
+
+
+def range_from_wave(t, vout, vg, tcode=TCODE):
+    """Per-code VOUT and summing-node offsets from the counting transient: (v_dark, v_half, v_lit,
+    vg_dark, vg_lit, unsettled), code k in [k T, (k+1) T), phases 0, 50 and 100 uA of T/3 each."""
+    if abs(t[-1] - 256 * tcode) > 0.01 * tcode:
+        raise ValueError(f"the run ends at {t[-1]:.4g} s, not at 256 code periods of {tcode:.3g} s")
+    ends = {ph: [k * tcode + (ph + 1) * tcode / 3 - T_BEFORE for k in range(256)] for ph in range(3)}
+    v = {ph: sample(t, vout, ends[ph]) for ph in range(3)}
+    early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(3)}
+    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in range(3)))
+    g = {ph: sample(t, vg, ends[ph]) for ph in (0, 2)}
+    return v[0], v[1], v[2], g[0], g[2], unsettled
+
+
 def range_bench(folder):
-    dark = read_table(os.path.join(folder, "range_dark.txt"))
-    lit = read_table(os.path.join(folder, "range_lit.txt"))
-    half = read_table(os.path.join(folder, "range_half.txt"))
-    for name, tab in (("range_dark.txt", dark), ("range_lit.txt", lit), ("range_half.txt", half)):
-        codes = column(tab, "v-sweep", name)
-        if [round(c) for c in codes] != list(range(256)):
-            raise ValueError(f"{name}: the sweep is not the codes 0..255")
-    figs = range_figures(column(dark, "vout", "range_dark.txt"), column(lit, "vout", "range_lit.txt"),
-                         column(dark, "vg", "range_dark.txt"), column(lit, "vg", "range_lit.txt"),
-                         column(dark, "vdda_v", "range_dark.txt")[0])
-    figs.append(("r_50_100_max_pct", current_shift_pct(column(dark, "vout", "range_dark.txt"),
-                                                       column(lit, "vout", "range_lit.txt"),
-                                                       column(half, "vout", "range_half.txt"))))
+    name = "range_wave.txt"
+    tab = read_table(os.path.join(folder, name))
+    t = column(tab, "time", name)
+    if any(t[i] <= t[i - 1] for i in range(1, len(t))):
+        raise ValueError(f"{name}: time does not increase")
+    v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled = range_from_wave(t, column(tab, "vout", name),
+                                                                      column(tab, "vg", name))
+    figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, column(tab, "vdda_v", name)[0])
+    figs.append(("unsettled_codes", unsettled))
+    if unsettled:
+        figs = [(n, x) for n, x in figs if n != "step_max_pct"]
+    figs.append(("r_50_100_max_pct", current_shift_pct(v_dark, v_lit, v_half)))
     return figs
 
 

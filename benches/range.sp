@@ -1,38 +1,54 @@
-Alnorm range: transimpedance at every code, 0 and 100 uA, with the virtual-ground guard (R2)
-* Normal mode, DC sweeps of the code 0..255, dark and at 100 uA. R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA.
+Alnorm range: transimpedance at every code, 0, 50 and 100 uA, with the virtual-ground guard (R2)
+* Normal mode. A transient counts the code through 0..255 (D0 toggles every code period T, D7
+* once, 1 ns edges through 1 kOhm, a logic output), so every latch of the level shifters switches as
+* in the field; within each code the photocurrent is 0, 50 and 100 uA for T/3 each (5 ns edges).
+* A DC sweep of the code needed ngspice's gmin stepping at most codes in mismatch runs and once
+* fell back to a transient operating point with a latch unresolved (docs/notes/range-dc-sweep.md).
+* R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA, each VOUT taken 10 ns before the end of its phase.
 * Guard: at every code the summing node must move less than 2 mV from dark to 100 uA (and sit
-* within 20 mV of VCM dark: the op-amp's offset is a few mV and does not move), and VOUT stay
-* below VDDA - 0.25 V; if any code clips (op-amp out of its range) the step figure is not printed
-* (a missing figure fails its row), and clipped_codes says how many codes clipped.
+* within 20 mV of VCM dark: the op-amp's offset is a few mV and does not move), VOUT stay below
+* VDDA - 0.25 V, and VOUT be settled (within 100 uV of its value 60 ns earlier); if any code clips
+* or is unsettled the step figure is not printed (a missing figure fails its row), and
+* clipped_codes and unsettled_codes say how many.
 * cover_low_pct = (1 - 10k / R(0)) * 100; cover_high_pct = (10k / R(255) - 1) * 100;
 * step_max_pct = max |R(k+1) - R(k)| / R(k) * 100 over k = 0..254.
-* The deck writes its tables (range_dark.txt with VDDA, range_lit.txt, range_half.txt); the post script
-* `python3 benches/measure.py range` computes and prints the figures, and code_10k, the highest
-* code whose R is still above 10 kOhm, where the search should land (R8), and r_50_100_max_pct,
-* the largest |R(k) at 100 uA / R(k) at 50 uA - 1| over codes 0..100 (R2: a code near clipping
-* shows there first).
-.include benches/lib/normal_mode.spice
-IPD IIN 0 0
+* The deck writes its waveform (range_wave.txt); the post script `python3 benches/measure.py range`
+* computes and prints the figures, and code_10k, the highest code whose R is still above 10 kOhm,
+* where the search should land (R8), and r_50_100_max_pct, the largest |R(k) at 100 uA / R(k) at
+* 50 uA - 1| over codes 0..100 (R2: a code near clipping shows there first).
+.include benches/lib/normal_env.spice
+* the code period: the same 0.9 us as TCODE in benches/measure.py
+.param tcode = 0.9u
+
+* the counter: bit k rises at 2^k T and toggles every 2^k T
+VD0 d0_src 0 PULSE(0 {vddd} {1*tcode} 1n 1n {1*tcode - 1n} {2*tcode})
+VD1 d1_src 0 PULSE(0 {vddd} {2*tcode} 1n 1n {2*tcode - 1n} {4*tcode})
+VD2 d2_src 0 PULSE(0 {vddd} {4*tcode} 1n 1n {4*tcode - 1n} {8*tcode})
+VD3 d3_src 0 PULSE(0 {vddd} {8*tcode} 1n 1n {8*tcode - 1n} {16*tcode})
+VD4 d4_src 0 PULSE(0 {vddd} {16*tcode} 1n 1n {16*tcode - 1n} {32*tcode})
+VD5 d5_src 0 PULSE(0 {vddd} {32*tcode} 1n 1n {32*tcode - 1n} {64*tcode})
+VD6 d6_src 0 PULSE(0 {vddd} {64*tcode} 1n 1n {64*tcode - 1n} {128*tcode})
+VD7 d7_src 0 PULSE(0 {vddd} {128*tcode} 1n 1n {128*tcode - 1n} {256*tcode})
+RD7 d7_src D7 1k
+RD6 d6_src D6 1k
+RD5 d5_src D5 1k
+RD4 d4_src D4 1k
+RD3 d3_src D3 1k
+RD2 d2_src D2 1k
+RD1 d1_src D1 1k
+RD0 d0_src D0 1k
+* photocurrent drawn out of IIN: 50 uA from T/3 and 50 uA more from 2T/3 in every code period
+IPA IIN 0 PULSE(0 50u {tcode/3} 5n 5n {2*tcode/3 - 5n} {tcode})
+IPB IIN 0 PULSE(0 50u {2*tcode/3} 5n 5n {tcode/3 - 5n} {tcode})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save VOUT IIN VCM VDDA
-alter ipd dc = 0
-dc vcode 0 255 1
+tran 5n 230.4u 0 20n
 let vout = v(VOUT)
 let vg = v(IIN) - v(VCM)
 let vdda_v = v(VDDA)
-wrdata range_dark.txt vout vg vdda_v
-alter ipd dc = 100u
-dc vcode 0 255 1
-let vout = v(VOUT)
-let vg = v(IIN) - v(VCM)
-wrdata range_lit.txt vout vg
-alter ipd dc = 50u
-dc vcode 0 255 1
-let vout = v(VOUT)
-let vg = v(IIN) - v(VCM)
-wrdata range_half.txt vout vg
+wrdata range_wave.txt vout vg vdda_v
 .endc
 .end

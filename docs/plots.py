@@ -28,9 +28,9 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 def zt_vs_code(spec, run, out):
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for c in CORNERS:
-        d = measure.read_table(os.path.join(spec, "range", c, "range_dark.txt"))
-        l = measure.read_table(os.path.join(spec, "range", c, "range_lit.txt"))
-        r = [(b - a) / 100e-6 / 1e3 for a, b in zip(d["vout"], l["vout"])]
+        w = measure.read_table(os.path.join(spec, "range", c, "range_wave.txt"))
+        d, _, l, _, _, _ = measure.range_from_wave(w["time"], w["vout"], w["vg"])
+        r = [(b - a) / 100e-6 / 1e3 for a, b in zip(d, l)]
         ax.plot(range(256), r, label=c, lw=1)
     ax.axhline(10, color="k", lw=0.6, ls="--")
     ax.set_xlabel("trim code")

@@ -492,3 +492,41 @@ def test_current_shift_known_answer_and_worst():
     assert measure.current_shift_pct(dark, lit3, half) == pytest.approx(0, abs=1e-9)
     with pytest.raises(ValueError):
         measure.current_shift_pct(dark, dark, half)
+
+
+# --- range from the counting transient ----------------------------------------------------------
+
+def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9):
+    """VOUT of the counting transient: code k in [k T, (k+1) T), 0 / 50 / 100 uA for T/3 each,
+    VOUT = 1 V + I R(k), settling with tau (a 1.36 V step to 1 uV in 14 tau, 210 ns); slow_code
+    settles with 1 us instead."""
+    n = int(round(256 * tcode / dt))
+    t = [i * dt for i in range(n + 1)]
+    vout, prev, last = [], 1.0, 0.0
+    for x in t:
+        k = min(int(x / tcode), 255)
+        ph = min(int((x - k * tcode) / (tcode / 3)), 2)
+        target = 1.0 + 50e-6 * ph * r[k]
+        tc = 1e-6 if k == slow_code else tau
+        prev = target + (prev - target) * math.exp(-(x - last) / tc)
+        last = x
+        vout.append(prev)
+    return t, vout
+
+
+def test_range_from_wave_known_answer():
+    r = [13.6e3 - 23 * k for k in range(256)]
+    t, v = counting_wave(r)
+    vd, vh, vl, gd, gl, uns = measure.range_from_wave(t, v, [0.0] * len(t))
+    assert uns == 0
+    rk = [(b - a) / 100e-6 for a, b in zip(vd, vl)]
+    assert rk[0] == pytest.approx(13.6e3, rel=1e-5) and rk[200] == pytest.approx(13.6e3 - 4600, rel=1e-5)
+    assert measure.current_shift_pct(vd, vl, vh) == pytest.approx(0, abs=1e-3)
+
+
+def test_range_from_wave_flags_an_unsettled_code():
+    r = [13.6e3 - 23 * k for k in range(256)]
+    t, v = counting_wave(r, slow_code=77)
+    assert measure.range_from_wave(t, v, [0.0] * len(t))[5] == 1
+    with pytest.raises(ValueError):                 # a run of 255 code periods
+        measure.range_from_wave(t[: int(len(t) * 255 / 256)], v, [0.0] * len(t))
