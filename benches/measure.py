@@ -202,8 +202,10 @@ def range_bench(folder):
     name = "range_wave.txt"
     tab = read_table(os.path.join(folder, name))
     t = column(tab, "time", name)
-    if any(t[i] <= t[i - 1] for i in range(1, len(t))):
-        raise ValueError(f"{name}: time does not increase")
+    # ngspice repeats a time stamp where it takes steps below the printed digits: allowed; a time
+    # that goes back is not
+    if any(t[i] < t[i - 1] for i in range(1, len(t))):
+        raise ValueError(f"{name}: time goes back")
     v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled = range_from_wave(t, column(tab, "vout", name),
                                                                       column(tab, "vg", name))
     figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, column(tab, "vdda_v", name)[0])

@@ -1,7 +1,8 @@
 Alnorm range: transimpedance at every code, 0, 50 and 100 uA, with the virtual-ground guard (R2)
 * Normal mode. A transient counts the code through 0..255 (D0 toggles every code period T, D7
 * once, 1 ns edges through 1 kOhm, a logic output), so every latch of the level shifters switches as
-* in the field; within each code the photocurrent is 0, 50 and 100 uA for T/3 each (5 ns edges).
+* in the field; within each code the photocurrent is 0, 50 and 100 uA for T/3 each (50 ns edges,
+* as the trim bench's photodiode; 5 ns edges stopped two mismatch runs with 'timestep too small').
 * A DC sweep of the code needed ngspice's gmin stepping at most codes in mismatch runs and once
 * fell back to a transient operating point with a latch unresolved (docs/notes/range-dc-sweep.md).
 * R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA, each VOUT taken 10 ns before the end of its phase.
@@ -38,8 +39,8 @@ RD2 d2_src D2 1k
 RD1 d1_src D1 1k
 RD0 d0_src D0 1k
 * photocurrent drawn out of IIN: 50 uA from T/3 and 50 uA more from 2T/3 in every code period
-IPA IIN 0 PULSE(0 50u {tcode/3} 5n 5n {2*tcode/3 - 5n} {tcode})
-IPB IIN 0 PULSE(0 50u {2*tcode/3} 5n 5n {tcode/3 - 5n} {tcode})
+IPA IIN 0 PULSE(0 50u {tcode/3} 50n 50n {2*tcode/3 - 50n} {tcode})
+IPB IIN 0 PULSE(0 50u {2*tcode/3} 50n 50n {tcode/3 - 50n} {tcode})
 
 .control
 set wr_singlescale

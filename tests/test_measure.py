@@ -530,3 +530,21 @@ def test_range_from_wave_flags_an_unsettled_code():
     assert measure.range_from_wave(t, v, [0.0] * len(t))[5] == 1
     with pytest.raises(ValueError):                 # a run of 255 code periods
         measure.range_from_wave(t[: int(len(t) * 255 / 256)], v, [0.0] * len(t))
+
+
+def test_range_bench_accepts_repeated_times_and_rejects_going_back(tmp_path):
+    r = [13.6e3 - 23 * k for k in range(256)]
+    t, v = counting_wave(r)
+    rows = [(x, y) for x, y in zip(t, v)]
+    rows.insert(1000, rows[1000])                   # a time stamp printed twice
+    with open(tmp_path / "range_wave.txt", "w") as f:
+        f.write(" time vout vg vdda_v\n")
+        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in rows)
+    figs = dict(measure.range_bench(str(tmp_path)))
+    assert figs["step_max_pct"] == pytest.approx(23 / (13.6e3 - 23 * 254) * 100, rel=1e-3)
+    rows[2000], rows[2001] = rows[2001], rows[2000]  # time going back
+    with open(tmp_path / "range_wave.txt", "w") as f:
+        f.write(" time vout vg vdda_v\n")
+        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in rows)
+    with pytest.raises(ValueError):
+        measure.range_bench(str(tmp_path))
