@@ -83,9 +83,10 @@ XRP4H3 rp4_2 rp4_3 VSS rhigh w=11.686u l=4u b=0
 XRP4H4 rp4_3 rp4 VSS rhigh w=11.686u l=4u b=0
 XRP4S rp4 x45 VSS rsil w=0.5u l=101.63u b=0
 * bit 5: D5 = 733.9 Ohm = 32 LSB; R_N5 = 1510.4, R_P5 = 1549.9, R_TG ~ 48 Ohm at 1.37 V (eps 1.5 %); sigma 0.109 LSB
-XRN5H1 x45 rn5_1 VSS rhigh w=19.194u l=4u b=0  ; 3 pieces (230 um2): R_N5 sigma 0.20 % (rhigh part of R_N5)
-XRN5H2 rn5_1 rn5_2 VSS rhigh w=19.194u l=4u b=0
-XRN5H3 rn5_2 rn5 VSS rhigh w=19.194u l=4u b=0
+XRN5H1 x45 rn5_1 VSS rhigh w=25.592u l=4u b=0  ; 4 pieces (410 um2): R_N5 sigma about 0.15 % (rhigh part of R_N5); attempt 4: 3 -> 4 for step_mc
+XRN5H2 rn5_1 rn5_2 VSS rhigh w=25.592u l=4u b=0
+XRN5H3 rn5_2 rn5_3 VSS rhigh w=25.592u l=4u b=0
+XRN5H4 rn5_3 rn5 VSS rhigh w=25.592u l=4u b=0
 XRN5S1 rn5 rn5_s1 VSS rsil w=1.019u l=45.59u b=0  ; rsil in 2 pieces (rsil part, ratio 0.719)
 XRN5S2 rn5_s1 x56 VSS rsil w=1.019u l=45.59u b=0
 XMN5 x45 G5 tg5 VSS sg13_hv_nmos w=54.9u l=0.45u ng=6  ; widest nmos: large D_5 with a short R_P5 (little voltage for bits 6-7)
@@ -94,23 +95,28 @@ XRP5H1 tg5 rp5_1 VSS rhigh w=12.502u l=4u b=0  ; 2 pieces: R_P5 sigma 0.32 %
 XRP5H2 rp5_1 rp5 VSS rhigh w=12.502u l=4u b=0
 XRP5S rp5 x56 VSS rsil w=0.5u l=46.82u b=0
 * bit 6: D6 = 1468.4 Ohm = 64 LSB; R_N6 = 3779.5, R_P6 = 5810.6, R_TG ~ 138 Ohm at 1.53 V (eps 1.4 %); sigma 0.152 LSB
-XRN6H1 x56 rn6_1 VSS rhigh w=20.414u l=4u b=0  ; 8 pieces (653 um2): R_N6 sigma 0.12 %, weight 1.6x (rhigh part of R_N6)
-XRN6H2 rn6_1 rn6_2 VSS rhigh w=20.414u l=4u b=0
-XRN6H3 rn6_2 rn6_3 VSS rhigh w=20.414u l=4u b=0
-XRN6H4 rn6_3 rn6_4 VSS rhigh w=20.414u l=4u b=0
-XRN6H5 rn6_4 rn6_5 VSS rhigh w=20.414u l=4u b=0
-XRN6H6 rn6_5 rn6_6 VSS rhigh w=20.414u l=4u b=0
-XRN6H7 rn6_6 rn6_7 VSS rhigh w=20.414u l=4u b=0
-XRN6H8 rn6_7 rn6 VSS rhigh w=20.414u l=4u b=0
+XRN6H1 x56 rn6_1 VSS rhigh w=28.069u l=4u b=0  ; 11 pieces (1235 um2): R_N6 sigma about 0.09 %, weight 1.6x (rhigh part of R_N6); attempt 4: 8 -> 11 for step_mc
+XRN6H2 rn6_1 rn6_2 VSS rhigh w=28.069u l=4u b=0
+XRN6H3 rn6_2 rn6_3 VSS rhigh w=28.069u l=4u b=0
+XRN6H4 rn6_3 rn6_4 VSS rhigh w=28.069u l=4u b=0
+XRN6H5 rn6_4 rn6_5 VSS rhigh w=28.069u l=4u b=0
+XRN6H6 rn6_5 rn6_6 VSS rhigh w=28.069u l=4u b=0
+XRN6H7 rn6_6 rn6_7 VSS rhigh w=28.069u l=4u b=0
+XRN6H8 rn6_7 rn6_8 VSS rhigh w=28.069u l=4u b=0
+XRN6H9 rn6_8 rn6_9 VSS rhigh w=28.069u l=4u b=0
+XRN6H10 rn6_9 rn6_10 VSS rhigh w=28.069u l=4u b=0
+XRN6H11 rn6_10 rn6 VSS rhigh w=28.069u l=4u b=0
 XRN6S1 rn6 rn6_s1 VSS rsil w=1.02u l=116.1u b=0  ; rsil in 2 pieces of 116.1 um, 1.02 um wide (rsil part, ratio 0.719)
 XRN6S2 rn6_s1 x67 VSS rsil w=1.02u l=116.1u b=0
 XMN6 x56 G6 tg6 VSS sg13_hv_nmos w=21.4u l=0.45u ng=3  ; pmos 0.6x: node reaches 1.9 V at 150 uA, slow
 XMP6 x56 G6B tg6 VDDA sg13_hv_pmos w=13.5u l=0.45u ng=2
-XRP6H1 tg6 rp6_1 VSS rhigh w=8.338u l=4u b=0  ; 5 pieces: R_P6 sigma 0.24 %
-XRP6H2 rp6_1 rp6_2 VSS rhigh w=8.338u l=4u b=0
-XRP6H3 rp6_2 rp6_3 VSS rhigh w=8.338u l=4u b=0
-XRP6H4 rp6_3 rp6_4 VSS rhigh w=8.338u l=4u b=0
-XRP6H5 rp6_4 rp6 VSS rhigh w=8.338u l=4u b=0
+XRP6H1 tg6 rp6_1 VSS rhigh w=11.673u l=4u b=0  ; 7 pieces (327 um2): R_P6 sigma about 0.17 %; attempt 4: 5 -> 7 for step_mc
+XRP6H2 rp6_1 rp6_2 VSS rhigh w=11.673u l=4u b=0
+XRP6H3 rp6_2 rp6_3 VSS rhigh w=11.673u l=4u b=0
+XRP6H4 rp6_3 rp6_4 VSS rhigh w=11.673u l=4u b=0
+XRP6H5 rp6_4 rp6_5 VSS rhigh w=11.673u l=4u b=0
+XRP6H6 rp6_5 rp6_6 VSS rhigh w=11.673u l=4u b=0
+XRP6H7 rp6_6 rp6 VSS rhigh w=11.673u l=4u b=0
 XRP6S rp6 x67 VSS rsil w=0.5u l=179.21u b=0
 * bit 7: D7 = 2939.0 Ohm = 128 LSB; R_N7 = 4260.4, R_P7 = 1778.9, R_TG ~ 137 Ohm at 1.90 V (eps 2.2 %); sigma 0.265 LSB
 XRN7H1 x67 rn7_1 VSS rhigh w=20.436u l=4u b=0  ; 9 pieces (736 um2): R_N7 sigma 0.14 %, weight 1.3x (rhigh part of R_N7)

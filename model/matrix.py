@@ -167,7 +167,8 @@ def size_composite(r_ohm, wh, ws=0.5):
 # of bits 2-7 split into series pieces (split_rhigh, split_rsil: the pieces keep their length, so the
 # heads stay the same fraction and the corners are unchanged), chosen one piece at a time for the
 # most fall in the share of mismatch samples with a step above 0.4 % per fF of poly, down to 0.35 %
-# of samples (the kit's draws, mean 1 sigma; mc_step_max).
+# of samples (the kit's draws, mean 1 sigma; mc_step_max); attempt 4 (one sample of 20 at 0.401 %)
+# took R_N6 to 11 pieces, R_P6 to 7 and R_N5 to 4.
 ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 R_FIX = (29.69, 4.0, 0.5, 8.77)
 BITS = {
@@ -176,8 +177,8 @@ BITS = {
     2: ((14.41, 4.0, 0.5, 19.54), (7.224, 4.0, 0.5, 124.06, 3)),
     3: ((9.9, 4.0, 1.019, 29.1, 1, 2), (7.164, 4.0, 0.5, 125.5, 3)),
     4: ((14.682, 4.0, 1.019, 39.6, 2, 2), (11.686, 4.0, 0.5, 101.63, 4)),
-    5: ((19.194, 4.0, 1.019, 45.59, 3, 2), (12.502, 4.0, 0.5, 46.82, 2)),
-    6: ((20.414, 4.0, 1.02, 116.1, 8, 2), (8.338, 4.0, 0.5, 179.21, 5)),
+    5: ((25.592, 4.0, 1.019, 45.59, 4, 2), (12.502, 4.0, 0.5, 46.82, 2)),
+    6: ((28.069, 4.0, 1.02, 116.1, 11, 2), (11.673, 4.0, 0.5, 179.21, 7)),
     7: ((20.436, 4.0, 0.5, 131.04, 9), (10.902, 4.0, 0.5, 53.93, 2)),
 }
 W_TG = {0: (4.2, 1.0), 1: (14.1, 2.0), 2: (9.8, 1.0), 3: (12.9, 1.0),

@@ -17,6 +17,6 @@ plan (S1, S2), with the test or run of this project that covers it, and what is 
 | R8 | CMP sense undefined | INP = VOUT, INN = VREF, ls_dn non-inverting, CMP = 1 keeps the bit; trim's code against range's `code_10k` at tt; benches/blocks/comp_sense.sp: INN +-5 mV with EN on and off | tt: trim code 157, range code_10k 157 (sim, schematic) |
 | R9 | resistor split ratio | benches/blocks/resfit.sp (one-device fit: a, b, ratio 0.719 at 27 C); benches/blocks/matrix_temp.sp (matrix alone in temperature at the 10 kOhm code: p-p and vertex); `drift` at tt and at slow_cold and fast_hot | drift_tt met (1.11 % p-p at tt with the second matrix, sim; 1.06 % with the first) |
 | R10 | noise budget without en/R and flicker | `noise` at codes 0 and 255 at 125 C at every corner prints in_rms_na and its parts, which add in power: in_matrix_na, in_pair_na, in_opamp_rest_na, in_bias_na, in_other_na (benches/measure.py noise); op-amp alone: en at 10 kHz and 1 MHz and its flicker corner in benches/blocks/opamp_ol.sp | met at every corner (at most 7.6 nA at fast_hot, code 255, signoff run); op-amp en at 1 MHz 6.3 nV/rtHz fast_hot and 6.9 slow_hot against the 6 nV/rtHz budget (pending `opamp_en_hot`) |
-| R11 | trim budget with the typical step and no mismatch at the carries | `trim_mc` (20 fixed-seed samples at tt); `range` at slow_cold | trim_mc met (-0.35 to +0.38 %); `step` unmet at the slow corners and fast_hot (pending, with its value); the step at the found code per sample is not printed yet (pending) |
+| R11 | trim budget with the typical step and no mismatch at the carries | `trim_mc` (20 fixed-seed samples at tt); `range` at every corner; row `step_mc` of signoff/alnorm.toml: the largest step over every code (so also at the found code) in 20 fixed-seed mismatch samples at tt; the matrix's bit weights sized for mismatch (docs/notes/matrix-mismatch-attempt3.md, -attempt4.md) | step met at five corners (0.297 to 0.326 %, signoff run); step_mc met, 0.302 to 0.353 % in 20 samples (sim, schematic); trim_mc met (-0.16 to +0.34 %) |
 | S1 | a bias that never starts can print settle_us = 0 | `startup` takes settled as IB1 and IB2 each within 5 % of its current at the conducting operating point of the corner, that current at least 5 uA, else the case prints the run's length; docs/notes/startup-settled-definition.md | fixed; the `no_startup` fault checks it |
 | S2 | rows that must be met extracted are measured on the schematic top | the trim, drift and ac decks must include the extracted matrix and op-amp netlists inside the top once those are drawn | not built yet: no layout exists; listed in signoff/pending (`extracted_trim_drift_ac`) |
