@@ -187,15 +187,18 @@ def sample(t, y, times):
 
 def range_from_wave(t, vout, vg, tcode=TCODE):
     """Per-code VOUT and summing-node offsets from the counting transient: (v_dark, v_half, v_lit,
-    vg_dark, vg_lit, unsettled), code k in [k T, (k+1) T), phases 0, 50 and 100 uA of T/3 each."""
+    vg_dark, vg_lit, unsettled, unsettled_half), code k in [k T, (k+1) T), phases 0, 50 and 100 uA
+    of T/3 each; unsettled counts codes whose dark or lit VOUT is not settled (they gate the step
+    figure), unsettled_half those whose 50 uA VOUT is not (they gate r_50_100_max_pct)."""
     if abs(t[-1] - 256 * tcode) > 0.01 * tcode:
         raise ValueError(f"the run ends at {t[-1]:.4g} s, not at 256 code periods of {tcode:.3g} s")
     ends = {ph: [k * tcode + (ph + 1) * tcode / 3 - T_BEFORE for k in range(256)] for ph in range(3)}
     v = {ph: sample(t, vout, ends[ph]) for ph in range(3)}
     early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(3)}
-    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in range(3)))
+    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in (0, 2)))
+    unsettled_half = sum(1 for k in range(256) if abs(v[1][k] - early[1][k]) > SETTLE_V)
     g = {ph: sample(t, vg, ends[ph]) for ph in (0, 2)}
-    return v[0], v[1], v[2], g[0], g[2], unsettled
+    return v[0], v[1], v[2], g[0], g[2], unsettled, unsettled_half
 
 
 def range_bench(folder):
@@ -206,13 +209,15 @@ def range_bench(folder):
     # that goes back is not
     if any(t[i] < t[i - 1] for i in range(1, len(t))):
         raise ValueError(f"{name}: time goes back")
-    v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled = range_from_wave(t, column(tab, "vout", name),
-                                                                      column(tab, "vg", name))
+    v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled, unsettled_half = range_from_wave(
+        t, column(tab, "vout", name), column(tab, "vg", name))
     figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, column(tab, "vdda_v", name)[0])
     figs.append(("unsettled_codes", unsettled))
     if unsettled:
         figs = [(n, x) for n, x in figs if n != "step_max_pct"]
-    figs.append(("r_50_100_max_pct", current_shift_pct(v_dark, v_lit, v_half)))
+    figs.append(("unsettled_half_codes", unsettled_half))
+    if not unsettled_half:
+        figs.append(("r_50_100_max_pct", current_shift_pct(v_dark, v_lit, v_half)))
     return figs
 
 

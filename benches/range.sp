@@ -8,9 +8,10 @@ Alnorm range: transimpedance at every code, 0, 50 and 100 uA, with the virtual-g
 * R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA, each VOUT taken 10 ns before the end of its phase.
 * Guard: at every code the summing node must move less than 2 mV from dark to 100 uA (and sit
 * within 20 mV of VCM dark: the op-amp's offset is a few mV and does not move), VOUT stay below
-* VDDA - 0.25 V, and VOUT be settled (within 100 uV of its value 60 ns earlier); if any code clips
-* or is unsettled the step figure is not printed (a missing figure fails its row), and
-* clipped_codes and unsettled_codes say how many.
+* VDDA - 0.25 V, and VOUT dark and lit be settled (within 100 uV of its value 60 ns earlier); if
+* any code clips or is unsettled the step figure is not printed (a missing figure fails its row),
+* and clipped_codes and unsettled_codes say how many; r_50_100_max_pct likewise needs the 50 uA
+* VOUT settled (unsettled_half_codes).
 * cover_low_pct = (1 - 10k / R(0)) * 100; cover_high_pct = (10k / R(255) - 1) * 100;
 * step_max_pct = max |R(k+1) - R(k)| / R(k) * 100 over k = 0..254.
 * The deck writes its waveform (range_wave.txt); the post script `python3 benches/measure.py range`

@@ -93,7 +93,9 @@ foreach case 1 2 3
     alterparam v0 = 0
     alterparam tr = 1m
     set tstop = 1.02m
-    set tmax = 1u
+    * 0.1 us: with 1 us ngspice stopped on 'timestep too small' in this ramp at fast_cold when
+    * the start-up injector is left out (the no_startup fault)
+    set tmax = 0.1u
   end
   reset
   tran 10n $tstop 0 $tmax

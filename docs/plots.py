@@ -29,7 +29,7 @@ def zt_vs_code(spec, run, out):
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for c in CORNERS:
         w = measure.read_table(os.path.join(spec, "range", c, "range_wave.txt"))
-        d, _, l, _, _, _ = measure.range_from_wave(w["time"], w["vout"], w["vg"])
+        d, _, l, _, _, _, _ = measure.range_from_wave(w["time"], w["vout"], w["vg"])
         r = [(b - a) / 100e-6 / 1e3 for a, b in zip(d, l)]
         ax.plot(range(256), r, label=c, lw=1)
     ax.axhline(10, color="k", lw=0.6, ls="--")

@@ -517,8 +517,8 @@ def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9):
 def test_range_from_wave_known_answer():
     r = [13.6e3 - 23 * k for k in range(256)]
     t, v = counting_wave(r)
-    vd, vh, vl, gd, gl, uns = measure.range_from_wave(t, v, [0.0] * len(t))
-    assert uns == 0
+    vd, vh, vl, gd, gl, uns, uns_half = measure.range_from_wave(t, v, [0.0] * len(t))
+    assert uns == 0 and uns_half == 0
     rk = [(b - a) / 100e-6 for a, b in zip(vd, vl)]
     assert rk[0] == pytest.approx(13.6e3, rel=1e-5) and rk[200] == pytest.approx(13.6e3 - 4600, rel=1e-5)
     assert measure.current_shift_pct(vd, vl, vh) == pytest.approx(0, abs=1e-3)
@@ -527,7 +527,8 @@ def test_range_from_wave_known_answer():
 def test_range_from_wave_flags_an_unsettled_code():
     r = [13.6e3 - 23 * k for k in range(256)]
     t, v = counting_wave(r, slow_code=77)
-    assert measure.range_from_wave(t, v, [0.0] * len(t))[5] == 1
+    out = measure.range_from_wave(t, v, [0.0] * len(t))
+    assert out[5] == 1 and out[6] == 1
     with pytest.raises(ValueError):                 # a run of 255 code periods
         measure.range_from_wave(t[: int(len(t) * 255 / 256)], v, [0.0] * len(t))
 

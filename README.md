@@ -55,6 +55,12 @@ parts not built, stand in signoff/pending, which CI prints.
 <!-- results: begin -->
 <!-- results: end -->
 
+The main curves, from the same run (schematic; docs/plots.py draws them from the run's tables):
+
+![Zt against code at the five corners](docs/img/zt_vs_code.png)
+![Closed-loop transimpedance at codes 0 and 255](docs/img/zt_vs_freq.png)
+![Drift at the code found at 27 C](docs/img/zt_vs_temp.png)
+
 ## What is where
 
 | path | what |

@@ -17,3 +17,9 @@ that current must be at least 5 uA, else the bias is dead and every case prints 
 (a failing figure). After it: settle_us at most 0.14 us at slow_cold and fast_cold (all three
 cases). With the start-up injector removed (tests/faults/no_startup.patch) the forced case stays
 at zero current and prints 20 us, the run's length.
+
+**Seen later.** The whole CI run (clean clone): the planted fault no_startup gave no failing
+figure at fast_cold but a crash ('timestep too small' at 437 us of the 1 ms ramp), which is no
+catch. **Fix.** That ramp runs with a 0.1 us largest step (was 1 us); with the fault the forced case
+then prints 20 us at tt, slow_hot and fast_cold and 12.5 us at fast_hot (sim, schematic; the bias
+starts by itself at slow_cold), and without it every case stays at most 0.15 us.
