@@ -81,8 +81,8 @@ signoff: cosim
 # The datasheet's curves and the README's table, from the last whole run (make signoff first):
 # make plots RUN="signoff run of commit abc1234, 2026-12-23"
 plots:
-	$(PYTHON) docs/plots.py build/signoff/alnorm/spec "$(RUN)"
-	$(PYTHON) docs/results.py build/signoff/alnorm/spec/table.md "$(RUN)"
+	$(PYTHON) doc/plots.py build/signoff/alnorm/spec "$(RUN)"
+	$(PYTHON) doc/results.py build/signoff/alnorm/spec/table.md "$(RUN)"
 
 pending:
 	cat signoff/pending

@@ -4,7 +4,7 @@ Alnorm ac: closed-loop transimpedance and its -3 dB bandwidth at code 0 and code
 * highest |Zt| over its 10 kHz value. Printed for code 0 (highest R) and code 255 (lowest R).
 * The deck writes Zt(f) of each code (ac_c0.txt, ac_c255.txt); the post script
 * `python3 benches/measure.py ac` prints code, zt_kohm, bw_mhz and peaking_db.
-* Extracted rows (S2 of docs/review.md): once the matrix and the op-amp are drawn, this bench runs
+* Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, this bench runs
 * with their extracted netlists inside the top (their layout keys in signoff/alnorm.toml); until
 * then its figures are the schematic's, and signoff/pending lists the rows as not extracted.
 .include benches/lib/normal_mode.spice

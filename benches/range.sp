@@ -4,7 +4,7 @@ Alnorm range: transimpedance at every code, 0, 50 and 100 uA, with the virtual-g
 * in the field; within each code the photocurrent is 0, 50 and 100 uA for T/3 each (50 ns edges,
 * as the trim bench's photodiode; 5 ns edges stopped two mismatch runs with 'timestep too small').
 * A DC sweep of the code needed ngspice's gmin stepping at most codes in mismatch runs and once
-* fell back to a transient operating point with a latch unresolved (docs/notes/range-dc-sweep.md).
+* fell back to a transient operating point with a latch unresolved (doc/notes/range-dc-sweep.md).
 * R(k) = (VOUT(100 uA) - VOUT(0)) / 100 uA, each VOUT taken 10 ns before the end of its phase.
 * Guard: at every code the summing node must move less than 2 mV from dark to 100 uA (and sit
 * within 20 mV of VCM dark: the op-amp's offset is a few mV and does not move), VOUT stay below

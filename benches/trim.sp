@@ -8,7 +8,7 @@ Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mo
 * Normal mode: photodiode dark to 39 us, then 100 uA; Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA.
 * Then the same chord with the clock running again and rst_n high (R4: normal mode must not
 * depend on them): clock and rst_n back at 46 us, lit 47-48 us, dark again from 49 us, 51-52 us.
-* Extracted rows (S2 of docs/review.md): once the matrix and the op-amp are drawn, this bench runs
+* Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, this bench runs
 * with their extracted netlists inside the top (their layout keys in signoff/alnorm.toml); until
 * then its figures are the schematic's, and signoff/pending lists the rows as not extracted.
 .include ip/alnorm_tia.spice

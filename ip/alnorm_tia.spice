@@ -27,7 +27,7 @@ VPRB VOA VOUT 0
 * feedback: the switched rsil+rhigh matrix from IIN (A) to VOUT (B), and Cf across it
 XMAT IIN VOUT G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS matrix
 * Cf, kit MIM 1.5 fF/um2: 24.4 um square = 0.90 pF (cf_w, a parameter for the R1 sweep). From the
-* Cf sweep (loop and ac, schematic, docs/review.md R1): pm at code 255 fast_hot 69 deg, bw at code 0
+* Cf sweep (loop and ac, schematic, doc/design_review.rst R1): pm at code 255 fast_hot 69 deg, bw at code 0
 * slow_cold 11.9 MHz; 0.73 pF would give 61 deg and 14.9 MHz. Top plate (Metal3) on VOUT, away from
 * the summing node
 XCF VOUT IIN cap_cmim w={cf_w} l={cf_w}

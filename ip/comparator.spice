@@ -28,7 +28,7 @@ XMTAIL tail nbias VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=32 ; tail 80 uA (32 unit
 
 * --- input pair near weak inversion: WL = 240 um2 each -> sigma(dVth) = 7 mV*sqrt(2)/sqrt(240) = 0.64 mV;
 * near weak inversion (gm/Id ~ 17 at 40 uA) Cgs is small and half bootstrapped by the tail; cin is
-* then Cgs/2 + Cgb + Cgd*(1 + gm1/(2*gm_mir)), see docs/notes/comparator-cin-vs-offset.md
+* then Cgs/2 + Cgb + Cgd*(1 + gm1/(2*gm_mir)), see doc/notes/comparator-cin-vs-offset.md
 XM1 mir INP tail VSS sg13_hv_nmos w=160u l=1.5u ng=16    ; INP half: drain on the diode (Miller ~2, not ~100)
 XM2 out1 INN tail VSS sg13_hv_nmos w=160u l=1.5u ng=16   ; INN half: drain on out1 (high gain node)
 

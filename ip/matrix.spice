@@ -8,7 +8,7 @@
 *   A -- [bit 0] -- [bit 1] -- ... -- [bit 7] -- R_FIX -- B
 *   bit k: R_Nk in the current path, R_Pk + TG across it; D_k = R_Nk^2/(R_Nk + R_Pk + R_TGk),
 *   D_k = 2^k LSB, LSB = 23.0 Ohm (0.297 % of R at code 255).
-* Why ascending (docs/notes/matrix-corner-steps-attempt2.md): a TG's node voltage depends only on
+* Why ascending (doc/notes/matrix-corner-steps-attempt2.md): a TG's node voltage depends only on
 * the bits below it, so at each carry 2^k - 1 -> 2^k the weight of bit k is taken with every lower
 * bit off, the state it was sized in; the lower bits only stretch the steps above them smoothly.
 * TGs are narrow (capacitance: channel 3.0 fF/um nmos, 2.8 fF/um pmos when on, matrix_tgw.sp), so
@@ -22,7 +22,7 @@
 * 4 um long so that the rhigh heads (80 Ohm um/W, not scaled by the process) are the same
 * fraction of every resistor; rsil is 0.5 um wide (capacitance, squares budget), or 1.02 um in two
 * pieces of the same length where its mismatch counts (bits 3-6).
-* Mismatch (docs/notes/matrix-mismatch-attempt3.md): a weight moves with R_N about 1.3-1.7 times and
+* Mismatch (doc/notes/matrix-mismatch-attempt3.md): a weight moves with R_N about 1.3-1.7 times and
 * with R_P 0.3-0.7 times, and the kit draws each rhigh piece with sigma 5 %um/sqrt(W L) (rsil 1.2 %um,
 * plus 0.01 um^1.5 on W and L) and a mean of +1 sigma (benches/blocks/matrix_rmc.sp at tt). So the rhigh
 * and rsil parts of bits 2-7 are series pieces of the same length as before (the heads stay the same
@@ -35,7 +35,7 @@
 * 0.297 fast_hot; matrix_temp.sp at tt on the schematic: 738 / 1001 / 1219 fF at codes 0 / 157 / 255
 * (the mismatch pieces add about 330 fF of poly). range.sp at tt, 20 mismatch samples, schematic:
 * step_max_pct 0.301-0.349 in 18, 0.401 in sample 13 (bit-6 carry), and sample 10's 0.445 % is a
-* non-converged sweep point, not mismatch (docs/notes/matrix-mismatch-attempt3.md).
+* non-converged sweep point, not mismatch (doc/notes/matrix-mismatch-attempt3.md).
 .subckt matrix A B G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS
 * bit 0: D0 = 22.9 Ohm = 1 LSB; R_N0 = 369.1, R_P0 = 5093.6, R_TG ~ 480 Ohm at 1.00 V (eps 8.1 %)
 XRN0H A rn0 VSS rhigh w=26.16u l=4u b=0  ; rhigh part of R_N0

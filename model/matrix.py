@@ -163,7 +163,7 @@ def size_composite(r_ohm, wh, ws=0.5):
 # Sizing (the search in the attempt-2 note): R_Nk and the TG widths chosen for the step at every
 # corner, the switch share at code 157 and R(150 uA)/R(100 uA); R_Pk then set so that the weights
 # fitted over all 256 codes at tt are 2^k LSB, LSB 23.0 Ohm, R(code 0) = 13.62 kOhm.
-# Mismatch (docs/notes/matrix-mismatch-attempt3.md): the same resistances, the rhigh and rsil parts
+# Mismatch (doc/notes/matrix-mismatch-attempt3.md): the same resistances, the rhigh and rsil parts
 # of bits 2-7 split into series pieces (split_rhigh, split_rsil: the pieces keep their length, so the
 # heads stay the same fraction and the corners are unchanged), chosen one piece at a time for the
 # most fall in the share of mismatch samples with a step above 0.4 % per fF of poly, down to 0.35 %

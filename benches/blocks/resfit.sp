@@ -13,7 +13,7 @@ XRS1 s1 0 0 rsil w=2u l=60u b=0
 VS2 s2 0 {vt}
 XRS2 s2 0 0 rsil w=2u l=240u b=0
 * composite of the matrix: R_N7 of ip/matrix.spice, nine rhigh pieces 20.436u x 4u in series
-* (mismatch, docs/notes/matrix-mismatch-attempt3.md) + rsil 0.5u x 131.04u
+* (mismatch, doc/notes/matrix-mismatch-attempt3.md) + rsil 0.5u x 131.04u
 VC cp 0 {vt}
 XRCH1 cp ch1 0 rhigh w=20.436u l=4u b=0
 XRCH2 ch1 ch2 0 rhigh w=20.436u l=4u b=0
