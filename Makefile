@@ -7,10 +7,19 @@ CORNER  ?= tt
 SAMPLES ?= 0
 PYTHON  ?= python3
 VVP     := build/cosim/ctrl_fuse.vvp
+# KLayout's Python with IHP's PCells (facts: PYTHON_EXE has the klayout module)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/rules.py layout/common.py,$(wildcard layout/*.py)))
 
-.PHONY: all trim sim block crossings test deps cosim model rtl-check signoff plots pending clean
+.PHONY: layout all trim sim block crossings test deps cosim model rtl-check signoff plots pending clean
 
-all: cosim
+all: cosim layout
+
+# The drawn blocks: one KLayout script a block on IHP's PCells, GDS into build/gds/.
+layout: $(LAYOUTS)
+build/gds/%.gds: layout/%.py ip/%.spice
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PY) layout/$*.py $@
 
 # The logic's RTL with the bench-side fuse model, compiled for ngspice's d_cosim (Icarus).
 cosim: $(VVP)

@@ -2,8 +2,9 @@ Alnorm ac: closed-loop transimpedance and its -3 dB bandwidth at code 0 and code
 * Normal mode, dark; AC current of 1 A at the photodiode node; Zt(f) = v(VOUT).
 * bw_mhz: the first frequency where |Zt| falls 3 dB below its value at 10 kHz; peaking_db: the
 * highest |Zt| over its 10 kHz value. Printed for code 0 (highest R) and code 255 (lowest R).
-* The deck writes Zt(f) of each code (ac_c0.txt, ac_c255.txt); the post script
-* `python3 benches/measure.py ac` prints code, zt_kohm, bw_mhz and peaking_db.
+* The deck writes Zt(f) of each code (ac_c0.txt, ac_c255.txt) and the operating point it
+* linearises about (state_c0.txt, state_c255.txt); the post script `python3 benches/measure.py ac`
+* checks that state and prints code, zt_kohm, bw_mhz and peaking_db.
 * Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, this bench runs
 * with their extracted netlists inside the top (their layout keys in signoff/alnorm.toml); until
 * then its figures are the schematic's, and signoff/pending lists the rows as not extracted.
@@ -13,9 +14,14 @@ IPD IIN 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT
+save xdut.g7 xdut.g7b xdut.g6 xdut.g6b xdut.g5 xdut.g5b xdut.g4 xdut.g4b xdut.g3 xdut.g3b xdut.g2 xdut.g2b xdut.g1 xdut.g1b xdut.g0 xdut.g0b xdut.ten xdut.tenb VDDA IIN VCM VOUT
 foreach c 0 255
-  alter vcode dc = $c
+  alterparam code = $c
+  reset
+  * the operating point the analysis linearises about: gates, VOUT and the summing node
+  op
+  set tab = state_c{$c}.txt
+  wrdata $tab v(xdut.g7) v(xdut.g7b) v(xdut.g6) v(xdut.g6b) v(xdut.g5) v(xdut.g5b) v(xdut.g4) v(xdut.g4b) v(xdut.g3) v(xdut.g3b) v(xdut.g2) v(xdut.g2b) v(xdut.g1) v(xdut.g1b) v(xdut.g0) v(xdut.g0b) v(xdut.ten) v(xdut.tenb) v(VDDA) v(IIN) v(VCM) v(VOUT)
   ac dec 40 10k 1G
   let zt = v(VOUT)
   set tab = ac_c{$c}.txt

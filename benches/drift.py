@@ -109,7 +109,8 @@ NORMAL_BODY = """.include benches/lib/normal_mode.spice
 IPD IIN 0 0
 .control
 save VOUT
-alter vcode dc = {code}
+alterparam code = {code}
+reset
 {steps}
 .endc
 .end

@@ -20,19 +20,23 @@ CTSX ITEST 0 19p
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT VDDD xdut.voa v.xdut.vprb#branch
-op
-let vdddv = v(VDDD)
-set vddds = "$&vdddv"
+save VDDD xdut.voa v.xdut.vprb#branch xdut.g7 xdut.g7b xdut.g6 xdut.g6b xdut.g5 xdut.g5b xdut.g4 xdut.g4b xdut.g3 xdut.g3b xdut.g2 xdut.g2b xdut.g1 xdut.g1b xdut.g0 xdut.g0b xdut.ten xdut.tenb VDDA IIN VCM VOUT
 * normal mode at both code ends, then test mode at code 128; each case writes its two tables
 foreach c 0 255 128
-  alter vcode dc = $c
+  alterparam code = $c
   set stem = loop_n{$c}
   if $c = 128
-    alter vtst dc = $vddds
-    alter itsx dc = 100u
+    alterparam test_mode = 1
     set stem = loop_t{$c}
   end
+  reset
+  if $c = 128
+    alter itsx dc = 100u
+  end
+  * the operating point the analysis linearises about: gates, VOUT and the summing node
+  op
+  set tab = {$stem}_state.txt
+  wrdata $tab v(xdut.g7) v(xdut.g7b) v(xdut.g6) v(xdut.g6b) v(xdut.g5) v(xdut.g5b) v(xdut.g4) v(xdut.g4b) v(xdut.g3) v(xdut.g3b) v(xdut.g2) v(xdut.g2b) v(xdut.g1) v(xdut.g1b) v(xdut.g0) v(xdut.g0b) v(xdut.ten) v(xdut.tenb) v(VDDA) v(IIN) v(VCM) v(VOUT)
   alter @v.xdut.vprb[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 40 10k 2G

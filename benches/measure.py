@@ -56,6 +56,59 @@ def column(table, name, path="table"):
 
 
 # ---------------------------------------------------------------------------------------------
+# operating point of a linearising bench (ac, loop, noise): the state it linearises about
+
+GATE_TOL_V = 0.1                          # each TG gate within this of its rail
+VG_TOL_V = 0.02                           # the summing node within this of VCM
+VOUT_DARK_TOL_V = 0.02                    # dark VOUT within this of VCM
+
+
+def check_state(path, code, test_mode=False, i_test=0.0, r_span=(7e3, 15e3)):
+    """The operating point in a state table (one row: the gates v(xdut.gK), v(xdut.gKb), TEN and
+    TENB, VDDA, IIN, VCM, VOUT). Each gate must lie within GATE_TOL_V of the rail that its bit of
+    code (and TEST for TEN) sets, the summing node within VG_TOL_V of VCM, and VOUT within
+    VOUT_DARK_TOL_V of VCM when dark, or i_test times a matrix resistance in r_span above it in test
+    mode. Returns the largest gate distance from its rail (V); a wrong state raises ValueError."""
+    tab = read_table(path)
+    row = {}
+    for name, col in tab.items():
+        key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if len(col) != 1:
+            raise ValueError(f"{path}: {len(col)} rows, an operating point has one")
+        row[key] = col[0]
+
+    def v(node):
+        if node not in row:
+            raise ValueError(f"{path}: no value for {node}")
+        return row[node]
+
+    vdda = v("vdda")
+    if not 2.5 < vdda < 4.0:
+        raise ValueError(f"{path}: VDDA {vdda:.3f} V")
+    rails = {f"xdut.g{k}": (code >> k) & 1 for k in range(8)}
+    rails.update({f"xdut.g{k}b": 1 - ((code >> k) & 1) for k in range(8)})
+    rails.update({"xdut.ten": int(test_mode), "xdut.tenb": 1 - int(test_mode)})
+    worst = 0.0
+    for node, high in rails.items():
+        err = abs(v(node) - (vdda if high else 0.0))
+        if err > GATE_TOL_V:
+            raise ValueError(f"{path}: {node} at {v(node):.3f} V, not at {'VDDA' if high else '0'} "
+                             f"for code {code}{' in test mode' if test_mode else ''}")
+        worst = max(worst, err)
+    vcm = v("vcm")
+    if abs(v("iin") - vcm) > VG_TOL_V:
+        raise ValueError(f"{path}: summing node {v('iin') - vcm:+.4f} V from VCM")
+    rise = v("vout") - vcm
+    if test_mode:
+        lo, hi = i_test * r_span[0], i_test * r_span[1]
+        if not lo < rise < hi:
+            raise ValueError(f"{path}: VOUT {rise:.3f} V above VCM in test mode, not {lo:.2f}..{hi:.2f} V")
+    elif abs(rise) > VOUT_DARK_TOL_V:
+        raise ValueError(f"{path}: dark VOUT {rise:+.4f} V from VCM")
+    return worst
+
+
+# ---------------------------------------------------------------------------------------------
 # startup (R3): settled = each bias output within band of its conducting operating-point current
 
 DEAD_A = 5e-6      # a reference current below this (half the nominal 10 uA) is a dead bias
@@ -293,6 +346,9 @@ LOOP_CASES = (("loop_n0", "normal", 0), ("loop_n255", "normal", 255), ("loop_t12
 def loop_bench(folder):
     out = []
     for stem, mode, code in LOOP_CASES:
+        test = mode != "normal"
+        out.append(("state_gate_err_v", check_state(os.path.join(folder, stem + "_state.txt"), code,
+                                                    test_mode=test, i_test=100e-6 if test else 0.0)))
         fv, cv = read_complex_table(os.path.join(folder, stem + "_v.txt"))
         fi, ci = read_complex_table(os.path.join(folder, stem + "_i.txt"))
         if len(fv) != len(fi) or any(abs(a - b) > 1e-9 * a for a, b in zip(fv, fi)):
@@ -466,13 +522,59 @@ def read_raw_point(path):
     return dict(zip(names, vals))
 
 
-NOISE_PARTS = (("in_matrix_na", r"\.xdut\.xmat\."),
-               ("in_pair_na", r"\.xdut\.xoa\.xm[12]\."),
-               ("in_opamp_rest_na", r"\.xdut\.xoa\."),
-               ("in_bias_na", r"\.xdut\.xbias\."))
+def input_pair(cells_path, cell="opamp"):
+    """Instance names (lower case) of the MOS in subcircuit `cell` of a netlist whose gate is on
+    one of its first two ports (INP, INN): the op-amp's input pair, found by its terminals, since an
+    extracted netlist names and splits devices its own way. Both inputs must have one, or ValueError."""
+    if not os.path.isfile(cells_path):
+        raise ValueError(f"{cells_path}: no such netlist")
+    lines = []
+    with open(cells_path) as f:
+        for ln in f:
+            ln = ln.split("$")[0].rstrip()
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:]
+            elif ln and not ln.startswith("*"):
+                lines.append(ln)
+    ports, names, gates = None, [], set()
+    for ln in lines:
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 2 and tok[1].lower() == cell:
+            ports = [p.lower() for p in tok[2:] if "=" not in p]
+            continue
+        if ports is None:
+            continue
+        if tok[0].lower() == ".ends":
+            break
+        if tok[0][0].lower() not in "xm":
+            continue
+        plain = [t for t in tok[1:] if "=" not in t]
+        if len(plain) < 5 or "mos" not in plain[-1].lower():
+            continue
+        gate = plain[1].lower()
+        if gate in ports[:2]:
+            names.append(tok[0].lower())
+            gates.add(gate)
+    if ports is None:
+        raise ValueError(f"{cells_path}: no subcircuit {cell}")
+    if len(ports) < 2 or gates != set(ports[:2]):
+        raise ValueError(f"{cells_path}: no MOS gate on each of {cell}'s inputs")
+    return names
 
 
-def noise_parts(point, tol=0.01):
+def noise_part_patterns(pair):
+    """The parts and the name patterns of their noise sources; pair: the input pair's instances."""
+    import re
+    return (("in_matrix_na", r"\.xdut\.xmat\."),
+            ("in_pair_na", r"\.xdut\.xoa\.(%s)\." % "|".join(re.escape(n) for n in pair)),
+            ("in_opamp_rest_na", r"\.xdut\.xoa\."),
+            ("in_bias_na", r"\.xdut\.xbias\."))
+
+
+NOISE_PARTS = noise_part_patterns(["xm1", "xm2"])
+
+
+def noise_parts(point, tol=0.01, parts=NOISE_PARTS):
     """[(part, nA rms)] of the input-referred noise, and the total, from the integrated-noise
     point. Each noise source's own total (inoise_total_DEV, not its sub-parts) goes to the first
     part whose pattern its name matches, else to in_other_na; parts add in power. Their sum must
@@ -489,19 +591,19 @@ def noise_parts(point, tol=0.01):
     def has_parent(n):
         return any(n[k] == "_" and n[:k] in src for k in range(1, len(n)))
 
-    power = {name: 0.0 for name, _ in NOISE_PARTS}
+    power = {name: 0.0 for name, _ in parts}
     power["in_other_na"] = 0.0
     for n, v in src.items():
         if has_parent(n):
             continue
-        for name, pat in NOISE_PARTS:
+        for name, pat in parts:
             if re.search(pat, n):
                 power[name] += v * v
                 break
         else:
             power["in_other_na"] += v * v
     if power["in_matrix_na"] == 0 or power["in_pair_na"] == 0:
-        raise ValueError("no noise from the matrix or from the op-amp's input pair (xdut.xoa.xm1/xm2)")
+        raise ValueError("no noise from the matrix or from the op-amp's input pair")
     s = sum(power.values())
     if abs(math.sqrt(s) / total - 1) > tol:
         raise ValueError(f"the sources add to {math.sqrt(s):.4g} A, the total is {total:.4g} A")
@@ -509,10 +611,12 @@ def noise_parts(point, tol=0.01):
 
 
 def noise_bench(folder):
+    parts = noise_part_patterns(input_pair(os.path.join(folder, "cells.spice")))
     out = []
     for code in (0, 255):
         out.append(("code", code))
-        out += noise_parts(read_raw_point(os.path.join(folder, f"noise_c{code}.raw")))
+        out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state_c{code}.txt"), code)))
+        out += noise_parts(read_raw_point(os.path.join(folder, f"noise_c{code}.raw")), parts=parts)
     return out
 
 
@@ -541,6 +645,7 @@ def bandwidth(freq, z):
 def ac_bench(folder):
     out = []
     for code in (0, 255):
+        out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state_c{code}.txt"), code)))
         f, cols = read_complex_table(os.path.join(folder, f"ac_c{code}.txt"))
         if "zt" not in cols:
             raise ValueError(f"ac_c{code}.txt: no zt column")

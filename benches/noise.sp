@@ -12,8 +12,15 @@ IPD IIN 0 dc 0 ac 1
 
 .control
 set filetype=ascii
+set wr_singlescale
+set wr_vecnames
 foreach c 0 255
-  alter vcode dc = $c
+  alterparam code = $c
+  reset
+  * the operating point the analysis linearises about: gates, VOUT and the summing node
+  op
+  set tab = state_c{$c}.txt
+  wrdata $tab v(xdut.g7) v(xdut.g7b) v(xdut.g6) v(xdut.g6b) v(xdut.g5) v(xdut.g5b) v(xdut.g4) v(xdut.g4b) v(xdut.g3) v(xdut.g3b) v(xdut.g2) v(xdut.g2b) v(xdut.g1) v(xdut.g1b) v(xdut.g0) v(xdut.g0b) v(xdut.ten) v(xdut.tenb) v(VDDA) v(IIN) v(VCM) v(VOUT)
   noise v(VOUT) IPD dec 20 10k 10Meg 1
   * the integrated plot is the current one; the spectra are the plot before it
   let in_rms_na = inoise_total * 1e9

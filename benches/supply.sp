@@ -8,7 +8,8 @@ IPD IIN 0 PWL(0 0 10u 0 10.1u 150u)
 
 .control
 save VDDA VDDD vsa#branch vsd#branch
-alter vcode dc = 128
+alterparam code = 128
+reset
 tran 10n 20u 0 50n
 meas tran ia0 avg i(vsa) from=9u to=10u
 meas tran id0 avg i(vsd) from=9u to=10u

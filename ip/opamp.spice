@@ -9,6 +9,8 @@
 * The TIA's loop crosses over at 27-48 MHz (loop.sp, five corners, schematic) with a feedback
 * factor of about 0.2 (Cf over the summing node's 4 pF): the op-amp's own phase there sets the
 * loop's phase margin at code 255 (R1), so p2 is answered by a lead zero (XRZ) below it.
+* Drawn in layout/opamp.py: its wire loads come from the extracted netlist (signoff/opamp.toml);
+* the layout's dummies (pair and mirror row ends) have every terminal on one net, dropped by LVS.
 .subckt opamp INP INN OUT IB VDDA VSS
 * --- bias: IB -> NMOS diode, x2.5 copy into the PMOS-gate diode (pgate)
 * NMOS diode for IB: 2 x 4u/2u, about 0.8 V at 10 uA (the bias expects 0.6-1.2 V)
@@ -27,11 +29,13 @@ XM5 tail pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=30
 * loop's feedback factor); 280 um2 each: sigma(Vt) 0.27 mV (Avt 4.5 mV um). Body tied to tail.
 * One instance of 40 fingers each (ng), not m copies: copies made with m share one mismatch draw
 * of a single 10u x 0.7u unit (sigma(Vos) 1.31 mV in 10 samples; 0.73 mV with ng, opamp_ol, tt).
+* Drawn as 4 units of 10 fingers a side, ABBA over BAAB (A = XM1), in their own well and ring.
 XM1 d1 INN tail tail sg13_hv_pmos w=400u l=0.7u ng=40
 XM2 out1 INP tail tail sg13_hv_pmos w=400u l=0.7u ng=40
 * mirror load: 10 x 10u/2u each (200 um2, sigma(Vt) 0.5 mV, Avt 7 mV um), gm/Id ~ 6.5: gm4 = 0.6
 * gm1, so its noise and offset count 0.6 times; gds 8 uS: first-stage gain ~ 170 (A0 >= 70 dB).
-* Halves drawn separately, 10 fingers each (ng: one mismatch draw of the whole device).
+* Halves drawn separately, 10 fingers each (ng: one mismatch draw of the whole device), as 5
+* units of 2 fingers a side in one row, ABBAABBAAB (A = XM3).
 XM3 d1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
 XM4 out1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
 * --- second stage (836 uA at tt)
@@ -55,9 +59,4 @@ XM7 OUT pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=60
 XRZ out1 cz VSS rppd w=2u l=10u b=0
 * Miller cap: 40u x 40u cmim = 2.4 pF: GBW 135 MHz tt, 100 MHz slow_hot (opamp_ol.sp, schematic)
 XCC cz OUT cap_cmim w=40u l=40u
-* estimated wire loads, removed once drawn
-CW_out1 out1 VSS 20f
-CW_d1 d1 VSS 10f
-CW_tail tail VSS 20f
-CW_out OUT VSS 30f
 .ends opamp

@@ -143,6 +143,40 @@ def widen_rsil(geo, ws):
     return (wh, lh, ws, round(ls, 2)) + tuple(geo[4:])
 
 
+def _bisect(f, lo, hi, n=100):
+    """Root of a monotonic f on [lo, hi]."""
+    flo = f(lo)
+    for _ in range(n):
+        mid = 0.5 * (lo + hi)
+        if (f(mid) > 0) == (flo > 0):
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def scale_composite(geo, factor):
+    """The same composite scaled in resistance by factor: the rhigh pieces keep their count and
+    4 um length and narrow (the heads stay about the same fraction), the rsil pieces keep their
+    count and width and lengthen."""
+    wh, lh, ws, ls = geo[:4]
+    rh = rhigh(wh, lh) * factor
+    rs = rsil(ws, ls) * factor
+    wh2 = _bisect(lambda w: rhigh(w, lh) - rh, 0.3, 2000.0)
+    ls2 = _bisect(lambda l: rsil(ws, l) - rs, 0.1, 5000.0)
+    return (round(wh2, 3), lh, ws, round(ls2, 2)) + tuple(geo[4:])
+
+
+def composite_pieces(r_ohm, nh, wh_max, ns, ls):
+    """A composite of r_ohm at 27 C, typ, ratio RATIO_27: nh rhigh pieces 4 um long and ns rsil
+    pieces ls long, 0.5 um wide; the rhigh width is solved (at most wh_max)."""
+    rh = r_ohm / (1 + RATIO_27) / nh
+    rs = r_ohm - r_ohm / (1 + RATIO_27)
+    wh = _bisect(lambda w: rhigh(w, 4.0) - rh, 0.3, wh_max)
+    ls2 = _bisect(lambda l: ns * rsil(0.5, l) - rs, 0.1, 5000.0)
+    return (round(wh, 3), 4.0, 0.5, round(ls2, 2), nh, ns)
+
+
 def size_composite(r_ohm, wh, ws=0.5):
     """Lengths giving r_ohm at 27 C, typ, with R_rsil/R_rhigh = RATIO_27 (heads included)."""
     if r_ohm <= 0:
@@ -161,34 +195,76 @@ def size_composite(r_ohm, wh, ws=0.5):
 # bit: nh rhigh pieces wh x lh and ns rsil pieces ws x ls in series, each its own instance; TG widths
 # (nmos, pmos). Chain from A: bits 0..7, then R_FIX to B. Every rhigh piece is 4 um long.
 # Sizing (the search in the attempt-2 note): R_Nk and the TG widths chosen for the step at every
-# corner, the switch share at code 157 and R(150 uA)/R(100 uA); R_Pk then set so that the weights
-# fitted over all 256 codes at tt are 2^k LSB, LSB 23.0 Ohm, R(code 0) = 13.62 kOhm.
-# Mismatch (doc/notes/matrix-mismatch-attempt3.md): the same resistances, the rhigh and rsil parts
-# of bits 2-7 split into series pieces (split_rhigh, split_rsil: the pieces keep their length, so the
-# heads stay the same fraction and the corners are unchanged), chosen one piece at a time for the
-# most fall in the share of mismatch samples with a step above 0.4 % per fF of poly, down to 0.35 %
-# of samples (the kit's draws, mean 1 sigma; mc_step_max); attempt 4 (one sample of 20 at 0.401 %)
-# took R_N6 to 11 pieces, R_P6 to 7 and R_N5 to 4.
+# corner, the switch share at code 157 and R(150 uA)/R(100 uA); R_Pk set for binary weights.
+# Mismatch (doc/notes/matrix-mismatch-attempt3.md, -attempt4.md): the rhigh and rsil parts of bits
+# 2-7 split into series pieces that keep their length (split_rhigh, split_rsil).
+# R_L (doc/notes/matrix-parallel-resistor.md): size_parallel() scales every R_Nk by one factor and
+# every weight by another (through R_Pk) so that R_FIX + R_L || R_chain spans 13.45 to 7.90 kOhm
+# at tt with R_FIX = 300 Ohm; R_L = 95 kOhm keeps the rsil budget (9000 squares).
 ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
-R_FIX = (29.69, 4.0, 0.5, 8.77)
+R_FIX = (32.175, 4.0, 0.5, 7.99)
+R_L = (0.585, 4.0, 0.5, 146.25, 5, 20)
 BITS = {
-    0: ((26.16, 4.0, 0.5, 10.13), (1.97, 4.0, 0.5, 156.93)),
-    1: ((23.76, 4.0, 0.5, 11.3), (3.23, 4.0, 0.5, 93.53)),
-    2: ((14.41, 4.0, 0.5, 19.54), (7.224, 4.0, 0.5, 124.06, 3)),
-    3: ((9.9, 4.0, 1.019, 29.1, 1, 2), (7.164, 4.0, 0.5, 125.5, 3)),
-    4: ((14.682, 4.0, 1.019, 39.6, 2, 2), (11.686, 4.0, 0.5, 101.63, 4)),
-    5: ((25.592, 4.0, 1.019, 45.59, 4, 2), (12.502, 4.0, 0.5, 46.82, 2)),
-    6: ((28.069, 4.0, 1.02, 116.1, 11, 2), (11.673, 4.0, 0.5, 179.21, 7)),
-    7: ((20.436, 4.0, 0.5, 131.04, 9), (10.902, 4.0, 0.5, 53.93, 2)),
+    0: ((22.795, 4.0, 0.5, 11.83), (1.78, 4.0, 0.5, 174.34)),
+    1: ((20.705, 4.0, 0.5, 13.17), (2.94, 4.0, 0.5, 103.21)),
+    2: ((12.56, 4.0, 0.5, 22.63), (6.565, 4.0, 0.5, 136.75, 3)),
+    3: ((8.635, 4.0, 1.02, 33.6, 1, 2), (6.54, 4.0, 0.5, 137.76, 3)),
+    4: ((12.8, 4.0, 1.02, 45.66, 2, 2), (10.74, 4.0, 0.5, 110.75, 4)),
+    5: ((22.3, 4.0, 1.02, 52.54, 4, 2), (11.77, 4.0, 0.5, 49.85, 2)),
+    6: ((24.455, 4.0, 1.02, 133.49, 11, 2), (10.85, 4.0, 0.5, 193.03, 7)),
+    7: ((17.81, 4.0, 0.5, 150.65, 9), (10.855, 4.0, 0.5, 54.16, 2)),
 }
 W_TG = {0: (4.2, 1.0), 1: (14.1, 2.0), 2: (9.8, 1.0), 3: (12.9, 1.0),
         4: (23.6, 1.5), 5: (54.9, 2.2), 6: (21.4, 13.5), 7: (23.1, 51.1)}
 
 
-def set_design(r_fix, bits, w_tg, order=ORDER):
+def set_design(r_fix, bits, w_tg, order=ORDER, r_l=None):
     """Replace the element values (used by the sizing search; ip/matrix.spice uses the above)."""
-    global R_FIX, BITS, W_TG, ORDER
-    R_FIX, BITS, W_TG, ORDER = r_fix, dict(bits), dict(w_tg), tuple(order)
+    global R_FIX, BITS, W_TG, ORDER, R_L
+    R_FIX, BITS, W_TG, ORDER, R_L = r_fix, dict(bits), dict(w_tg), tuple(order), r_l
+
+
+def _weights_alone(i_c):
+    """D_k of the chain alone (no R_L, no R_FIX) at chain current i_c, each bit on alone."""
+    r0 = _series_chain(0, 27.0, "typ", "tt", i_c, None)[0]
+    return {k: r0 - _series_chain(1 << k, 27.0, "typ", "tt", i_c, None)[0] for k in range(8)}
+
+
+def size_parallel(r_l_ohm, r0=13450.0, r255=7900.0, r_fix_ohm=300.0, rl_pieces=(5, 20, 146.0)):
+    """Resize the drawn design for a parallel R_L of r_l_ohm (rl_pieces: rhigh pieces, rsil pieces,
+    rsil piece length): every R_Nk scaled by sn, every weight D_k by g through R_Pk, so that
+    R(0) = r0 and R(255) = r255 at tt. Sets the design and returns (sn, g)."""
+    bits0, fix0, w_tg = dict(BITS), R_FIX, dict(W_TG)
+    set_design(fix0, bits0, w_tg)
+    d0 = _weights_alone(I_BENCH)
+    r_l = composite_pieces(r_l_ohm, rl_pieces[0], 30.0, rl_pieces[1], rl_pieces[2])
+    i_c = I_BENCH * r_l_ohm / (r_l_ohm + r0)
+    r_fix = scale_composite(fix0, r_fix_ohm / composite(fix0))
+
+    def build(sn, g):
+        bits = {k: (scale_composite(bits0[k][0], sn), bits0[k][1]) for k in bits0}
+        set_design(r_fix, bits, w_tg, r_l=r_l)
+        for k in range(8):
+            def weight_error(x):
+                trial = dict(BITS)
+                trial[k] = (bits[k][0], scale_composite(bits0[k][1], x))
+                set_design(r_fix, trial, w_tg, r_l=r_l)
+                return _weights_alone(i_c)[k] - g * d0[k]
+            weight_error(_bisect(weight_error, 0.2, 5.0, 40))
+
+    def sn_for(g):
+        def top_error(sn):
+            build(sn, g)
+            return resistance(0) - r0
+        return _bisect(top_error, 0.5, 3.0, 30)
+
+    def bottom_error(g):
+        build(sn_for(g), g)
+        return resistance(255) - r255
+    g = _bisect(bottom_error, 0.85, 1.6, 25)
+    sn = sn_for(g)
+    build(sn, g)
+    return sn, g
 
 
 def _check_code(code):
@@ -196,10 +272,8 @@ def _check_code(code):
         raise ValueError("code must be an integer 0..255, got %r" % (code,))
 
 
-def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH, values=None):
-    """Solve the chain from A (1.0 V) at current i_a: (R of A-B, {k: (V_k, R_TGk or None)}).
-    values: {("N", k): Ohm, ("P", k): Ohm, "FIX": Ohm} in place of the drawn ones (mismatch)."""
-    _check_code(code)
+def _series_chain(code, temp_c, process, corner, i_c, values):
+    """The eight sections from A (1.0 V) at chain current i_c: (R, {k: (V_k, R_TGk or None)})."""
     v, r, tgs = 1.0, 0.0, {}
     for k in ORDER:
         rn = values[("N", k)] if values else composite(BITS[k][0], temp_c, process)
@@ -208,15 +282,32 @@ def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH, values=Non
             vt = v
             for _ in range(3):                # TG at its low node plus half its own drop
                 rt = rtg(W_TG[k][0], W_TG[k][1], vt, corner)
-                vt = v + 0.5 * i_a * rn / (rn + rp + rt) * rt
+                vt = v + 0.5 * i_c * rn / (rn + rp + rt) * rt
             rs = rn * (rp + rt) / (rn + rp + rt)
             tgs[k] = (v, rt)
         else:
             rs = rn
             tgs[k] = (v, None)
         r += rs
-        v += i_a * rs
-    return r + (values["FIX"] if values else composite(R_FIX, temp_c, process)), tgs
+        v += i_c * rs
+    return r, tgs
+
+
+def chain(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH, values=None):
+    """Solve the matrix from A (1.0 V) at current i_a: (R of A-B, {k: (V_k, R_TGk or None)}).
+    R = R_FIX + R_L || R_chain: R_L takes its share of i_a, so the chain's TGs see less current.
+    values: {("N", k): Ohm, ("P", k): Ohm, "FIX": Ohm, "L": Ohm} in place of the drawn ones."""
+    _check_code(code)
+    r_fix = values["FIX"] if values else composite(R_FIX, temp_c, process)
+    if R_L is None:
+        rc, tgs = _series_chain(code, temp_c, process, corner, i_a, values)
+        return r_fix + rc, tgs
+    r_l = values["L"] if values else composite(R_L, temp_c, process)
+    i_c = i_a
+    for _ in range(3):                        # chain current from the parallel split
+        rc, tgs = _series_chain(code, temp_c, process, corner, i_c, values)
+        i_c = i_a * r_l / (r_l + rc)
+    return r_fix + r_l * rc / (r_l + rc), tgs
 
 
 def resistance(code, temp_c=27.0, process="typ", corner="tt", i_a=I_BENCH):
@@ -274,16 +365,22 @@ def summary(temp_c=27.0, process="typ", corner="tt"):
     }
 
 
+def _geos():
+    """Every composite of the matrix: R_FIX, R_L (if any) and R_Nk, R_Pk."""
+    return [R_FIX] + ([R_L] if R_L is not None else []) + [g for k in BITS for g in BITS[k]]
+
+
 def rsil_rhigh_ratio():
     """R_rsil / R_rhigh of the whole drawn matrix at 27 C, typ (every composite alike)."""
-    geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
+    geos = _geos()
     rh = sum(_pieces(g) * rhigh(g[0], g[1]) for g in geos)
     rs = sum(_rsil_pieces(g) * rsil(g[2], g[3]) for g in geos)
     return rs / rh
 
 
 def switch_share(code, corner="tt"):
-    """Part of R (fraction) carried by the TGs: sum over on bits of R_TG (R_N / S)^2, over R."""
+    """Part of R (fraction) carried by the TGs: sum over on bits of R_TG (R_N / S)^2, times the
+    parallel split's (R_L / (R_L + R_chain))^2, over R."""
     process, temp_c = CORNERS[corner]
     r, tgs = chain(code, temp_c, process, corner)
     tot = 0.0
@@ -291,6 +388,10 @@ def switch_share(code, corner="tt"):
         if rt is not None:
             rn, rp = composite(BITS[k][0], temp_c, process), composite(BITS[k][1], temp_c, process)
             tot += rt * (rn / (rn + rp + rt)) ** 2
+    if R_L is not None:
+        r_l = composite(R_L, temp_c, process)
+        rc = r_l * (r - composite(R_FIX, temp_c, process)) / (r_l - r + composite(R_FIX, temp_c, process))
+        tot *= (r_l / (r_l + rc)) ** 2
     return tot / r
 
 
@@ -302,7 +403,7 @@ def _area(g):
 def capacitance_ff(code):
     """Capacitance of the network to AC ground (A and B driven together), fF, at a code."""
     _check_code(code)
-    geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
+    geos = _geos()
     c = sum(_area(g) for g in geos) * CAP_POLY_FF_UM2 + 10.0
     for k in range(8):
         cn, cp = CAP_TG_ON if (code >> k) & 1 else CAP_TG_OFF
@@ -311,8 +412,8 @@ def capacitance_ff(code):
 
 
 def budgets():
-    geos = [R_FIX] + [g for k in BITS for g in BITS[k]]
-    return {"rsil_squares": sum(g[3] / g[2] for g in geos),
+    geos = _geos()
+    return {"rsil_squares": sum(_rsil_pieces(g) * g[3] / g[2] for g in geos),
             "poly_um2": sum(_area(g) for g in geos),
             "cap0_ff": capacitance_ff(0), "cap157_ff": capacitance_ff(157),
             "cap255_ff": capacitance_ff(255),
@@ -388,7 +489,9 @@ def weight_sigma_lsb(k):
 def mc_codes(rng, corner="tt", mean=KIT_NSMM_MEAN):
     """All 256 codes for one mismatch draw of every resistor (the TGs as drawn), at a corner."""
     process, temp_c = CORNERS[corner]
-    vals = {"FIX": sample_composite(R_FIX, rng, mean)}
+    vals = {"FIX": sample_composite(R_FIX, rng, mean) / composite(R_FIX) * composite(R_FIX, temp_c, process)}
+    if R_L is not None:
+        vals["L"] = sample_composite(R_L, rng, mean) / composite(R_L) * composite(R_L, temp_c, process)
     for k in range(8):
         for j, tag in ((0, "N"), (1, "P")):
             nom = composite(BITS[k][j])

@@ -4,11 +4,10 @@ import model.matrix as m
 
 
 def test_composite_two_temperatures():
-    # R_N7 drawn sizes (nine rhigh pieces): 4.26 kOhm at 27 C (resfit.sp at tt: 4.2577 kOhm, 0.93 % p-p):
-    # at 125 C within +-1 %
+    # R_N7 drawn sizes (nine rhigh pieces): 4.89 kOhm at 27 C; at 125 C within +-1 %
     geo = m.BITS[7][0]
     r27 = m.composite(geo)
-    assert 4.2e3 < r27 < 4.32e3
+    assert 4.84e3 < r27 < 4.94e3
     assert abs(m.composite(geo, 125.0) / r27 - 1) < 0.01
     # each material alone moves the right way (a swapped sign would fail)
     assert m.rhigh(2, 16, 125.0) < m.rhigh(2, 16) < m.rhigh(2, 16, -40.0)
@@ -19,14 +18,43 @@ def test_composite_two_temperatures():
 
 def test_range_and_order():
     assert m.resistance(0) > m.resistance(255)
-    assert 13.6e3 <= m.resistance(0) < 13.7e3
-    assert 7.6e3 < m.resistance(255) <= 7.8e3
+    assert 13.4e3 <= m.resistance(0) < 13.5e3
+    assert 7.85e3 < m.resistance(255) <= 7.95e3
 
 
 def test_planted_bit_weight():
-    lsb = (m.resistance(0) - m.resistance(255)) / 255
-    assert (m.resistance(0) - m.resistance(128)) / lsb == pytest.approx(128, abs=1)
-    assert (m.resistance(0) - m.resistance(1)) / lsb == pytest.approx(1, abs=0.1)
+    # the chain alone is binary: D_7 / D_0 = 128, D_1 / D_0 = 2
+    d = m._weights_alone(m.I_BENCH)
+    assert d[7] / d[0] == pytest.approx(128, abs=1.5)
+    assert d[1] / d[0] == pytest.approx(2, abs=0.05)
+
+
+def test_parallel_resistor():
+    # R = R_FIX + R_L || R_chain: with R_L equal to the chain, half the chain (a factor 2 fails)
+    vals = {("N", k): 1000.0 for k in range(8)}
+    vals.update({("P", k): 1e9 for k in range(8)})
+    vals["FIX"], vals["L"] = 300.0, 8000.0
+    assert m.chain(0, values=vals)[0] == pytest.approx(300.0 + 4000.0, rel=1e-9)
+    vals["L"] = 24000.0
+    assert m.chain(0, values=vals)[0] == pytest.approx(300.0 + 6000.0, rel=1e-9)
+    # R_L compresses the steps towards code 0: the first step is smaller than the last
+    r = m.all_codes()
+    assert (r[0] - r[1]) < (r[254] - r[255])
+    # the header's four parts: R_L about 95 kOhm, R_FIX about 300 Ohm
+    assert m.composite(m.R_L) == pytest.approx(95e3, rel=0.01)
+    assert m.composite(m.R_FIX) == pytest.approx(300.0, rel=0.01)
+
+
+def test_budget_counts_every_rsil_piece():
+    # a composite of two rsil pieces 0.5 x 10 um counts 40 squares, not 20
+    saved = (m.R_FIX, dict(m.BITS), dict(m.W_TG), m.ORDER, m.R_L)
+    try:
+        base = m.budgets()["rsil_squares"]
+        m.set_design((10.0, 4.0, 0.5, 10.0, 1, 2), saved[1], saved[2], saved[3], saved[4])
+        extra = m.budgets()["rsil_squares"] - base
+        assert extra == pytest.approx(40.0 - saved[0][3] / saved[0][2] * m._rsil_pieces(saved[0]), abs=1e-6)
+    finally:
+        m.set_design(*saved[:4], r_l=saved[4])
 
 
 def test_split_ratio():

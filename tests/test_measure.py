@@ -549,3 +549,93 @@ def test_range_bench_accepts_repeated_times_and_rejects_going_back(tmp_path):
         f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in rows)
     with pytest.raises(ValueError):
         measure.range_bench(str(tmp_path))
+
+
+# check_state: the operating point a linearising bench (ac, loop, noise) runs about
+
+def _state_table(tmp_path, code, test_mode=False, vdda=3.3, vout=1.0, iin=1.0, offsets=None):
+    names, vals = [], []
+    for k in range(7, -1, -1):
+        bit = (code >> k) & 1
+        names += [f"v(xdut.g{k})", f"v(xdut.g{k}b)"]
+        vals += [vdda if bit else 0.0, 0.0 if bit else vdda]
+    names += ["v(xdut.ten)", "v(xdut.tenb)", "v(VDDA)", "v(IIN)", "v(VCM)", "v(VOUT)"]
+    vals += [vdda if test_mode else 0.0, 0.0 if test_mode else vdda, vdda, iin, 1.0, vout]
+    for node, dv in (offsets or {}).items():
+        vals[names.index(node)] += dv
+    path = tmp_path / "state.txt"
+    path.write_text(" ".join(["vdda_src"] + names) + "\n" + " ".join("%.9e" % x for x in [vdda] + vals) + "\n")
+    return str(path)
+
+
+def test_state_right_code_gives_largest_gate_error(tmp_path):
+    # code 0xA5: bit 0 set, bit 1 clear; g0 0.03 V below VDDA and g1b 0.07 V below it, in both orders
+    p = _state_table(tmp_path, 0xA5, offsets={"v(xdut.g0)": -0.03, "v(xdut.g1b)": -0.07})
+    assert measure.check_state(p, 0xA5) == pytest.approx(0.07, abs=1e-9)
+    p = _state_table(tmp_path, 0xA5, offsets={"v(xdut.g0)": -0.07, "v(xdut.g1b)": -0.03})
+    assert measure.check_state(p, 0xA5) == pytest.approx(0.07, abs=1e-9)
+
+
+def test_state_wrong_bit_or_swapped_gates_fail(tmp_path):
+    # the table holds code 0xA5; checked as 0xA4 (bit 0 differs) it must fail
+    p = _state_table(tmp_path, 0xA5)
+    with pytest.raises(ValueError, match="xdut.g0"):
+        measure.check_state(p, 0xA4)
+    # an unresolved latch: g3 half way
+    p = _state_table(tmp_path, 0, offsets={"v(xdut.g3)": 1.65})
+    with pytest.raises(ValueError, match="xdut.g3"):
+        measure.check_state(p, 0)
+    # test mode expected, normal mode found
+    p = _state_table(tmp_path, 128, vout=2.04)
+    with pytest.raises(ValueError, match="xdut.ten"):
+        measure.check_state(p, 128, test_mode=True, i_test=100e-6)
+
+
+def test_state_summing_node_and_vout(tmp_path):
+    assert measure.check_state(_state_table(tmp_path, 128, test_mode=True, vout=2.04), 128,
+                               test_mode=True, i_test=100e-6) < 1e-9
+    with pytest.raises(ValueError, match="dark VOUT"):
+        measure.check_state(_state_table(tmp_path, 128, vout=2.04), 128)
+    with pytest.raises(ValueError, match="test mode"):
+        measure.check_state(_state_table(tmp_path, 128, test_mode=True, vout=1.0), 128,
+                            test_mode=True, i_test=100e-6)
+    with pytest.raises(ValueError, match="summing node"):
+        measure.check_state(_state_table(tmp_path, 0, iin=1.03), 0)
+
+
+def test_state_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        measure.check_state(str(tmp_path / "none.txt"), 0)
+    p = tmp_path / "short.txt"
+    p.write_text("v(xdut.g0) v(VDDA)\n0 3.3\n")
+    with pytest.raises(ValueError, match="no value"):
+        measure.check_state(str(p), 0)
+    p.write_text("v(xdut.g0) v(VDDA)\n0 3.3\n0 3.3\n")
+    with pytest.raises(ValueError, match="rows"):
+        measure.check_state(str(p), 0)
+
+
+def test_input_pair_found_by_terminals():
+    # renamed, split devices: the pair is every MOS whose gate is on INP or INN, dummies not
+    names = measure.input_pair(os.path.join(CASES, "opamp_renamed.spice"))
+    assert sorted(names) == ["x0", "x1", "x2"]
+    parts = measure.noise_part_patterns(names)
+    p = {k.replace(".xoa.xm1.", ".xoa.x0.").replace(".xoa.xm2.", ".xoa.x2.").replace(".xoa.xm3.", ".xoa.x4."): v
+         for k, v in noise_point().items()}
+    f = dict(measure.noise_parts(p, parts=parts))
+    assert f["in_pair_na"] == pytest.approx(3.0)
+    assert f["in_opamp_rest_na"] == pytest.approx(2.0)
+    # the schematic's names no longer match: no pair noise, which must fail
+    with pytest.raises(ValueError):
+        measure.noise_parts(p)
+
+
+def test_input_pair_missing_or_one_sided(tmp_path):
+    with pytest.raises(ValueError):
+        measure.input_pair(str(tmp_path / "none.spice"))
+    with pytest.raises(ValueError):
+        measure.input_pair(os.path.join(CASES, "opamp_renamed.spice"), cell="nocell")
+    one = tmp_path / "one.spice"
+    one.write_text(".subckt opamp INP INN OUT IB VDDA VSS\nX0 d1 INN tail tail sg13_hv_pmos w=1u l=1u\n.ends\n")
+    with pytest.raises(ValueError, match="each"):
+        measure.input_pair(str(one))

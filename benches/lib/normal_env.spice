@@ -23,7 +23,9 @@ CREF VREF 0 20p
 * ITEST: an unprobed pad, 1 pF, 1 GOhm of leakage
 CTST ITEST 0 1p
 RTST ITEST 0 1G
-VTST test_src 0 0
+* test mode as a bench parameter (0 or 1), TEST at VDDD when set
+.param test_mode = 0
+VTST test_src 0 {vddd*test_mode}
 RTE test_src TEST 100
 CPD IIN 0 2p
 CL VOUT 0 1p
