@@ -11,7 +11,7 @@ VVP     := build/cosim/ctrl_fuse.vvp
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/rules.py layout/common.py,$(wildcard layout/*.py)))
 
-.PHONY: layout all trim sim block crossings test deps cosim model rtl-check signoff plots pending clean
+.PHONY: layout extracted all trim sim block crossings test deps cosim model rtl-check signoff plots pending clean
 
 all: cosim layout
 
@@ -30,6 +30,14 @@ $(VVP): rtl/alnorm_ctrl.sv benches/cosim/ctrl_fuse.sv
 # The main job: the whole TIA finds its own trim code at typical, then its transimpedance.
 trim: cosim
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
+
+# The drawn blocks extracted (Magic, through the sign-off command) and their MOS fingers merged back
+# into one device each (layout/merge.py): the netlists that the TIA's benches simulate.
+DRAWN := $(patsubst build/gds/%.gds,%,$(LAYOUTS))
+extracted: $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
+build/extracted/%_merged.spice: build/gds/%.gds ip/%.spice layout/merge.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # One bench at one corner while designing: make sim BENCH=loop CORNER=slow_cold [SAMPLES=20]
 sim: cosim

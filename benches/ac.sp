@@ -5,9 +5,7 @@ Alnorm ac: closed-loop transimpedance and its -3 dB bandwidth at code 0 and code
 * The deck writes Zt(f) of each code (ac_c0.txt, ac_c255.txt) and the operating point it
 * linearises about (state_c0.txt, state_c255.txt); the post script `python3 benches/measure.py ac`
 * checks that state and prints code, zt_kohm, bw_mhz and peaking_db.
-* Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, this bench runs
-* with their extracted netlists inside the top (their layout keys in signoff/alnorm.toml); until
-* then its figures are the schematic's, and signoff/pending lists the rows as not extracted.
+* The matrix and the op-amp run as their extracted netlists inside the top (signoff/alnorm.toml).
 .include benches/lib/normal_mode.spice
 IPD IIN 0 dc 0 ac 1
 

@@ -9,9 +9,7 @@ corner's models from $SIGNOFF_HEADER; the leaf blocks from $SIGNOFF_NETLIST):
      Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA from -40 to 125 C;
   3. prints pp_pct = (max Zt - min Zt) / Zt(27 C) * 100, with the code and the extremes.
 Exits non-zero when a simulation fails or a figure is missing.
-Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, both decks run
-with their extracted netlists inside the top ($SIGNOFF_NETLIST then holds them); until then the
-figures are the schematic's, and signoff/pending lists the row as not extracted.
+The matrix and the op-amp run as their extracted netlists inside the top ($SIGNOFF_NETLIST).
 """
 import os
 import re

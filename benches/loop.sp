@@ -8,7 +8,7 @@ Alnorm loop: loop gain and phase margin of the TIA at code 0 and code 255 (doubl
 * pm_deg = 180 + phase(T) where |T| = 1; ugf_mhz that frequency; a0_db = |T| at 10 kHz.
 * The deck writes Tv and I(probe) of each case (loop_n0_*, loop_n255_*, loop_t128_*); the post
 * script `python3 benches/measure.py loop` combines them and prints the figures.
-* Then the test-mode loop (R6): TEST high, the ITEST switch closed, the tester's 100 uA sink with
+* Then the test-mode loop: TEST high, the ITEST switch closed, the tester's 100 uA sink with
 * its 20 pF (1 pF pad of the bench environment + 19 pF) at ITEST, comparator on, code 128 (the MSB
 * trial): printed as pm_test_deg, ugf_test_mhz.
 .include benches/lib/normal_mode.spice

@@ -109,7 +109,7 @@ def check_state(path, code, test_mode=False, i_test=0.0, r_span=(7e3, 15e3)):
 
 
 # ---------------------------------------------------------------------------------------------
-# startup (R3): settled = each bias output within band of its conducting operating-point current
+# startup: settled = each bias output within band of its conducting operating-point current
 
 DEAD_A = 5e-6      # a reference current below this (half the nominal 10 uA) is a dead bias
 BAND = 0.05        # settled: within 5 % of the reference current
@@ -169,7 +169,7 @@ def startup(folder):
 
 
 # ---------------------------------------------------------------------------------------------
-# range (R2): every code at 0 and 100 uA, with the virtual-ground guard
+# range: every code at 0 and 100 uA, with the virtual-ground guard
 
 GUARD_V = 2e-3       # the summing node moves less than 2 mV from dark to 100 uA
 OFFSET_V = 20e-3     # and sits within 20 mV of VCM dark (the op-amp's offset is a few mV)
@@ -206,7 +206,7 @@ def range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda, target=10e3):
 
 
 def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
-    """R2: the largest |R(k) at 100 uA / R(k) at 50 uA - 1| in % over the given codes."""
+    """the largest |R(k) at 100 uA / R(k) at 50 uA - 1| in % over the given codes."""
     worst = 0.0
     for k in codes:
         r100 = (v_lit[k] - v_dark[k]) / I_TEST
@@ -275,7 +275,7 @@ def range_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
-# loop (R1, R6): Middlebrook's double injection, as in Tian's method
+# loop: Middlebrook's double injection, as in Tian's method
 
 
 def read_complex_table(path):
@@ -375,7 +375,7 @@ T_READ = 34e-6         # the tester reads CODE_OUT (after DONE, before it lets g
 T_NORMAL = 44e-6       # the fused code on D7..D0 in normal mode
 DARK = (38e-6, 39e-6)  # VOUT averaged dark ...
 LIT = (44e-6, 45e-6)   # ... and at 100 uA
-LIT_RUN = (47e-6, 48e-6)    # the same chord with the clock running and rst_n high (R4)
+LIT_RUN = (47e-6, 48e-6)    # the same chord with the clock running and rst_n high
 DARK_RUN = (51e-6, 52e-6)
 T_NORMAL_RUN = 50e-6
 MARGIN = 0.2           # a logic level must be this share of VDDD away from VDDD / 2
@@ -464,7 +464,7 @@ def search_trials(t, d_cols, vddd, t_from=1e-6, t_to=34e-6):
 
 
 def decision_settling(t, d_cols, vout, vddd):
-    """R6: the largest |VOUT(decision) - VOUT(settled)| over the eight trials, in mV. The comparator
+    """the largest |VOUT(decision) - VOUT(settled)| over the eight trials, in mV. The comparator
     is sampled one clock after a trial starts (rtl/alnorm_ctrl.sv); the trial's settled value is
     VOUT 20 ns before its third edge, when the next trial is set."""
     worst = 0.0
@@ -476,7 +476,7 @@ def decision_settling(t, d_cols, vout, vddd):
 
 
 def last_decision(tab, path="trim_wave.txt"):
-    """(VOUT, VREF) at the comparator's sampling of the last trial (bit 0), in V (R5)."""
+    """(VOUT, VREF) at the comparator's sampling of the last trial (bit 0), in V."""
     t = column(tab, "time", path)
     vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
     t0 = search_trials(t, [column(tab, f"v(d{k})", path) for k in range(8)], vddd)[-1]
@@ -489,7 +489,7 @@ def trim(folder):
 
 
 # ---------------------------------------------------------------------------------------------
-# noise (R10): the integrated input-referred noise split into the matrix, the op-amp's input pair,
+# noise: the integrated input-referred noise split into the matrix, the op-amp's input pair,
 # the rest of the op-amp, the bias and everything else
 
 
@@ -621,7 +621,7 @@ def noise_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
-# ac (R1): closed-loop bandwidth
+# ac: closed-loop bandwidth
 
 
 def bandwidth(freq, z):

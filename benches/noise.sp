@@ -4,7 +4,7 @@ Alnorm noise: input-referred current noise, 10 kHz to 10 MHz, dark, at code 0 an
 * ngspice has no periodic noise analysis: this is the continuous-time circuit, which it is in
 * normal mode (nothing switches). The deck also writes each code's integrated-noise plot, every
 * source's own total included (noise_c0.raw, noise_c255.raw); the post script
-* `python3 benches/measure.py noise` prints the parts (R10): in_matrix_na (resistors and switches
+* `python3 benches/measure.py noise` prints the parts: in_matrix_na (resistors and switches
 * of the matrix), in_pair_na (the op-amp's input pair), in_opamp_rest_na, in_bias_na, in_other_na,
 * which add in power to the total.
 .include benches/lib/normal_mode.spice

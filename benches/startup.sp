@@ -4,7 +4,7 @@ Alnorm startup: bias start-up from the zero-current state and from supply ramps 
 *   forced: VDDA and VDDD already up; .ic forces the beta multiplier into its zero-current state
 *           (PMOS gates at VDDA, NMOS diode, start-up detector and both consumers' diodes at 0 V)
 *   ramp_1us, ramp_1ms: VDDA and VDDD ramp from 0 V with every node at 0 V.
-* Settled (R3; and a bias that never starts must fail): each of the bias block's two outputs,
+* Settled (and a bias that never starts must fail): each of the bias block's two outputs,
 * IB1 and IB2 (read through the top's 0 V probes), stays within 5 % of its current at the conducting
 * operating point of this corner; that current must itself be at least 5 uA (half the nominal
 * 10 uA), or the bias is taken as dead and every case fails. settle_us counts from VDDA reaching
@@ -48,7 +48,7 @@ RD0 0 D0 1k
 XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
 * zero-current state of the beta multiplier (used by the forced case; all 0 V in the ramps)
-* R3: the start-up injector's leftover current once the bias runs, read from a replica in the
+* the start-up injector's leftover current once the bias runs, read from a replica in the
 * bench (not in the IP): the same kit device, w 1u l 1u, at the injector's own gate and drain
 * voltages (su and pgate of the bias), source and body at VSS; left_pct = its current over IB1
 EREPG rep_g 0 xdut.xbias.su 0 1

@@ -4,13 +4,11 @@ Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mo
 * compiled by `make cosim` to build/cosim/ctrl_fuse.vvp).
 * Timeline: TEST rises at 1 us; 8 waiting clocks and 24 search clocks at 1 MHz; DONE about 33 us;
 * the fuse takes CODE_OUT at DONE. At 35 us the tester lets go: TEST low, its 100 uA sink off,
-* clock stopped low; rst_n falls at 36 us and stays low, as in the field at power-on (R4).
+* clock stopped low; rst_n falls at 36 us and stays low, as in the field at power-on.
 * Normal mode: photodiode dark to 39 us, then 100 uA; Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA.
-* Then the same chord with the clock running again and rst_n high (R4: normal mode must not
+* Then the same chord with the clock running again and rst_n high (normal mode must not
 * depend on them): clock and rst_n back at 46 us, lit 47-48 us, dark again from 49 us, 51-52 us.
-* Extracted rows (S2 of doc/design_review.rst): once the matrix and the op-amp are drawn, this bench runs
-* with their extracted netlists inside the top (their layout keys in signoff/alnorm.toml); until
-* then its figures are the schematic's, and signoff/pending lists the rows as not extracted.
+* The matrix and the op-amp run as their extracted netlists inside the top (signoff/alnorm.toml).
 .include ip/alnorm_tia.spice
 
 * supplies from the corner, 1 Ohm and 100 nF of decoupling each
@@ -25,12 +23,12 @@ VCMS vcm_src 0 1.0
 RCM vcm_src VCM 100
 CCM VCM 0 10n
 * tester: VREF = VCM + 1.0 V through 50 Ohm, 20 pF of cable and pad
-* vref_ofs: an offset of the tester's reference, 0 here; the trim_vref bench sets it (R5)
+* vref_ofs: an offset of the tester's reference, 0 here; the trim_vref bench sets it
 .param vref_ofs = 0
 VREFS vref_src 0 {2.0 + vref_ofs}
 RREF vref_src VREF 50
 CREF VREF 0 20p
-* tester force: 100 uA sink at ITEST with 20 pF of probe and pad (R6); 1 GOhm when idle
+* tester force: 100 uA sink at ITEST with 20 pF of probe and pad; 1 GOhm when idle
 ITST ITEST 0 PWL(0 0 1u 0 1.2u 100u 35u 100u 35.2u 0)
 CTST ITEST 0 20p
 RTST ITEST 0 1G

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""trim_vref: the on-chip search with the comparator undecided at the last step (R5).
+"""trim_vref: the on-chip search with the comparator undecided at the last step.
 
 A command bench of the sign-off run. At the corner it is called at:
   1. runs the trim deck (benches/trim.sp) as it is and reads VOUT - VREF at the comparator's

@@ -3,7 +3,7 @@
 * OUT = VDDA when INP > INN; EN = 0 (VDDA-level enable): every branch open, OUT = 0.
 * IB: 10 uA sourced by the bias block (PMOS mirror output) into the diode MNB.
 *
-* Offset budget (R7): the gain stage copies the mirror diode (XMP2 = one of XMPL1's 16 units) and
+* Offset budget: the gain stage copies the mirror diode (XMP2 = one of XMPL1's 16 units) and
 * the tail (XMN2 = one of XMTAIL's 32 units), so it balances exactly where the pair balances,
 * at any corner and VDDA;
 * the inverter's trip-point gap is then divided by A1*A2 (~10^4), not by A1.

@@ -1,11 +1,11 @@
 // alnorm_ctrl: test-mode trim logic of the Alnorm TIA (VDDD, 1.2 V).
 //
 // Normal mode (test_en = 0): code = trim_in, through gates only. No clock and no reset act on
-// this path, so the field's static clock and power-on reset leave the fused code in force (R4).
+// this path, so the field's static clock and power-on reset leave the fused code in force.
 //
 // Test mode (test_en = 1): after WAIT_CYCLES clocks (comparator enable and bias settling), an
 // 8-step binary search, MSB first. Per bit k: set bit k (SET); the TIA and comparator settle for
-// one clock; the asynchronous cmp goes through a two-flop synchroniser (R5) and the search reads
+// one clock; the asynchronous cmp goes through a two-flop synchroniser and the search reads
 // only its second flop, two clocks after the trial: keep bit k if cmp = 1 (VOUT > VREF, the
 // resistance still above 10 kOhm), else clear it. After bit 0, done rises and code_out holds the
 // code to be read and fused. Three clocks a bit: the trial is set at edge E0, cmp_meta samples the
@@ -87,5 +87,5 @@ module alnorm_ctrl #(
   end
 
   assign code_out = sar;
-  assign code     = test_en ? sar : trim_in;  // combinational in normal mode (R4)
+  assign code     = test_en ? sar : trim_in;  // combinational in normal mode
 endmodule
