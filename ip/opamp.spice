@@ -1,18 +1,6 @@
-* opamp: two-stage Miller op-amp of the Alnorm TIA (sg13_hv MOS, VDDA 3.0-3.6 V)
-* PMOS input pair (input common mode 1.0 V), NMOS mirror load, NMOS common-source second stage
-* with a PMOS current-source load, Miller cap_cmim with an rppd lead resistor.
-* Budget (architecture, "Blocks and ports"): GBW >= 100 MHz tt, >= 70 MHz slow; A0 >= 70 dB; out to
-* 2.75 V at 3.0 V sourcing 150 uA; sigma(Vos) <= 0.7 mV, systematic <= 0.5 mV; en <= 6 nV/rtHz.
-* IB: 10 uA sourced by the bias block into the diode XMB1; everything is mirrored from it.
-* Currents at tt (schematic, operating point in the TIA): first stage 407 uA, second stage 836 uA,
-* PMOS-gate bias branch 25 uA; 1.27 mA in all (opamp_ol.sp idd_opamp_ua, tt).
-* The TIA's loop crosses over at 27-48 MHz (loop.sp, five corners, schematic) with a feedback
-* factor of about 0.2 (Cf over the summing node's 4 pF): the op-amp's own phase there sets the
-* loop's phase margin at code 255 (R1), so p2 is answered by a lead zero (XRZ) below it.
-* Drawn in layout/opamp.py: its wire loads come from the extracted netlist (signoff/opamp.toml);
-* the layout's dummies (pair and mirror row ends) have every terminal on one net, dropped by LVS.
+* opamp: two-stage Miller op-amp, PMOS input, of the Alnorm TIA
 .subckt opamp INP INN OUT IB VDDA VSS
-* --- bias: IB -> NMOS diode, x2.5 copy into the PMOS-gate diode (pgate)
+* bias: IB into an NMOS diode, x2.5 into the PMOS-gate diode
 * NMOS diode for IB: 2 x 4u/2u, about 0.8 V at 10 uA (the bias expects 0.6-1.2 V)
 XMB1A IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMB1B IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
@@ -20,7 +8,7 @@ XMB1B IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMB2 pgate IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=5
 * PMOS diode, 2 units of 10u/0.5u at 12.5 uA each: the unit current density of XM5 and XM7
 XMB3 pgate pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=2
-* --- first stage (407 uA at tt)
+* first stage, 407 uA at tt
 * tail: 30 units = 375 uA nominal (407 uA with its drain at 1.76 V); > 1 V across it.
 * Sized for gm1 (GBW, en at 125 C), not for the 1.0 mA plan: the IP draws 1.30 mA (supply.sp, tt)
 XM5 tail pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=30
@@ -38,7 +26,7 @@ XM2 out1 INP tail tail sg13_hv_pmos w=400u l=0.7u ng=40
 * units of 2 fingers a side in one row, ABBAABBAAB (A = XM3).
 XM3 d1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
 XM4 out1 d1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-* --- second stage (836 uA at tt)
+* second stage, 836 uA at tt
 * driver: 16 x 10u/0.7u, near weak inversion: gm6 = 6.2 mS with Cgg 0.30 pF on out1 (p2); L 0.7u,
 * not 0.5u, halves gds6 (90 uS against the 7.75 kOhm load's 129 uS) for A0. Its Vgs at 836 uA is
 * the mirror's diode voltage within 2 mV (out1 0.885 V, d1 0.887 V): systematic offset within
@@ -47,7 +35,9 @@ XM6 OUT out1 VSS VSS sg13_hv_nmos w=10u l=0.7u ng=1 m=16
 * load: 60 units = 3 x XM5 = 750 uA nominal; wide for headroom: |Vdsat| ~ 0.18 V (out to 2.98 V
 * at 3.0 V sourcing 155 uA, opamp_ol.sp slow_cold and slow_hot, schematic)
 XM7 OUT pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=60
-* --- Miller compensation
+* Miller compensation
+* The TIA's loop crosses over at 27-48 MHz with a feedback factor of about 0.2, so the op-amp's own
+* phase there sets the loop's margin at code 255: a lead zero from XRZ answers p2.
 * lead resistor: rppd 2u x 10u (5 sq x 260 Ohm + heads ~ 1.4 kOhm) >> 1/gm6 = 160 Ohm: its LHP
 * zero 1/(2 pi Cc (Rz - 1/gm6)) ~ 50 MHz gives back the phase of p2 at the loop's crossover (the
 * op-amp leads by 6-14 deg at 35 MHz, opamp_ol.sp lag_35mhz_deg); the pole Rz*C(out1) sits near

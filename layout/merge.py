@@ -6,13 +6,17 @@ Magic writes a MOS a finger. Fingers of one model and length with the same gate 
 the same two diffusion nets (either way round), are one device of the schematic: they become one
 line with w and the junction areas and perimeters summed and ng the finger count. A dummy, every
 terminal on one net, is dropped, as LVS drops it. Every other line (capacitors, resistors, the
-MIM) is kept as it is, so the wiring capacitance stays whole.
+MIM) is kept as it is, so the wiring capacitance stays whole. A floating net (a resistor body's
+own node, held by capacitors alone) is tied to ground through 1 TOhm, not the 1e15 Ohm that the
+extraction writes: with 1e15 Ohm the operating point fails gmin and source stepping. So is the
+net of a dummy resistor, shorted head to head and held by nothing else.
 """
 import re
 import sys
 
 MOS = re.compile(r"sg13_(hv|lv)_(n|p)mos$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+RFLOAT = re.compile(r"^(Rfloat\S*\s+\S+\s+0\s+)1e15\s*$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -51,7 +55,7 @@ def merge(lines):
                 for key in order:
                     out.append(device_line(key, groups[key]))
                 groups, order = {}, []
-            out.append(ln)
+            out.append(RFLOAT.sub(r"\g<1>1e12", ln))
             continue
         d, g, s, b, model = tok[1:6]
         params = {}
@@ -88,6 +92,24 @@ def merge(lines):
     return out, (fingers, devices, dummies)
 
 
+def tie_dummy_nets(lines):
+    """Lines with a 1 TOhm tie added before .ends for each net that only shorted dummy resistors
+    (both ends on one net) and capacitors hold."""
+    held, dummy_nets = set(), []
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0][0] not in "XxRr" or len(tok) < 3:
+            continue
+        if tok[0][0] in "Xx" and not MOS.match(tok[5] if len(tok) > 5 else "") and tok[1] == tok[2]:
+            if tok[1] not in dummy_nets:
+                dummy_nets.append(tok[1])
+            continue
+        held.update(t for t in tok[1:5] if "=" not in t)
+    ties = [f"Rfloat_dummy{i} {net} 0 1e12" for i, net in enumerate(n for n in dummy_nets if n not in held)]
+    end = max(i for i, ln in enumerate(lines) if ln.split() and ln.split()[0].lower() == ".ends")
+    return lines[:end] + ties + lines[end:]
+
+
 def device_line(key, grp):
     d, g, s, b, model, length = key
     parts = [grp["name"], d, g, s, b, model, f"w={grp['w'] * 1e6:.6g}u", f"l={length}", f"ng={grp['n']}"]
@@ -107,6 +129,7 @@ def main(argv):
         if not any(ln.split() and ln.split()[0].lower() == ".subckt" for ln in lines):
             raise ValueError(f"{argv[1]}: no .subckt")
         out, (fingers, devices, dummies) = merge(lines)
+        out = tie_dummy_nets(out)
     except (OSError, ValueError) as e:
         print(f"merge: {e}", file=sys.stderr)
         return 1

@@ -37,8 +37,18 @@ def test_fingers_merge_into_one_device():
 def test_other_lines_kept():
     out, _ = merge.merge(merge.read_lines(CASE))
     text = "\n".join(out)
-    assert "C0 A VSS 3.5f" in text and "X5 A B VSS rsil" in text
+    assert "C0 A VSS 3.5f" in text and "X5 A B VSS rsil" in text and "C1 body_x A 2.0f" in text
+    # a floating resistor-body net: 1 TOhm to ground, not 1e15 Ohm
+    assert "Rfloat0 body_x 0 1e12" in text and "1e15" not in text
     assert text.index(".ends") > text.index("X0 A G B")
+
+
+def test_dummy_resistor_net_tied():
+    # X6 shorted head to head on a net held by nothing else: tied; X7 on A, held by X0: not tied
+    out = merge.tie_dummy_nets(merge.merge(merge.read_lines(CASE))[0])
+    ties = [ln for ln in out if ln.startswith("Rfloat_dummy")]
+    assert ties == ["Rfloat_dummy0 dum1 0 1e12"]
+    assert out.index(ties[0]) < max(i for i, ln in enumerate(out) if ln.startswith(".ends"))
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
