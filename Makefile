@@ -9,11 +9,13 @@ PYTHON  ?= python3
 VVP     := build/cosim/ctrl_fuse.vvp
 # KLayout's Python with IHP's PCells (facts: PYTHON_EXE has the klayout module)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/rules.py layout/common.py,$(wildcard layout/*.py)))
+# the drawn blocks, each by its own script layout/CELL.py
+DRAWN   := matrix opamp
+LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
 .PHONY: layout extracted all trim sim block crossings test deps cosim model rtl-check signoff plots pending clean
 
-all: cosim layout
+all: cosim layout extracted
 
 # The drawn blocks: one KLayout script a block on IHP's PCells, GDS into build/gds/.
 layout: $(LAYOUTS)
@@ -28,19 +30,18 @@ $(VVP): rtl/alnorm_ctrl.sv benches/cosim/ctrl_fuse.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # The main job: the whole TIA finds its own trim code at typical, then its transimpedance.
-trim: cosim
+trim: cosim layout extracted
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
 
 # The drawn blocks extracted (Magic, through the sign-off command) and their MOS fingers merged back
 # into one device each (layout/merge.py): the netlists that the TIA's benches simulate.
-DRAWN := $(patsubst build/gds/%.gds,%,$(LAYOUTS))
 extracted: $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
 build/extracted/%_merged.spice: build/gds/%.gds ip/%.spice layout/merge.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # One bench at one corner while designing: make sim BENCH=loop CORNER=slow_cold [SAMPLES=20]
-sim: cosim
+sim: cosim layout extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # A block's own design bench (benches/blocks/NAME.sp) at one corner: make block BENCH=opamp_ol
@@ -92,7 +93,7 @@ rtl-check:
 	yosys -q -p "read_slang rtl/alnorm_ctrl.sv; synth -top alnorm_ctrl; check -assert"
 
 # The whole sign-off, as CI runs it (minutes: start it in the background).
-signoff: cosim
+signoff: cosim layout extracted
 	$(SIGNOFF) run $(CONFIG)
 
 # The datasheet's curves and the README's table, from the last whole run (make signoff first):

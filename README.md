@@ -14,8 +14,8 @@ equations of "Design and investigation of resistor matrix for active analog RC f
                         Cf (cmim, 0.9 pF)
                    +-------||--------+
                    |     matrix      |                 VOUT -> next stage (1 pF)
- IIN ------+-------+--[ 8 bits, TGs ]--+----------------+------------------+
- photodiode|       |  rsil + rhigh     |                |                  |
+ IIN ------+-------+--[R_L || 8 bits]-+--R_FIX---------+------------------+
+ photodiode|       |  rsil+rhigh, TGs  |                |                  |
  2 pF      |       +-------------------+   +-------+    |  INP +-----------+   +-------+
            +-------------------------------|- opamp|----+------|comparator |---| ls_dn |--> CMP
  ITEST --[R_iso 5.1k]--[TG, test only]--IIN|+      |     VREF--| INN  EN   |   +-------+
@@ -34,10 +34,13 @@ make test    # what CI calls: Python tests of the model and the measurements, th
 ```
 
 They need what this machine has: ngspice 45 (with d_cosim and OSDI), Icarus Verilog, Yosys
-(with read_slang), Python 3 with pip (`make test` installs pytest and numpy from
-requirements.txt), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and the sign-off command
-`signoff`, which runs every bench at its corners and judges every figure against the
-specification's limits (signoff/alnorm.limits.toml). Only a run whose last line is
+(with read_slang), KLayout's Python module with IHP's PCells (`$PYTHON_EXE`, for the layouts),
+Magic and Netgen (through the sign-off command's extraction), Python 3 with pip (`make test`
+installs pytest and numpy from requirements.txt), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`,
+and the sign-off command `signoff`, which runs every bench at its corners and judges every figure
+against the specification's limits (signoff/alnorm.limits.toml). `make trim` first draws the
+matrix and the op-amp (`make layout`) and extracts them (`make extracted`), since every bench of
+the TIA simulates their extracted netlists. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `signoff sim`, `SIGNOFF OPEN`, `PARTIAL` and `FAIL` are not.
 
 One `trim` run (the search in test mode, then the chord in normal mode, 52 us of transient with
@@ -99,12 +102,16 @@ The main curves, from the same run (schematic; doc/plots.py draws them from the 
 | path | what |
 |---|---|
 | `ip/` | one block a file, hand-written SPICE: `opamp`, `matrix`, `bias`, `comparator`, `ls_up`, `ls_dn`, and the top `alnorm_tia` (never drawn) |
+| `layout/matrix.py`, `layout/opamp.py` | the drawn blocks, one KLayout script a block on IHP's PCells (`make layout`, GDS in build/gds/) |
+| `layout/merge.py` | the merged extracted netlists the TIA's benches simulate: Magic's fingers back into one device each (`make extracted`) |
+| `layout/rules.py` | two kit rules measured by the project's own script on each GDS: LU.b and the wide-line spacing |
 | `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; normal mode combinational |
 | `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `ac`, `loop`, `noise`, `startup`, `supply`); `benches/measure.py` holds their measurements |
 | `benches/blocks/` | each block's own design benches: `make block BENCH=opamp_ol CORNER=tt` |
 | `benches/cosim/ctrl_fuse.sv` | the logic with the bench-side fuse model, for ngspice's d_cosim |
-| `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients (`make model`) |
-| `signoff/alnorm.toml` | the sign-off configuration: leaf blocks, benches, the project's own rows, planted faults |
+| `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients, R_L's sizing, mismatch draws (`make model`) |
+| `signoff/alnorm.toml` | the sign-off configuration of the whole TIA: leaf blocks (matrix and op-amp extracted), benches, the project's own rows, planted faults |
+| `signoff/matrix.toml`, `signoff/opamp.toml` | the drawn blocks alone: DRC, LVS, extraction and one row each on a bench that holds the block alone |
 | `signoff/pending` | every row not met and every part not built yet, with its figure and reason |
 | `doc/design_review.rst` | the review table: each design-review finding and the test or run that covers it |
 | `doc/notes/` | one note per design failure met: what was seen, the cause, the fix |
