@@ -8,3 +8,10 @@ node held only by Rfloat = 1e15 Ohm and capacitors, which gmin and source steppi
 Fix: `.option rshunt=1e12` in the bench (1 pA at 1 V against 100 uA): the plain Newton converges,
 the run takes 5 s a corner and the figures are unchanged (tt 0.187 %). Every bench that simulates
 the extracted matrix inside the top will meet the same fall-back.
+
+Inside the TIA: the benches of signoff/alnorm.toml simulate the merged extracted netlist
+(layout/merge.py), which ties each floating resistor-body net, and each net held only by shorted
+dummy resistors, to ground through 1 TOhm in place of the extraction's 1e15 Ohm. Before that tie
+the dummies' nets were singular ("check node xdut.xmat.net_25_46_202_66"), every operating point of
+the ac bench at tt fell back to a transient one, and the run took 30 s; with it the plain Newton
+converges, in 12 s, with the same figures (sim, tt).
