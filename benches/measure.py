@@ -3,6 +3,7 @@
 
     python3 benches/measure.py startup    settle_us of each start-up case (benches/startup.sp)
     python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
+    python3 benches/measure.py range_mc   the same without the 50 uA phase (benches/range_mc.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
     python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
@@ -218,6 +219,7 @@ def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
 
 
 TCODE = 0.9e-6        # the code period of benches/range.sp (.param tcode)
+TCODE_MC = 0.6e-6     # the code period of benches/range_mc.sp
 T_BEFORE = 10e-9      # each VOUT is taken this long before the end of its phase
 SETTLE_DT = 60e-9     # and compared with its value this much earlier
 SETTLE_V = 100e-6     # within this: settled (a residual of some 15 uV, 0.0015 % of R, for the 30 ns tail seen)
@@ -238,23 +240,31 @@ def sample(t, y, times):
     return out
 
 
-def range_from_wave(t, vout, vg, tcode=TCODE):
+def range_from_wave(t, vout, vg, tcode=TCODE, phases=3):
     """Per-code VOUT and summing-node offsets from the counting transient: (v_dark, v_half, v_lit,
-    vg_dark, vg_lit, unsettled, unsettled_half), code k in [k T, (k+1) T), phases 0, 50 and 100 uA
-    of T/3 each; unsettled counts codes whose dark or lit VOUT is not settled (they gate the step
-    figure), unsettled_half those whose 50 uA VOUT is not (they gate r_50_100_max_pct)."""
+    vg_dark, vg_lit, unsettled, unsettled_half), code k in [k T, (k+1) T). With phases = 3 the
+    photocurrent is 0, 50 and 100 uA for T/3 each (the range bench); with phases = 2, 0 and 100 uA
+    for T/2 each (range_mc), and v_half is None. unsettled counts codes whose dark or lit VOUT is not
+    settled (they gate the step figure), unsettled_half those whose 50 uA VOUT is not (they gate
+    r_50_100_max_pct)."""
+    if phases not in (2, 3):
+        raise ValueError(f"{phases} phases a code: 2 or 3")
     if abs(t[-1] - 256 * tcode) > 0.01 * tcode:
         raise ValueError(f"the run ends at {t[-1]:.4g} s, not at 256 code periods of {tcode:.3g} s")
-    ends = {ph: [k * tcode + (ph + 1) * tcode / 3 - T_BEFORE for k in range(256)] for ph in range(3)}
-    v = {ph: sample(t, vout, ends[ph]) for ph in range(3)}
-    early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(3)}
-    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in (0, 2)))
+    ends = {ph: [k * tcode + (ph + 1) * tcode / phases - T_BEFORE for k in range(256)] for ph in range(phases)}
+    v = {ph: sample(t, vout, ends[ph]) for ph in range(phases)}
+    early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(phases)}
+    lit = phases - 1
+    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in (0, lit)))
+    g = {ph: sample(t, vg, ends[ph]) for ph in (0, lit)}
+    if phases == 2:
+        return v[0], None, v[1], g[0], g[1], unsettled, 0
     unsettled_half = sum(1 for k in range(256) if abs(v[1][k] - early[1][k]) > SETTLE_V)
-    g = {ph: sample(t, vg, ends[ph]) for ph in (0, 2)}
     return v[0], v[1], v[2], g[0], g[2], unsettled, unsettled_half
 
 
-def range_bench(folder):
+def read_range_wave(folder):
+    """(time, vout, vg, vdda) of a range deck's range_wave.txt."""
     name = "range_wave.txt"
     tab = read_table(os.path.join(folder, name))
     t = column(tab, "time", name)
@@ -262,9 +272,25 @@ def range_bench(folder):
     # that goes back is not
     if any(t[i] < t[i - 1] for i in range(1, len(t))):
         raise ValueError(f"{name}: time goes back")
-    v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled, unsettled_half = range_from_wave(
-        t, column(tab, "vout", name), column(tab, "vg", name))
-    figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, column(tab, "vdda_v", name)[0])
+    return t, column(tab, "vout", name), column(tab, "vg", name), column(tab, "vdda_v", name)
+
+
+def range_mc_bench(folder):
+    """The range_mc deck: cover, clipped and unsettled codes, and the step figure when every code
+    is clear."""
+    t, vout, vg, vdda = read_range_wave(folder)
+    v_dark, _, v_lit, vg_dark, vg_lit, unsettled, _ = range_from_wave(t, vout, vg, TCODE_MC, phases=2)
+    figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda[0])
+    figs.append(("unsettled_codes", unsettled))
+    if unsettled:
+        figs = [(n, x) for n, x in figs if n != "step_max_pct"]
+    return figs
+
+
+def range_bench(folder):
+    t, vout, vg, vdda = read_range_wave(folder)
+    v_dark, v_half, v_lit, vg_dark, vg_lit, unsettled, unsettled_half = range_from_wave(t, vout, vg)
+    figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda[0])
     figs.append(("unsettled_codes", unsettled))
     if unsettled:
         figs = [(n, x) for n, x in figs if n != "step_max_pct"]
@@ -656,7 +682,7 @@ def ac_bench(folder):
 
 # ---------------------------------------------------------------------------------------------
 
-BENCHES = {"startup": startup, "range": range_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
+BENCHES = {"startup": startup, "range": range_bench, "range_mc": range_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
 
 
 def main(argv):

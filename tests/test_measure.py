@@ -496,17 +496,17 @@ def test_current_shift_known_answer_and_worst():
 
 # --- range from the counting transient ----------------------------------------------------------
 
-def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9):
-    """VOUT of the counting transient: code k in [k T, (k+1) T), 0 / 50 / 100 uA for T/3 each,
-    VOUT = 1 V + I R(k), settling with tau (a 1.36 V step to 1 uV in 14 tau, 210 ns); slow_code
-    settles with 1 us instead."""
+def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9, phases=3):
+    """VOUT of the counting transient: code k in [k T, (k+1) T), 0 / 50 / 100 uA for T/3 each
+    (phases = 2: 0 / 100 uA for T/2 each), VOUT = 1 V + I R(k), settling with tau (a 1.36 V step to
+    1 uV in 14 tau, 210 ns); slow_code settles with 1 us instead."""
     n = int(round(256 * tcode / dt))
     t = [i * dt for i in range(n + 1)]
     vout, prev, last = [], 1.0, 0.0
     for x in t:
         k = min(int(x / tcode), 255)
-        ph = min(int((x - k * tcode) / (tcode / 3)), 2)
-        target = 1.0 + 50e-6 * ph * r[k]
+        ph = min(int((x - k * tcode) / (tcode / phases)), phases - 1)
+        target = 1.0 + 100e-6 / (phases - 1) * ph * r[k]
         tc = 1e-6 if k == slow_code else tau
         prev = target + (prev - target) * math.exp(-(x - last) / tc)
         last = x
@@ -531,6 +531,32 @@ def test_range_from_wave_flags_an_unsettled_code():
     assert out[5] == 1 and out[6] == 1
     with pytest.raises(ValueError):                 # a run of 255 code periods
         measure.range_from_wave(t[: int(len(t) * 255 / 256)], v, [0.0] * len(t))
+
+
+def test_range_mc_two_phases(tmp_path):
+    # 0 and 100 uA for T/2 each: R(k) from the two phases; a 3-phase reading of it is wrong
+    r = [13.4e3 - 22 * k for k in range(256)]
+    r[128] -= 30                                    # a step of 52 Ohm at 127 -> 128, 8 Ohm after
+    t, v = counting_wave(r, tcode=measure.TCODE_MC, phases=2)
+    vd, vh, vl, gd, gl, uns, _ = measure.range_from_wave(t, v, [0.0] * len(t), measure.TCODE_MC, phases=2)
+    assert vh is None and uns == 0
+    rk = [(b - a) / 100e-6 for a, b in zip(vd, vl)]
+    assert rk[0] == pytest.approx(13.4e3, rel=1e-5) and rk[255] == pytest.approx(13.4e3 - 22 * 255, rel=1e-5)
+    with open(tmp_path / "range_wave.txt", "w") as f:
+        f.write(" time vout vg vdda_v\n")
+        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in zip(t, v))
+    figs = dict(measure.range_mc_bench(str(tmp_path)))
+    assert figs["step_max_pct"] == pytest.approx(52 / (13.4e3 - 22 * 127) * 100, rel=1e-3)
+    assert "r_50_100_max_pct" not in figs
+    with pytest.raises(ValueError):
+        measure.range_from_wave(t, v, [0.0] * len(t), measure.TCODE_MC, phases=4)
+    # an unsettled code withholds the step figure
+    t, v = counting_wave(r, tcode=measure.TCODE_MC, phases=2, slow_code=200)
+    with open(tmp_path / "range_wave.txt", "w") as f:
+        f.write(" time vout vg vdda_v\n")
+        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in zip(t, v))
+    figs = dict(measure.range_mc_bench(str(tmp_path)))
+    assert figs["unsettled_codes"] == 1 and "step_max_pct" not in figs
 
 
 def test_range_bench_accepts_repeated_times_and_rejects_going_back(tmp_path):
