@@ -1,0 +1,32 @@
+# CI time with the matrix and op-amp extracted
+
+## What was seen
+With both blocks drawn and every bench of the TIA on their extracted netlists, `.ci/run` on a
+clean clone took 33 min 51 s (commit ee58977) and then 35 min 10 s (commit 1ca5f51), against the
+30 minutes it aims at. The range bench is most of it: in the first of those runs its 25 runs (five
+corners and the 20 mismatch samples of step_mc) took 10855 s of the 13000 s that all benches took
+together, 6 to 8 minutes each on a loaded machine, and tt_sample_14 alone took 15 minutes in both
+runs.
+
+## Causes
+- Magic writes a MOS a finger: the op-amp alone went from 13 devices to 227. One range run at tt
+  took 13.4 min with Magic's netlist against 5.0 min on the schematic (four runs sharing the
+  machine).
+- The range bench's maximum time step went from 20 to 8 ns so that its own integration error
+  passes its settled test at the crossing ff_highres (doc/notes/range-time-step.md): a fifth more
+  time a run.
+- Two fifths of the range bench's time points fall in the first 25 ns of each code, where the
+  counter's edges switch the level shifters and the TGs; the flat parts of the phases are cheap.
+
+## What was done
+- The project's own merged extracted netlist (layout/merge.py, `extracted = path` in
+  signoff/alnorm.toml): Magic's fingers merged back into one device each, every capacitor kept.
+  A range run at tt took 5.3 min with the merged op-amp and 6.9 min with the merged op-amp and
+  matrix (the same four runs sharing the machine).
+- step_mc reads range_mc, the range bench without its 50 uA phase: a sixth fewer time points a
+  sample (55.9k against 66.4k). The row and its 20 samples are unchanged.
+- Shorter code periods were looked at and left: at slow_hot the 300 ns phase already settles
+  within 91 uV of the 100 uV test, and a 233 ns phase leaves 1 mV.
+
+## Still open
+CI takes 35 min, listed in signoff/pending as `ci_time`. No row was dropped or shortened.
