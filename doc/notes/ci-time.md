@@ -25,8 +25,13 @@ runs.
   matrix (the same four runs sharing the machine).
 - step_mc reads range_mc, the range bench without its 50 uA phase: a sixth fewer time points a
   sample (55.9k against 66.4k). The row and its 20 samples are unchanged.
+- Wiring capacitors below 0.1 fF are left out of the merged netlist: 857 of the matrix's 1682, 22 fF
+  of its 2038 fF (1 %). One range_mc sample at tt took 294 and 313 s without them against 389 s
+  with them (two samples each, six runs sharing the machine), with the same figures to five digits.
+- Counter edges of 20 ns in place of 1 ns were tried and left: 391 s, no gain. Two fifths of the
+  time points follow the code change whatever the edge, while the level shifters and TGs switch.
 - Shorter code periods were looked at and left: at slow_hot the 300 ns phase already settles
   within 91 uV of the 100 uV test, and a 233 ns phase leaves 1 mV.
 
-## Still open
-CI takes 35 min, listed in signoff/pending as `ci_time`. No row was dropped or shortened.
+## Result
+No row was dropped or shortened. The CI time after these steps is in the README, with its run.
