@@ -30,6 +30,13 @@ runs.
   with them (two samples each, six runs sharing the machine), with the same figures to five digits.
 - Counter edges of 20 ns in place of 1 ns were tried and left: 391 s, no gain. Two fifths of the
   time points follow the code change whatever the edge, while the level shifters and TGs switch.
+- Wiring capacitors below 0.1 fF were left out of the merged netlist (857 of the matrix's 1682, 22 fF
+  of its 2038 fF) and put back: one range_mc sample took 294 and 313 s without them against 389 s
+  with them, but in the CI run of commit 5e1b198 trim's tt sample 11 and one trim_vref search
+  stopped on 'timestep too small' at a node between two of R_L's narrow rhigh pieces, left with
+  0.24 fF.
+- Counter edges of 20 ns in place of 1 ns were tried and left: 391 s, no gain. Two fifths of the
+  time points follow the code change whatever the edge, while the level shifters and TGs switch.
 - Shorter code periods were looked at and left: at slow_hot the 300 ns phase already settles
   within 91 uV of the 100 uV test, and a 233 ns phase leaves 1 mV.
 
