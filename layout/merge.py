@@ -5,9 +5,8 @@
 Magic writes a MOS a finger. Fingers of one model and length with the same gate and bulk, and
 the same two diffusion nets (either way round), are one device of the schematic: they become one
 line with w and the junction areas and perimeters summed and ng the finger count. A dummy, every
-terminal on one net, is dropped, as LVS drops it. A wiring capacitor below 0.1 fF is dropped: the
-matrix's 857 such couplings are 1 % of its wiring capacitance and a fifth of a range run's time.
-Every other line (capacitors, resistors, the MIM) is kept as it is. A floating net (a resistor body's
+terminal on one net, is dropped, as LVS drops it. Every other line (capacitors, resistors, the
+MIM) is kept as it is, so the wiring capacitance stays whole. A floating net (a resistor body's
 own node, held by capacitors alone) is tied to ground through 1 TOhm, not the 1e15 Ohm that the
 extraction writes: with 1e15 Ohm the operating point fails gmin and source stepping. So is the
 net of a dummy resistor, shorted head to head and held by nothing else.
@@ -18,7 +17,6 @@ import sys
 MOS = re.compile(r"sg13_(hv|lv)_(n|p)mos$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 RFLOAT = re.compile(r"^(Rfloat\S*\s+\S+\s+0\s+)1e15\s*$", re.IGNORECASE)
-C_MIN = 0.1e-15                           # F, the smallest wiring capacitor kept
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -44,17 +42,12 @@ def read_lines(path):
 
 
 def merge(lines):
-    """The merged lines, and (fingers read, devices written, dummies dropped, small capacitors
-    dropped, their capacitance in F)."""
+    """The merged lines, and (fingers read, devices written, dummies dropped)."""
     out, groups, order = [], {}, []
     fingers = dummies = 0
     in_sub = False
-    small = []
     for ln in lines:
         tok = ln.split()
-        if in_sub and len(tok) == 4 and tok[0][0] in "Cc" and value(tok[3]) < C_MIN:
-            small.append(value(tok[3]))
-            continue
         if tok and tok[0].lower() == ".subckt":
             in_sub = True
         if not (in_sub and tok and tok[0][0] in "Xx" and len(tok) > 5 and MOS.match(tok[5])):
@@ -96,7 +89,7 @@ def merge(lines):
         raise ValueError("a device lies outside .subckt ... .ends")
     devices = sum(1 for ln in out if ln.split() and ln.split()[0][0] in "Xx"
                   and len(ln.split()) > 5 and MOS.match(ln.split()[5]))
-    return out, (fingers, devices, dummies, len(small), sum(small))
+    return out, (fingers, devices, dummies)
 
 
 def tie_dummy_nets(lines):
@@ -135,7 +128,7 @@ def main(argv):
         lines = read_lines(argv[1])
         if not any(ln.split() and ln.split()[0].lower() == ".subckt" for ln in lines):
             raise ValueError(f"{argv[1]}: no .subckt")
-        out, (fingers, devices, dummies, n_small, c_small) = merge(lines)
+        out, (fingers, devices, dummies) = merge(lines)
         out = tie_dummy_nets(out)
     except (OSError, ValueError) as e:
         print(f"merge: {e}", file=sys.stderr)
@@ -146,8 +139,7 @@ def main(argv):
     with open(argv[2], "w") as f:
         f.write(f"* merged from {argv[1]} by layout/merge.py: MOS fingers as one device each\n")
         f.write("\n".join(out) + "\n")
-    print(f"merge: {fingers} fingers, {dummies} dummies dropped, {devices} devices written to {argv[2]}; "
-          f"{n_small} capacitors below 0.1 fF ({c_small * 1e15:.1f} fF) dropped")
+    print(f"merge: {fingers} fingers, {dummies} dummies dropped, {devices} devices written to {argv[2]}")
     return 0
 
 

@@ -20,9 +20,8 @@ def params(tok):
 
 
 def test_fingers_merge_into_one_device():
-    out, (fingers, written, dummies, n_small, c_small) = merge.merge(merge.read_lines(CASE))
-    assert (fingers, written, dummies, n_small) == (5, 2, 1, 1)
-    assert c_small == pytest.approx(0.09e-15)
+    out, (fingers, written, dummies) = merge.merge(merge.read_lines(CASE))
+    assert (fingers, written, dummies) == (5, 2, 1)
     dev = devices(out)
     assert "X3" not in dev and "X1" not in dev and "X2" not in dev
     p = params(dev["X0"])
@@ -41,8 +40,6 @@ def test_other_lines_kept():
     assert "C0 A VSS 3.5f" in text and "X5 A B VSS rsil" in text and "C1 body_x A 2.0f" in text
     # a floating resistor-body net: 1 TOhm to ground, not 1e15 Ohm
     assert "Rfloat0 body_x 0 1e12" in text and "1e15" not in text
-    # wiring capacitors below 0.1 fF dropped, 0.1 fF and above kept
-    assert "C3 A B" not in text and "C4 A G 1.0e-16" in text
     assert text.index(".ends") > text.index("X0 A G B")
 
 

@@ -8,8 +8,6 @@ X2 A G B VSS sg13_hv_nmos
 X3 VSS VSS VSS VSS sg13_hv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.7u pre_layout=0
 X4 VDD G A VDD sg13_hv_pmos ad=1p pd=5u as=1p ps=5u w=4u l=0.45u pre_layout=0
 C0 A VSS 3.5f
-C3 A B 0.09f
-C4 A G 1.0e-16
 C1 body_x A 2.0f
 Rfloat0 body_x 0 1e15
 X5 A B VSS rsil w=0.5u l=10u b=0
