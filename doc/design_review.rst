@@ -31,7 +31,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - ``loop`` and ``ac`` at codes 0 and 255 at all five corners, comparator connected; the Cf
        sweep (``--at cf_w=20u,22u,24.4u,26u``).
      - Sweep (sim, schematic): Cf 0.6, 0.73, 0.9, 1.01 pF gave 17.7, 14.9, 11.9, 10.2 MHz at code 0
-       slow_cold and 53.6, 60.8, 69.3, 74.7 deg at code 255 fast_hot. Cf stays 0.90 pF, no switched Cf. pm at least 62.2 deg (fast_hot, code 255), bw at least 14.9 MHz (slow_cold, code 0) (CI of commit 1ca5f51, matrix and op-amp extracted).
+       slow_cold and 53.6, 60.8, 69.3, 74.7 deg at code 255 fast_hot. Cf stays 0.90 pF, no switched Cf. pm at least 62.2 deg (fast_hot, code 255), bw at least 14.9 MHz (slow_cold, code 0) (CI of commit 85ea292, matrix and op-amp extracted).
    * - R2
      - The op-amp's output ceiling clips codes near 0 at slow_cold, so their steps read 0 and the
        step row passes unmeasured.
@@ -40,34 +40,34 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        code and prints no step figure when one clips.
      - ``range`` at five corners (``clipped_codes``, ``r_50_100_max_pct``); op-amp swing in
        benches/blocks/opamp_ol.sp.
-     - clipped_codes 0 at every corner; r_50_100_max_pct at most 0.147 % (slow_hot) (CI of commit 1ca5f51, matrix and op-amp extracted). Op-amp output 2.98 V at VDDA 3.0 V sourcing 160 uA at slow_cold and slow_hot (block bench, schematic).
+     - clipped_codes 0 at every corner; r_50_100_max_pct at most 0.147 % (slow_hot) (CI of commit 85ea292, matrix and op-amp extracted). Op-amp output 2.98 V at VDDA 3.0 V sourcing 160 uA at slow_cold and slow_hot (block bench, schematic).
    * - R3
      - The start-up bench passes with the start-up device removed.
      - high
      - The forced zero-current state, 1 us and 1 ms ramps; the injector's leftover current printed.
      - ``startup`` at five corners (row ``startup_left`` too); planted fault ``no_startup``.
-     - settle_us at most 0.150 us (slow_hot); left_pct at most 1.3e-4 % (fast_hot); the ``no_startup`` fault caught (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - settle_us at most 0.150 us (slow_hot); left_pct at most 1.3e-4 % (fast_hot); the ``no_startup`` fault caught (CI of commit 85ea292, matrix and op-amp extracted).
    * - R4
      - Normal mode could depend on the tester's clock and reset.
      - high
      - ``code = test_en ? sar : trim_in``, combinational.
      - tests/rtl/ctrl_tb.sv (static clock, rst_n either level); ``trim`` row ``trim_clock``; planted
        fault ``registered_trim``.
-     - code_normal = code; clock_shift_pct at most 1.6e-5 % in magnitude over five corners; the ``registered_trim`` fault caught (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - code_normal = code; clock_shift_pct at most 1.6e-5 % in magnitude over five corners; the ``registered_trim`` fault caught (CI of commit 85ea292, matrix and op-amp extracted).
    * - R5
      - The comparator is undecided at the last clock edges; an unknown level enters the logic.
      - high
      - cmp through a two-flop synchroniser; bridges with one threshold.
      - ctrl_tb with cmp toggling at the sampling edge; the ``trim_vref`` bench (last difference 0,
        +-0.05 and +-0.5 mV) at tt.
-     - zt_err_pct -0.089 to +0.133 % over the five searches at tt, codes 162 and 163 (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - zt_err_pct -0.089 to +0.133 % over the five searches at tt, codes 162 and 163 (CI of commit 85ea292, matrix and op-amp extracted).
    * - R6
      - The tester's force path on the summing node rings the loop in test mode.
      - high
      - ITEST through R_iso (about 5.1 kOhm) and a switch closed in test mode; benches model the
        tester with 20 pF.
      - ``loop`` in test mode at code 128 (row ``pm_test``); ``trim`` row ``trim_settle``.
-     - pm_test 82.9 to 95.0 deg; decision_settle_mv at most 0.013 mV (slow_cold) (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - pm_test 82.9 to 95.0 deg; decision_settle_mv at most 0.013 mV (slow_cold) (CI of commit 85ea292, matrix and op-amp extracted).
    * - R7
      - Systematic offsets of the comparator and the op-amp were not budgeted.
      - medium
@@ -76,32 +76,32 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - benches/blocks/comp_trip.sp and opamp_ol.sp at five corners and VDDA 3.0 and 3.6 V; the
        spread of ``trim.zt_err_pct``.
      - Comparator -0.047 to +0.033 mV, op-amp -0.089 to +0.082 mV (block benches, schematic).
-       Trim error +0.02 to +0.16 % over the five corners (CI of commit 1ca5f51, matrix and op-amp extracted).
+       Trim error +0.02 to +0.16 % over the five corners (CI of commit 85ea292, matrix and op-amp extracted).
    * - R8
      - The comparator's sense was undefined, and its off state could read as keep.
      - high
      - INP = VOUT, INN = VREF, ls_dn non-inverting, CMP = 1 keeps the bit, off reads 0.
      - ``trim``'s code against ``range``'s ``code_10k`` at tt; benches/blocks/comp_sense.sp.
-     - tt: trim code 162, range code_10k 162 (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - tt: trim code 162, range code_10k 162 (CI of commit 85ea292, matrix and op-amp extracted).
    * - R9
      - The resistor split was stated three ways; the literal recipe fails drift.
      - high
      - R_rsil / R_rhigh = 0.719 at 27 C with heads, every composite.
      - benches/blocks/resfit.sp; benches/blocks/matrix_temp.sp; ``drift`` at five corners.
-     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 85ea292, matrix and op-amp extracted).
    * - R10
      - The noise budget left out en/R and the op-amp's flicker noise.
      - medium
      - The full expression budgeted; the noise bench splits the total into its parts.
      - ``noise`` at codes 0 and 255, 125 C, five corners; op-amp alone in opamp_ol.sp.
-     - At most 7.37 nA (fast_cold, 125 C, code 255) (CI of commit 1ca5f51, matrix and op-amp extracted); the split finds the input pair by its terminals on the extracted op-amp. Op-amp en at 1 MHz 6.46 nV/rtHz at slow_hot on the extracted op-amp (block bench) against the 6 nV/rtHz budget: signoff/pending ``opamp_en_hot``.
+     - At most 7.37 nA (fast_cold, 125 C, code 255) (CI of commit 85ea292, matrix and op-amp extracted); the split finds the input pair by its terminals on the extracted op-amp. Op-amp en at 1 MHz 6.46 nV/rtHz at slow_hot on the extracted op-amp (block bench) against the 6 nV/rtHz budget: signoff/pending ``opamp_en_hot``.
    * - R11
      - The trim budget used the typical step and left out mismatch at the carries.
      - high
      - Quantisation budgeted at the worst corner; each bit's pieces sized for its weight's
        mismatch.
      - ``trim_mc`` and ``step_mc`` (20 fixed-seed samples at tt); ``range`` at five corners.
-     - step 0.294 to 0.312 % at five corners; step_mc 0.300 to 0.362 % in 20 samples; trim_mc -0.15 to +0.32 % (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - step 0.294 to 0.312 % at five corners; step_mc 0.300 to 0.362 % in 20 samples; trim_mc -0.15 to +0.32 % (CI of commit 85ea292, matrix and op-amp extracted).
    * - S1
      - A bias that never starts can print settle_us = 0.
      - high
@@ -115,7 +115,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The matrix and the op-amp are drawn; their extracted netlists run inside the top in every
        bench.
      - ``signoff run signoff/alnorm.toml`` with the ``[[cell]]`` layout keys.
-     - Every row of signoff/alnorm.toml runs on the extracted matrix and op-amp (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - Every row of signoff/alnorm.toml runs on the extracted matrix and op-amp (CI of commit 85ea292, matrix and op-amp extracted).
    * - V1
      - The matrix had no fixed parallel resistor, which the specification's structure names.
      - high
@@ -124,7 +124,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - doc/notes/matrix-parallel-resistor.md (model, 400 draws a design); ``range`` at five
        corners and 20 samples, ``trim``, ``drift``, ``ac``, ``loop``.
      - Model: largest step 0.294 % at tt and 0.313 % at slow_hot, no draw of 400 above 0.4 %.
-       Schematic (sim, tt): 13.446 / 7.898 kOhm, step 0.294 %. Extracted: 13.45 / 7.90 kOhm at tt, step at most 0.312 % (slow_hot), step_mc at most 0.362 %, trim, drift, ac and loop met (CI of commit 1ca5f51, matrix and op-amp extracted).
+       Schematic (sim, tt): 13.446 / 7.898 kOhm, step 0.294 %. Extracted: 13.45 / 7.90 kOhm at tt, step at most 0.312 % (slow_hot), step_mc at most 0.362 %, trim, drift, ac and loop met (CI of commit 85ea292, matrix and op-amp extracted).
    * - V2
      - Operating points reached only through ngspice's transient fallback; the AC runs could
        linearise about an unresolved latch.
@@ -134,7 +134,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        out of place; ``.nodeset`` from the code puts every level shifter's latch on its side.
      - ``ac``, ``loop`` and ``noise`` at five corners (``state_gate_err_v``); tests in
        tests/test_measure.py.
-     - Every gate within 0.5 uV of its rail in every ac, loop and noise run at five corners (CI of commit 1ca5f51, matrix and op-amp extracted); no run fell back to a transient operating point (sim runs at tt, slow_cold, fast_cold and fast_hot).
+     - Every gate within 0.5 uV of its rail in every ac, loop and noise run at five corners (CI of commit 85ea292, matrix and op-amp extracted); no run fell back to a transient operating point (sim runs at tt, slow_cold, fast_cold and fast_hot).
    * - V3
      - Source files opened with port and budget summaries and cited the plan, a review or an
        issue.
@@ -156,7 +156,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - medium
      - Margin at the weakest carries kept while R_L was added (no draw of 400 above 0.4 %).
      - The model's 400 draws; ``step_mc`` on the extracted matrix.
-     - step_mc at most 0.362 % (tt sample 20) on the extracted matrix (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - step_mc at most 0.362 % (tt sample 20) on the extracted matrix (CI of commit 85ea292, matrix and op-amp extracted).
    * - V6
      - The range bench's own time step leaves a tail that fails its settled test at ff_highres.
      - medium
@@ -168,14 +168,14 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - high
      - The pair is found by its terminals (MOS gates on the op-amp's inputs) in the run's netlist.
      - tests/test_measure.py on renamed, split devices; ``noise`` on the extracted op-amp.
-     - tests/test_measure.py (renamed, split devices: found; the schematic's names: the run fails); noise met at five corners on the extracted op-amp (CI of commit 1ca5f51, matrix and op-amp extracted).
+     - tests/test_measure.py (renamed, split devices: found; the schematic's names: the run fails); noise met at five corners on the extracted op-amp (CI of commit 85ea292, matrix and op-amp extracted).
    * - W2
      - Extracted netlists could push CI past 30 minutes.
      - medium
      - The project's own merged extracted netlist (layout/merge.py: Magic's fingers back into one
        device each, every capacitor kept), signed off by ``extracted = path``.
      - One range sample timed on both netlists; CI's time in the README.
-     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 10 s (commit 1ca5f51), over the 30-minute aim: signoff/pending ``ci_time``, doc/notes/ci-time.md.
+     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292), over the 30-minute aim: signoff/pending ``ci_time``, doc/notes/ci-time.md.
    * - W3
      - R_L at 60 to 100 kOhm erodes step_mc and the rsil budget; budgets() miscounted rsil.
      - medium
@@ -196,4 +196,4 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - Kept: the specification asks for both rules in a script of the project's own; it judges
        nothing that signoff reports.
      - tests/test_rules.py (known answers on small layouts); rules.py on each drawn GDS.
-     - 34 tests pass; opamp.gds: LU.b 12.0 um, no wide-line violation; matrix.gds: 7.35 um, none (rows ``lu_b`` and ``wide_space`` of signoff/matrix.toml and signoff/opamp.toml, CI of commit 1ca5f51).
+     - 34 tests pass; opamp.gds: LU.b 12.0 um, no wide-line violation; matrix.gds: 7.35 um, none (rows ``lu_b`` and ``wide_space`` of signoff/matrix.toml and signoff/opamp.toml, CI of commit 85ea292).

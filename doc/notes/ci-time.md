@@ -2,7 +2,7 @@
 
 ## What was seen
 With both blocks drawn and every bench of the TIA on their extracted netlists, `.ci/run` on a
-clean clone took 33 min 51 s (commit ee58977) and then 35 min 10 s (commit 1ca5f51), against the
+clean clone took 33 min 51 s (commit ee58977), 35 min 10 s (commit 1ca5f51) and 35 min 13 s (commit 85ea292), against the
 30 minutes it aims at. The range bench is most of it: in the first of those runs its 25 runs (five
 corners and the 20 mismatch samples of step_mc) took 10855 s of the 13000 s that all benches took
 together, 6 to 8 minutes each on a loaded machine, and tt_sample_14 alone took 15 minutes in both
@@ -25,11 +25,6 @@ runs.
   matrix (the same four runs sharing the machine).
 - step_mc reads range_mc, the range bench without its 50 uA phase: a sixth fewer time points a
   sample (55.9k against 66.4k). The row and its 20 samples are unchanged.
-- Wiring capacitors below 0.1 fF are left out of the merged netlist: 857 of the matrix's 1682, 22 fF
-  of its 2038 fF (1 %). One range_mc sample at tt took 294 and 313 s without them against 389 s
-  with them (two samples each, six runs sharing the machine), with the same figures to five digits.
-- Counter edges of 20 ns in place of 1 ns were tried and left: 391 s, no gain. Two fifths of the
-  time points follow the code change whatever the edge, while the level shifters and TGs switch.
 - Wiring capacitors below 0.1 fF were left out of the merged netlist (857 of the matrix's 1682, 22 fF
   of its 2038 fF) and put back: one range_mc sample took 294 and 313 s without them against 389 s
   with them, but in the CI run of commit 5e1b198 trim's tt sample 11 and one trim_vref search
@@ -40,5 +35,5 @@ runs.
 - Shorter code periods were looked at and left: at slow_hot the 300 ns phase already settles
   within 91 uV of the 100 uV test, and a 233 ns phase leaves 1 mV.
 
-## Result
-No row was dropped or shortened. The CI time after these steps is in the README, with its run.
+## Still open
+CI takes about 35 min, listed in signoff/pending as `ci_time`. No row was dropped or shortened.
