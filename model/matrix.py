@@ -1,16 +1,19 @@
 """Alnorm feedback matrix: equations of the trimmable rsil+rhigh resistor network.
 
-R(code) = R_FIX + sum_k [ R_Nk - b_k * D_k ],   D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk(V_k))
+R(code) = R_FIX + R_L || R_chain(code)
+R_chain(code) = sum_k [ R_Nk - b_k * D_k ],   D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk(V_k))
 
-Eight series branches (after the seed paper "Design and investigation of resistor matrix for
-active analog RC filters", translated title, sections 1-2): branch k is a resistor R_Nk in the
-current path with R_Pk + a transmission gate (TG) across it; setting bit k closes the TG and
-lowers the total by D_k. All branches are series ones (no parallel branch), chained from A in
-ascending order (bit 0 next to A, bit 7 last, then R_FIX to B).
+The mixed series-parallel matrix of "Design and investigation of resistor matrix for active
+analog RC filters" (translated title), sections 1-2: a fixed series resistor R_FIX, a fixed
+parallel resistor R_L across the chain, and eight switched branches: branch k is a resistor R_Nk
+in the current path with R_Pk + a transmission gate (TG) across it; setting bit k closes the TG
+and lowers the chain by D_k. The chain runs from A in ascending order (bit 0 next to A, bit 7
+last), R_L from A to the chain's end, then R_FIX to B. R_L takes its share of the current, so the
+chain's TGs see less, and it compresses the steps smoothly towards code 0.
 
 The TG resistance depends on its node voltage V_k = 1.0 V + I * (resistance between A and the
 TG), which depends on the bits below k: R_TG = 1 / (Wn gn(V) + Wp gp(V)), gn and gp per um of
-width from benches/blocks/matrix_tgw.sp at each corner. resistance() solves the chain from A
+width from benches/blocks/matrix_tgw.sp at each corner. resistance() solves the matrix from A
 at the bench current (100 uA, as the range bench), so the model shows the DNL that the TGs make.
 
 Every resistor is a composite: rhigh in series with rsil, drawn so that R_rsil/R_rhigh = 0.719

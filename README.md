@@ -116,7 +116,7 @@ The drawn blocks (KLayout on IHP's PCells; 227.7 x 217.7 um and 113.9 x 70.5 um)
 | `layout/merge.py` | the merged extracted netlists the TIA's benches simulate: Magic's fingers back into one device each (`make extracted`) |
 | `layout/rules.py` | two kit rules measured by the project's own script on each GDS: LU.b and the wide-line spacing |
 | `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; normal mode combinational |
-| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `ac`, `loop`, `noise`, `startup`, `supply`); `benches/measure.py` holds their measurements |
+| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `range_mc`, `ac`, `loop`, `noise`, `startup`, `supply`); `benches/measure.py` holds their measurements |
 | `benches/blocks/` | each block's own design benches: `make block BENCH=opamp_ol CORNER=tt` |
 | `benches/cosim/ctrl_fuse.sv` | the logic with the bench-side fuse model, for ngspice's d_cosim |
 | `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients, R_L's sizing, mismatch draws (`make model`) |
