@@ -3,7 +3,7 @@
 
     python3 benches/measure.py startup    settle_us of each start-up case (benches/startup.sp)
     python3 benches/measure.py range      cover, step and the virtual-ground guard (benches/range.sp)
-    python3 benches/measure.py range_mc   the same without the 50 uA phase (benches/range_mc.sp)
+    python3 benches/measure.py matrix_mc  the matrix's steps over every code, DC (benches/matrix_mc.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
     python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
@@ -219,7 +219,6 @@ def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
 
 
 TCODE = 0.9e-6        # the code period of benches/range.sp (.param tcode)
-TCODE_MC = 0.6e-6     # the code period of benches/range_mc.sp
 T_BEFORE = 10e-9      # each VOUT is taken this long before the end of its phase
 SETTLE_DT = 60e-9     # and compared with its value this much earlier
 SETTLE_V = 100e-6     # within this: settled (a residual of some 15 uV, 0.0015 % of R, for the 30 ns tail seen)
@@ -240,26 +239,19 @@ def sample(t, y, times):
     return out
 
 
-def range_from_wave(t, vout, vg, tcode=TCODE, phases=3):
+def range_from_wave(t, vout, vg, tcode=TCODE):
     """Per-code VOUT and summing-node offsets from the counting transient: (v_dark, v_half, v_lit,
-    vg_dark, vg_lit, unsettled, unsettled_half), code k in [k T, (k+1) T). With phases = 3 the
-    photocurrent is 0, 50 and 100 uA for T/3 each (the range bench); with phases = 2, 0 and 100 uA
-    for T/2 each (range_mc), and v_half is None. unsettled counts codes whose dark or lit VOUT is not
-    settled (they gate the step figure), unsettled_half those whose 50 uA VOUT is not (they gate
-    r_50_100_max_pct)."""
-    if phases not in (2, 3):
-        raise ValueError(f"{phases} phases a code: 2 or 3")
+    vg_dark, vg_lit, unsettled, unsettled_half), code k in [k T, (k+1) T), the photocurrent 0, 50
+    and 100 uA for T/3 each. unsettled counts codes whose dark or lit VOUT is not settled (they gate
+    the step figure), unsettled_half those whose 50 uA VOUT is not (they gate r_50_100_max_pct)."""
     if abs(t[-1] - 256 * tcode) > 0.01 * tcode:
         raise ValueError(f"the run ends at {t[-1]:.4g} s, not at 256 code periods of {tcode:.3g} s")
-    ends = {ph: [k * tcode + (ph + 1) * tcode / phases - T_BEFORE for k in range(256)] for ph in range(phases)}
-    v = {ph: sample(t, vout, ends[ph]) for ph in range(phases)}
-    early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(phases)}
-    lit = phases - 1
-    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in (0, lit)))
-    g = {ph: sample(t, vg, ends[ph]) for ph in (0, lit)}
-    if phases == 2:
-        return v[0], None, v[1], g[0], g[1], unsettled, 0
+    ends = {ph: [k * tcode + (ph + 1) * tcode / 3 - T_BEFORE for k in range(256)] for ph in range(3)}
+    v = {ph: sample(t, vout, ends[ph]) for ph in range(3)}
+    early = {ph: sample(t, vout, [x - SETTLE_DT for x in ends[ph]]) for ph in range(3)}
+    unsettled = sum(1 for k in range(256) if any(abs(v[ph][k] - early[ph][k]) > SETTLE_V for ph in (0, 2)))
     unsettled_half = sum(1 for k in range(256) if abs(v[1][k] - early[1][k]) > SETTLE_V)
+    g = {ph: sample(t, vg, ends[ph]) for ph in (0, 2)}
     return v[0], v[1], v[2], g[0], g[2], unsettled, unsettled_half
 
 
@@ -275,16 +267,27 @@ def read_range_wave(folder):
     return t, column(tab, "vout", name), column(tab, "vg", name), column(tab, "vdda_v", name)
 
 
-def range_mc_bench(folder):
-    """The range_mc deck: cover, clipped and unsettled codes, and the step figure when every code
-    is clear."""
-    t, vout, vg, vdda = read_range_wave(folder)
-    v_dark, _, v_lit, vg_dark, vg_lit, unsettled, _ = range_from_wave(t, vout, vg, TCODE_MC, phases=2)
-    figs = range_figures(v_dark, v_lit, vg_dark, vg_lit, vdda[0])
-    figs.append(("unsettled_codes", unsettled))
-    if unsettled:
-        figs = [(n, x) for n, x in figs if n != "step_max_pct"]
-    return figs
+def matrix_step_figures(codes, r):
+    """Figures of the matrix_mc deck from its DC sweep: codes must be exactly 0, 1, .. 255 and every
+    R positive. r0_kohm, r255_kohm, step_max_pct = max |R(k+1) - R(k)| / R(k) * 100 over k = 0..254,
+    and step_max_code, the k of that step (the step from k to k + 1)."""
+    if len(codes) != 256 or len(r) != 256:
+        raise ValueError(f"expected 256 codes, got {len(codes)} codes and {len(r)} values")
+    if any(abs(c - k) > 1e-6 for k, c in enumerate(codes)):
+        raise ValueError("the sweep is not the codes 0..255 in order")
+    if any(not math.isfinite(x) or x <= 0 for x in r):
+        raise ValueError("a code has a resistance that is not positive")
+    steps = [abs(r[k + 1] - r[k]) / r[k] * 100 for k in range(255)]
+    k_max = max(range(255), key=lambda k: steps[k])
+    return [("r0_kohm", r[0] / 1e3), ("r255_kohm", r[255] / 1e3), ("step_max_pct", steps[k_max]),
+            ("step_max_code", k_max)]
+
+
+def matrix_mc_bench(folder):
+    """The matrix_mc deck's table matrix_mc.txt (the sweep's code and r_ohm)."""
+    name = "matrix_mc.txt"
+    tab = read_table(os.path.join(folder, name))
+    return matrix_step_figures(column(tab, "v-sweep", name), column(tab, "r_ohm", name))
 
 
 def range_bench(folder):
@@ -682,7 +685,7 @@ def ac_bench(folder):
 
 # ---------------------------------------------------------------------------------------------
 
-BENCHES = {"startup": startup, "range": range_bench, "range_mc": range_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
+BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
 
 
 def main(argv):

@@ -496,17 +496,16 @@ def test_current_shift_known_answer_and_worst():
 
 # --- range from the counting transient ----------------------------------------------------------
 
-def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9, phases=3):
-    """VOUT of the counting transient: code k in [k T, (k+1) T), 0 / 50 / 100 uA for T/3 each
-    (phases = 2: 0 / 100 uA for T/2 each), VOUT = 1 V + I R(k), settling with tau (a 1.36 V step to
+def counting_wave(r, tcode=measure.TCODE, dt=5e-9, slow_code=None, tau=15e-9):
+    """VOUT of the counting transient: code k in [k T, (k+1) T), 0 / 50 / 100 uA for T/3 each, VOUT = 1 V + I R(k), settling with tau (a 1.36 V step to
     1 uV in 14 tau, 210 ns); slow_code settles with 1 us instead."""
     n = int(round(256 * tcode / dt))
     t = [i * dt for i in range(n + 1)]
     vout, prev, last = [], 1.0, 0.0
     for x in t:
         k = min(int(x / tcode), 255)
-        ph = min(int((x - k * tcode) / (tcode / phases)), phases - 1)
-        target = 1.0 + 100e-6 / (phases - 1) * ph * r[k]
+        ph = min(int((x - k * tcode) / (tcode / 3)), 2)
+        target = 1.0 + 50e-6 * ph * r[k]
         tc = 1e-6 if k == slow_code else tau
         prev = target + (prev - target) * math.exp(-(x - last) / tc)
         last = x
@@ -533,30 +532,67 @@ def test_range_from_wave_flags_an_unsettled_code():
         measure.range_from_wave(t[: int(len(t) * 255 / 256)], v, [0.0] * len(t))
 
 
-def test_range_mc_two_phases(tmp_path):
-    # 0 and 100 uA for T/2 each: R(k) from the two phases; a 3-phase reading of it is wrong
+def write_matrix_table(path, r, codes=None):
+    codes = list(range(256)) if codes is None else codes
+    with open(path, "w") as f:
+        f.write(" v-sweep r_ohm\n")
+        f.writelines(f" {c:.10e} {x:.10e}\n" for c, x in zip(codes, r))
+
+
+def test_matrix_mc_step_known_answer(tmp_path):
+    # an even 22 Ohm step, and 52 Ohm at the MSB carry 127 -> 128
     r = [13.4e3 - 22 * k for k in range(256)]
-    r[128] -= 30                                    # a step of 52 Ohm at 127 -> 128, 8 Ohm after
-    t, v = counting_wave(r, tcode=measure.TCODE_MC, phases=2)
-    vd, vh, vl, gd, gl, uns, _ = measure.range_from_wave(t, v, [0.0] * len(t), measure.TCODE_MC, phases=2)
-    assert vh is None and uns == 0
-    rk = [(b - a) / 100e-6 for a, b in zip(vd, vl)]
-    assert rk[0] == pytest.approx(13.4e3, rel=1e-5) and rk[255] == pytest.approx(13.4e3 - 22 * 255, rel=1e-5)
-    with open(tmp_path / "range_wave.txt", "w") as f:
-        f.write(" time vout vg vdda_v\n")
-        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in zip(t, v))
-    figs = dict(measure.range_mc_bench(str(tmp_path)))
-    assert figs["step_max_pct"] == pytest.approx(52 / (13.4e3 - 22 * 127) * 100, rel=1e-3)
-    assert "r_50_100_max_pct" not in figs
+    for k in range(128, 256):
+        r[k] -= 30
+    write_matrix_table(tmp_path / "matrix_mc.txt", r)
+    figs = dict(measure.matrix_mc_bench(str(tmp_path)))
+    assert figs["step_max_pct"] == pytest.approx(52 / (13.4e3 - 22 * 127) * 100, rel=1e-9)
+    assert figs["step_max_code"] == 127
+    assert figs["r0_kohm"] == pytest.approx(13.4) and figs["r255_kohm"] == pytest.approx((13.4e3 - 22 * 255 - 30) / 1e3)
+
+
+def ramp_with_steps(steps):
+    """R(k) = 13.4 kOhm - 22 Ohm a code, with R(k+1) - R(k) = d Ohm at each k of steps {k: d}."""
+    r = [13.4e3]
+    for k in range(255):
+        r.append(r[-1] + steps.get(k, -22.0))
+    return r
+
+
+def test_matrix_mc_step_is_a_magnitude_in_both_orders(tmp_path):
+    # a non-monotonic carry (R rises 40 Ohm) and a 25 Ohm fall: the rise is the worst, first or last
+    for rise_at, fall_at in ((63, 199), (199, 63)):
+        r = ramp_with_steps({rise_at: +40.0, fall_at: -25.0})
+        write_matrix_table(tmp_path / "matrix_mc.txt", r)
+        figs = dict(measure.matrix_mc_bench(str(tmp_path)))
+        assert figs["step_max_code"] == rise_at
+        assert figs["step_max_pct"] == pytest.approx(40 / r[rise_at] * 100, rel=1e-9)
+    # and a 60 Ohm fall outweighs the 40 Ohm rise, in either order
+    for rise_at, fall_at in ((63, 199), (199, 63)):
+        r = ramp_with_steps({rise_at: +40.0, fall_at: -60.0})
+        write_matrix_table(tmp_path / "matrix_mc.txt", r)
+        assert dict(measure.matrix_mc_bench(str(tmp_path)))["step_max_code"] == fall_at
+
+
+def test_matrix_mc_rejects_bad_tables(tmp_path):
+    r = [13.4e3 - 22 * k for k in range(256)]
+    with pytest.raises(ValueError):                 # no table
+        measure.matrix_mc_bench(str(tmp_path))
+    write_matrix_table(tmp_path / "matrix_mc.txt", r[:255])
+    with pytest.raises(ValueError):                 # 255 codes
+        measure.matrix_mc_bench(str(tmp_path))
+    write_matrix_table(tmp_path / "matrix_mc.txt", r, codes=[k + (k == 100) for k in range(256)])
+    with pytest.raises(ValueError):                 # a code out of order
+        measure.matrix_mc_bench(str(tmp_path))
+    bad = list(r)
+    bad[10] = -5.0
+    write_matrix_table(tmp_path / "matrix_mc.txt", bad)
+    with pytest.raises(ValueError):                 # a negative resistance
+        measure.matrix_mc_bench(str(tmp_path))
+    with open(tmp_path / "matrix_mc.txt", "w") as f:
+        f.write(" v-sweep r_ohm\n 0 13400\n 1 garbled\n")
     with pytest.raises(ValueError):
-        measure.range_from_wave(t, v, [0.0] * len(t), measure.TCODE_MC, phases=4)
-    # an unsettled code withholds the step figure
-    t, v = counting_wave(r, tcode=measure.TCODE_MC, phases=2, slow_code=200)
-    with open(tmp_path / "range_wave.txt", "w") as f:
-        f.write(" time vout vg vdda_v\n")
-        f.writelines(f" {x:.10e} {y:.10e} 0 3.3\n" for x, y in zip(t, v))
-    figs = dict(measure.range_mc_bench(str(tmp_path)))
-    assert figs["unsettled_codes"] == 1 and "step_max_pct" not in figs
+        measure.matrix_mc_bench(str(tmp_path))
 
 
 def test_range_bench_accepts_repeated_times_and_rejects_going_back(tmp_path):

@@ -23,8 +23,16 @@ runs.
   signoff/alnorm.toml): Magic's fingers merged back into one device each, every capacitor kept.
   A range run at tt took 5.3 min with the merged op-amp and 6.9 min with the merged op-amp and
   matrix (the same four runs sharing the machine).
-- step_mc reads range_mc, the range bench without its 50 uA phase: a sixth fewer time points a
-  sample (55.9k against 66.4k). The row and its 20 samples are unchanged.
+- step_mc read range_mc, the range bench without its 50 uA phase: a sixth fewer time points a
+  sample (55.9k against 66.4k), still 20 samples of 6 to 14 minutes. It now reads matrix_mc
+  (benches/matrix_mc.sp): the extracted matrix alone, A held at VCM, 100 uA into B, the gates from
+  bench sources at VDDA and 0, a DC sweep of all 256 codes. With no latch in the deck the sweep
+  converges code to code without gmin stepping (the whole TIA's DC sweep could not:
+  doc/notes/range-dc-sweep.md). At tt it gives 13.449 / 7.900 kOhm and a step of 0.2942 %, the
+  range bench's figure (0.294 %); 20 samples take 10 s on two cores and give 0.300 to 0.358 %
+  (range_mc: 0.300 to 0.362 %; the draws differ with the deck's instance names). The row, its
+  0.4 % and its 20 samples are unchanged; the whole TIA's steps stay the range bench's at the five
+  corners, and trim_mc runs the whole TIA's search in the same 20 samples.
 - Wiring capacitors below 0.1 fF were left out of the merged netlist (857 of the matrix's 1682, 22 fF
   of its 2038 fF) and put back: one range_mc sample took 294 and 313 s without them against 389 s
   with them, but in the CI run of commit 5e1b198 trim's tt sample 11 and one trim_vref search
