@@ -1,0 +1,9 @@
+# tracks.tcl (MAKE_TRACKS): routing tracks on the cells' own grid. The platform's Metal1..Metal5
+# tracks miss it; the sg13g2 cells sit on 0.48 um in x (CoreSite width, pins of the upright
+# layers) and 0.42 um in y (a row is nine of them), so every layer gets both pitches and
+# routing stays on the pins' grid. The TopMetal tracks are the platform's.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
