@@ -96,14 +96,24 @@ rtl-check:
 signoff: cosim layout extracted
 	$(SIGNOFF) run $(CONFIG)
 
-# The datasheet's curves and the README's table, from the last whole run (make signoff first):
-# make plots RUN="signoff run of commit abc1234, 2026-12-23"
+# The datasheet's curves and electrical table and the README's table, from the last whole run (make
+# signoff first): make plots RUN="signoff run of commit abc1234, 2026-12-23"
 plots:
 	$(PYTHON) doc/plots.py build/signoff/alnorm/spec "$(RUN)"
 	$(PYTHON) doc/results.py build/signoff/alnorm/spec/table.md "$(RUN)"
+	$(PYTHON) doc/datasheet.py build/signoff/alnorm/spec "$(RUN)"
 
 pending:
 	cat signoff/pending
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------------------------
+# flow: the logic alnorm_ctrl through the kit's stock OpenROAD flow (ORFS in $(FLOW_HOME),
+# ihp-sg13g2), synthesis to the routed layout, then its final timing at the slow and the fast
+# corner with the 5 % derate (flow/run.sh, flow/sta.tcl). Reports in build/flow; the bench
+# benches/flow.py runs the same script and prints route_violations, setup_slack_ns, hold_slack_ns.
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py

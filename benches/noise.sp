@@ -6,7 +6,8 @@ Alnorm noise: input-referred current noise, 10 kHz to 10 MHz, dark, at code 0 an
 * source's own total included (noise_c0.raw, noise_c255.raw); the post script
 * `python3 benches/measure.py noise` prints the parts: in_matrix_na (resistors and switches
 * of the matrix), in_pair_na (the op-amp's input pair), in_opamp_rest_na, in_bias_na, in_other_na,
-* which add in power to the total.
+* which add in power to the total. noise_spec_c0.txt and noise_spec_c255.txt hold the input-referred
+* density (A/rtHz) over frequency for the datasheet's curve.
 .include benches/lib/normal_mode.spice
 IPD IIN 0 dc 0 ac 1
 
@@ -29,6 +30,9 @@ foreach c 0 255
   set rawname = noise_c{$c}.raw
   write $rawname
   setplot previous
+  * the input-referred density over frequency, for the datasheet's curve
+  set spname = noise_spec_c{$c}.txt
+  wrdata $spname inoise_spectrum
   * spectral density at 1 MHz: point 40 of the 20-a-decade grid from 10 kHz
   let in_1mhz_pa = inoise_spectrum[40] * 1e12
   let f_chk = frequency[40]
