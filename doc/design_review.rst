@@ -149,8 +149,8 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The top holds three 0 V sources (VPRB, VIB1, VIB2).
      - low
      - Kept as probes, each a wire; an integrator's netlist shorts them.
-     - The top's comments; the datasheet (not written yet, signoff/pending).
-     - Open until the datasheet.
+     - The top's comments; the datasheet's application notes (doc/datasheet.md).
+     - The datasheet tells the integrator to short VPRB, VIB1 and VIB2.
    * - V5
      - step_mc holds by the draw, and extraction renumbers devices so the fixed seeds draw afresh.
      - medium
@@ -188,8 +188,8 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - medium
      - The reference is the largest code whose model VOUT at 100 uA exceeds VREF plus the
        comparator's offset.
-     - The logic bench around the model.
-     - Not built yet (signoff/pending, ``alnorm:spec:logic_bench``).
+     - The logic bench around the model (benches/logic/logic_tb.sv, ``logic``).
+     - Standalone run of benches/logic.py on commit after 9834e5a: failures = 0, reset_unknowns = 0 (RTL and model in Icarus); not yet in a whole sign-off run.
    * - W5
      - layout/rules.py measures rules that the kit's DRC deck also checks.
      - low

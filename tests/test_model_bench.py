@@ -1,0 +1,218 @@
+"""Short tests of the model bench's measurements (benches/model.py): known answers from a network
+solved by hand, both orders where it picks a worst, and garbled or missing input that must fail."""
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "..", "benches", "model.py"))
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+
+# a matrix with round element values (Ohm): rhigh and rsil parts, and the TGs
+ELEMENTS = {"fix": (180.0, 120.0), "l": (55000.0, 40000.0)}
+for _k in range(8):
+    ELEMENTS[f"n{_k}"] = (250.0 * (_k + 1), 180.0 * (_k + 1))
+    ELEMENTS[f"p{_k}"] = (3000.0 - 200.0 * _k, 2100.0 - 150.0 * _k)
+    ELEMENTS[f"tg{_k}"] = 400.0 - 40.0 * _k
+
+
+def solve(code, i_a=100e-6, va=1.0, elements=ELEMENTS):
+    """Every node of the matrix at a code, by hand: sections, R_L in parallel, R_FIX."""
+    sections = []
+    for k in range(8):
+        rn = sum(elements[f"n{k}"])
+        if (code >> k) & 1:
+            rp = sum(elements[f"p{k}"]) + elements[f"tg{k}"]
+            sections.append(rn * rp / (rn + rp))
+        else:
+            sections.append(rn)
+    rc = sum(sections)
+    r_l = sum(elements["l"])
+    i_c = i_a * r_l / (r_l + rc)
+    i_l = i_a - i_c
+    v = {"a": va}
+    lo = va
+    for k in range(8):
+        hi = lo + i_c * sections[k]
+        i_n = (hi - lo) / sum(elements[f"n{k}"])
+        v[f"rn{k}"] = lo + i_n * elements[f"n{k}"][0]
+        if (code >> k) & 1:
+            i_p = i_c - i_n
+            v[f"tg{k}"] = lo + i_p * elements[f"tg{k}"]
+            v[f"rp{k}"] = v[f"tg{k}"] + i_p * elements[f"p{k}"][0]
+        else:
+            v[f"tg{k}"] = lo          # an open TG: its branch floats at the low node
+            v[f"rp{k}"] = hi
+        v[mb.chain_node(k)] = hi
+        lo = hi
+    v["rl_5"] = va + i_l * elements["l"][0]
+    v["rfix"] = v["xfix"] + i_a * elements["fix"][0]
+    v["b"] = v["rfix"] + i_a * elements["fix"][1]
+    return v
+
+
+def log_of(cases):
+    """An ngspice log as the matrix deck prints it."""
+    out = ["Circuit: matrix fit", "Doing analysis at TEMP = 27.000000"]
+    for tag, nodes in cases.items():
+        out.append(f"case {tag}")
+        for n in mb.NODES:
+            name = f"v({n})" if n in ("a", "b") else f"v(xdut.{n})"
+            out.append(f"{name} = {nodes[n]:.10e}")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# the matrix's nodes
+
+def test_node_cases_reads_every_node():
+    cases = mb.node_cases(log_of({"t27_c0": solve(0), "t27_c255": solve(255)}))
+    assert set(cases) == {"t27_c0", "t27_c255"}
+    assert cases["t27_c0"]["b"] == pytest.approx(solve(0)["b"], rel=1e-10)
+
+
+def test_node_cases_rejects_garbled_and_missing():
+    good = log_of({"t27_c0": solve(0)})
+    with pytest.raises(ValueError):
+        mb.node_cases(good.replace("v(xdut.x34) = ", "v(xdut.x34) = garbage"))
+    with pytest.raises(ValueError):
+        mb.node_cases("\n".join(ln for ln in good.splitlines() if "v(xdut.tg3)" not in ln))
+    with pytest.raises(ValueError):
+        mb.node_cases(good + good.split("\n", 2)[2])               # the case printed twice
+    with open(os.path.join(CASES, "model_nodes_nan.log")) as f:
+        with pytest.raises(ValueError):
+            mb.node_cases(f.read())
+
+
+def test_element_parts_known_answer():
+    parts = mb.element_parts(solve(0), solve(128), solve(255), 100e-6)
+    for name, want in ELEMENTS.items():
+        assert parts[name] == pytest.approx(want, rel=1e-9), name
+
+
+def test_element_parts_follow_the_current():
+    # the same network at 50 uA gives the same resistances: nothing scales with the current
+    parts = mb.element_parts(solve(0, 50e-6), solve(128, 50e-6), solve(255, 50e-6), 50e-6)
+    assert parts["l"] == pytest.approx(ELEMENTS["l"], rel=1e-9)
+    assert parts["tg0"] == pytest.approx(ELEMENTS["tg0"], rel=1e-9)
+
+
+def test_chain_split_known_answer_and_swapped_codes():
+    rc0 = sum(sum(ELEMENTS[f"n{k}"]) for k in range(8))
+    r_l = sum(ELEMENTS["l"])
+    i_c, i_l = mb.chain_split(solve(0), solve(128), 100e-6)
+    assert i_c == pytest.approx(100e-6 * r_l / (r_l + rc0), rel=1e-9)
+    assert i_c + i_l == pytest.approx(100e-6)
+    with pytest.raises(ValueError):
+        mb.chain_split(solve(128), solve(0), 100e-6)             # codes swapped: no split
+
+
+def test_fit_law_known_answer():
+    temps = [-40, 0, 27, 80, 125]
+    vals = [1000.0 * (1 + 3e-3 * (t - 27) + 0.5e-6 * (t - 27) ** 2) for t in temps]
+    r27, a, b = mb.fit_law(temps, vals)
+    assert (r27, a, b) == pytest.approx((1000.0, 3e-3, 0.5e-6), rel=1e-9)
+    assert mb.scale_at_27(temps, [2 * v for v in vals], a, b) == pytest.approx(2000.0, rel=1e-12)
+    with pytest.raises(ValueError):
+        mb.fit_law([27, 80], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        mb.fit_law(temps, [-v for v in vals])                   # sign flipped
+
+
+# ---------------------------------------------------------------------------------------------
+# the TGs
+
+def test_tg_widths_reads_both_formats():
+    with open(os.path.join(CASES, "model_matrix_tg.spice")) as f:
+        widths = mb.tg_widths(f.read())
+    assert widths["n"][0] == pytest.approx(4.2)
+    assert widths["n"][4] == pytest.approx(23.595)
+    assert widths["p"][7] == pytest.approx(51.09 + 1.0)          # two devices on G7B add up
+    assert widths["p"][0] == pytest.approx(1.0)
+
+
+def test_tg_widths_rejects_a_misplaced_gate():
+    with open(os.path.join(CASES, "model_matrix_tg_bad.spice")) as f:
+        with pytest.raises(ValueError):
+            mb.tg_widths(f.read())
+    with pytest.raises(ValueError):
+        mb.tg_widths(".subckt opamp INP INN OUT IB VDDA VSS\n.ends\n")
+
+
+def test_tg_tables_recover_widths():
+    grid = np.array(mb.TG_GRID)
+    unit_n = 500e-6 * np.clip(2.4 - grid, 0, None)
+    unit_p = 100e-6 * np.clip(grid - 1.2, 0, None)
+    drawn = {"n": [4.0, 14.0, 10.0, 13.0, 24.0, 55.0, 21.0, 23.0],
+             "p": [1.0, 2.0, 1.0, 1.0, 1.5, 2.2, 13.5, 51.0]}
+    true_n = list(drawn["n"])
+    true_n[3] *= 1.1                                             # bit 3's nmos 10 % wider than drawn
+    sweeps = {}
+    for t in mb.TG_TEMPS:
+        scale = 1.0 - 0.002 * (t - 27)
+        sweeps[(t, "n")] = {k: (list(grid), list(scale * true_n[k] * unit_n)) for k in range(8)}
+        sweeps[(t, "p")] = {k: (list(grid), list(scale * drawn["p"][k] * unit_p)) for k in range(8)}
+    spans = {k: (1.0, 1.0 + 0.2 * k) for k in range(8)}
+    tables, fitted, worst = mb.tg_tables(sweeps, drawn, spans)
+    assert worst < 1e-9
+    common = sum(true_n) / sum(drawn["n"])
+    assert tables[("n", 125)][0] == pytest.approx((1 - 0.002 * 98) * common * unit_n[0], rel=1e-9)
+    assert fitted["n"][3] / fitted["n"][2] == pytest.approx(1.1 * 13.0 / 10.0, rel=1e-9)
+    assert fitted["n"][0] == pytest.approx(4.0 / common, rel=1e-9)
+    assert fitted["p"] == pytest.approx(drawn["p"], rel=1e-9)
+    # a bit that conducts half as much as its width says shows in the error
+    sweeps[(125, "n")][5] = (list(grid), list(0.5 * np.array(sweeps[(125, "n")][5][1])))
+    assert mb.tg_tables(sweeps, drawn, spans)[2] > 0.2
+
+
+# ---------------------------------------------------------------------------------------------
+# the figures
+
+def test_agree_pct_known_answer_and_sign():
+    assert mb.agree_pct(10030.0, 10000.0) == pytest.approx(0.3)
+    assert mb.agree_pct(9970.0, 10000.0) == pytest.approx(0.3)   # below counts as above
+    assert mb.agree_pct(20000.0, 10000.0) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        mb.agree_pct(10000.0, -10000.0)
+    with pytest.raises(ValueError):
+        mb.agree_pct(0.0, 10000.0)
+
+
+def test_worst_agreement_both_orders():
+    pairs = {"code": (10010.0, 10000.0), "code0": (13400.0, 13440.0), "code255": (7900.0, 7901.0)}
+    pct, worst = mb.worst_agreement(pairs)
+    assert worst == "code0" and pct["code0"] == pytest.approx(40 / 134.4)
+    rev = dict(reversed(list(pairs.items())))
+    assert mb.worst_agreement(rev)[1] == "code0"
+    pairs["code"] = (10100.0, 10000.0)
+    assert mb.worst_agreement(pairs)[1] == "code"
+    with pytest.raises(ValueError):
+        mb.worst_agreement({})
+
+
+def test_write_coefficients_rejects_non_finite(tmp_path):
+    path = tmp_path / "x.coef"
+    mb.write_coefficients(path, {"a0": 4800.0, "cf_f": 0.9e-12}, "tt")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by benches/model.py")
+    assert lines[1:] == ["a0 4800", "cf_f 9e-13"]
+    with pytest.raises(ValueError):
+        mb.write_coefficients(path, {"a0": float("nan")}, "tt")
+
+
+def test_top_cf_w(tmp_path):
+    assert mb.top_cf_w() == "24.4u"
+    bad = tmp_path / "top.spice"
+    bad.write_text(".subckt alnorm_tia IIN VOUT\n.ends\n")
+    with pytest.raises(ValueError):
+        mb.top_cf_w(str(bad))
+
+
+def test_normal_body_numbers_each_codes_points():
+    body = mb.normal_body([162, 0, 255], 27)
+    assert body.count("alterparam code") == 3 and body.count("reset") == 3
+    assert "op1.v0" in body and "op3.v0" in body and "op5.v0" in body and "op7" not in body

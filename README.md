@@ -34,7 +34,7 @@ make test    # what CI calls: Python tests of the model and the measurements, th
 ```
 
 They need what this machine has: ngspice 45 (with d_cosim and OSDI), Icarus Verilog, Yosys
-(with read_slang), KLayout's Python module with IHP's PCells (`$PYTHON_EXE`, for the layouts),
+(with read_slang), OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME` (the logic's flow), KLayout's Python module with IHP's PCells (`$PYTHON_EXE`, for the layouts),
 Magic and Netgen (through the sign-off command's extraction), Python 3 with pip (`make test`
 installs pytest and numpy from requirements.txt), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`,
 and the sign-off command `signoff`, which runs every bench at its corners and judges every figure
@@ -116,27 +116,24 @@ The drawn blocks (KLayout on IHP's PCells; 227.7 x 217.7 um and 113.9 x 70.5 um)
 | `layout/merge.py` | the merged extracted netlists the TIA's benches simulate: Magic's fingers back into one device each (`make extracted`) |
 | `layout/rules.py` | two kit rules measured by the project's own script on each GDS: LU.b and the wide-line spacing |
 | `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; normal mode combinational |
-| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `range_mc`, `ac`, `loop`, `noise`, `startup`, `supply`); `benches/measure.py` holds their measurements |
+| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `matrix_mc`, `ac`, `loop`, `noise`, `startup`, `supply`, `model`, `logic`, `flow`); `benches/measure.py` holds the decks' measurements |
 | `benches/blocks/` | each block's own design benches: `make block BENCH=opamp_ol CORNER=tt` |
 | `benches/cosim/ctrl_fuse.sv` | the logic with the bench-side fuse model, for ngspice's d_cosim |
 | `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients, R_L's sizing, mismatch draws (`make model`) |
+| `model/alnorm_tia.sv` | the real-number SystemVerilog model of the TIA and its comparator; its coefficients come from block simulations that the `model` bench runs at each corner |
+| `benches/logic/`, `benches/logic.py` | the logic's self-checking Icarus bench around the model, with its reset test |
+| `flow/` | the logic through the kit's stock OpenROAD flow by one short script (`make flow`), timed at the slow and fast corners with a 5 % derate |
 | `signoff/alnorm.toml` | the sign-off configuration of the whole TIA: leaf blocks (matrix and op-amp extracted), benches, the project's own rows, planted faults |
 | `signoff/matrix.toml`, `signoff/opamp.toml` | the drawn blocks alone: DRC, LVS, extraction and one row each on a bench that holds the block alone |
 | `signoff/pending` | every row not met and every part not built yet, with its figure and reason |
+| `doc/datasheet.md` | the datasheet; its electrical table and curves are generated from a whole run (`make plots`) |
 | `doc/design_review.rst` | the review table: each design-review finding and the test or run that covers it |
 | `doc/notes/` | one note per design failure met: what was seen, the cause, the fix |
 | `tests/` | Python tests (model, measurements, logic bench), test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
-## Test procedure (first cut)
+## Datasheet
 
-1. Power VDDA and VDDD; hold rst_n low, then release it; TEST = 0, the clock static.
-2. Sink 100 uA at ITEST (the tester's force path stays behind R_iso and a switch closed only in
-   test mode), drive VREF = VCM + 1.0 V and a 1 MHz clock, raise TEST.
-3. After 8 clocks (longer than the comparator's enable time) the logic runs 8 steps of 3 clocks,
-   MSB first: set bit k, sample CMP through the synchroniser, keep bit k if CMP = 1 (VOUT above
-   VREF: the resistance is still above 10 kOhm). DONE rises about 32 us after TEST.
-4. Read CODE_OUT and fuse it to TRIM_IN. Lower TEST and release ITEST; in the field the clock may
-   stay static and rst_n at either level: normal mode takes TRIM_IN through gates only.
-
-The search lands on the largest code whose resistance is still above 10 kOhm, within one step
-(about 0.3 %) above the target.
+[doc/datasheet.md](doc/datasheet.md): what the IP is, its pins, operating conditions, electrical
+characteristics over the corners (each figure naming its run and whether it comes from the extracted
+layout, the schematic or the model), the main curves, the test procedure with its timing and what a
+saturated or faulty search looks like, application notes, and what was not simulated.

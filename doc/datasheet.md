@@ -1,0 +1,241 @@
+# Alnorm datasheet: trimmable 10 kOhm photodiode TIA, IHP SG13G2
+
+This guide tells you what Alnorm does, how you connect it, what it achieves over process, supply
+and temperature, how your tester trims it, and what was not simulated. Every figure names the run
+that made it and says whether it comes from the extracted layout, the schematic or the model.
+
+## What it is
+
+Alnorm is a transimpedance amplifier for a photodiode in an automotive or industrial optical
+receiver (light curtains, encoders). Its transimpedance is trimmed on chip to 10 kOhm and then
+stays within 1.5 % of it from -40 to 125 C. It is built on IHP SG13G2 with the kit's sg13_hv MOS,
+rhigh and rsil resistors and MIM capacitor, runs from VDDA 3.0 to 3.6 V, and its logic from a
+1.2 V VDDD.
+
+Features:
+- 10 kOhm after trim, within 1.5 % at every process corner, across mismatch and from -40 to 125 C.
+- An 8-bit feedback matrix of temperature-compensated resistors (rhigh in series with rsil in the
+  inverse ratio of their temperature coefficients): the trim covers more than +-25 % of resistor
+  spread in steps of at most 0.4 %.
+- On-chip trim: in test mode your tester sinks 100 uA and drives a reference; the IP's logic runs
+  an 8-step binary search on its own comparator in 32 us at a 1 MHz clock and hands you the code to
+  fuse.
+- Normal mode needs no clock and no reset: the fused code reaches the matrix through gates only.
+- More than 10 MHz of bandwidth with your 2 pF photodiode and a 1 pF next stage, at most 10 nA
+  rms input noise from 10 kHz to 10 MHz at 125 C, at most 2 mA from VDDA.
+
+## Block diagram
+
+```
+                        Cf (cmim, 0.9 pF)
+                   +-------||--------+
+                   |     matrix      |                 VOUT -> next stage (1 pF)
+ IIN ------+-------+--[R_L || 8 bits]-+--R_FIX---------+------------------+
+ photodiode|       |  rsil+rhigh, TGs  |                |                  |
+ 2 pF      |       +-------------------+   +-------+    |  INP +-----------+   +-------+
+           +-------------------------------|- opamp|----+------|comparator |---| ls_dn |--> CMP
+ ITEST --[R_iso 5.1k]--[TG, test only]--IIN|+      |     VREF--| INN  EN   |   +-------+
+ (tester: 100 uA sink)            VCM -----+-------+           +-----^-----+
+                 G7/G7B..G0/G0B (VDDA) <-- 8 x ls_up <-- D7..D0 (VDDD)  |
+                                        TEST --> ls_up ------------------+--> TG of ITEST
+ logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST ? search register : TRIM_IN (combinational)
+ bias: beta multiplier with start-up, 10 uA to the op-amp (IB1) and to the comparator (IB2)
+```
+
+The analog top is `alnorm_tia` (ip/alnorm_tia.spice); the logic `alnorm_ctrl`
+(rtl/alnorm_ctrl.sv) goes into your digital block, in sg13g2 standard cells at 1.2 V, between
+your fuses and the IP's D7..D0.
+
+VOUT = VCM + Vos + I_IN x Zt, where I_IN is the current drawn out of IIN (a photodiode with its
+cathode on IIN and anode below it, or your tester's sink at ITEST). The matrix's resistance
+R(code) = R_FIX + R_L || R_chain(code) falls as the code rises: code 0 is the highest
+transimpedance (about 13.45 kOhm at typical), code 255 the lowest (about 7.90 kOhm). The matrix
+follows the mixed series-parallel structure of "Design and investigation of resistor matrix for
+active analog RC filters" (translated title), sections 1 and 2.
+
+## Pins
+
+Analog top `alnorm_tia`, in its port order:
+
+| Pin | Dir | Domain | What it does |
+|---|---|---|---|
+| IIN | in | VDDA | summing node: the photodiode's current, drawn out of it, moves VOUT up. 2 pF of photodiode assumed |
+| ITEST | in | VDDA | test force: your tester's 100 uA sink, through 5.1 kOhm and a switch closed only when TEST = 1; leave it open in the field |
+| VOUT | out | VDDA | output, VCM + I_IN x Zt; drives the next stage's 1 pF; linear to 150 uA |
+| VCM | in | VDDA | common-mode reference, 1.0 V, from a source of 100 Ohm or less, decoupled |
+| VREF | in | VDDA | comparator reference: your tester drives VCM + 1.0 V in test mode; hold it at VCM + 1.0 V or leave it driven in the field (the comparator is off) |
+| TEST | in | VDDD | 1: test mode (comparator on, ITEST switch closed, D from the search); 0: normal mode |
+| D7..D0 | in | VDDD | the code, from alnorm_ctrl's `code` |
+| CMP | out | VDDD | the comparator's decision, to alnorm_ctrl's `cmp`; 0 in normal mode |
+| VDDA | supply | | 3.0 to 3.6 V |
+| VDDD | supply | | 1.08 to 1.32 V (1.2 V nominal) |
+| VSS | supply | | ground |
+
+Logic `alnorm_ctrl`:
+
+| Pin | Dir | What it does |
+|---|---|---|
+| clk | in | the tester's clock, 1 MHz, in test mode only; may stop in the field |
+| rst_n | in | asynchronous reset, active low; clears the search and `done`; normal mode ignores it |
+| test_en | in | TEST, synchronous to clk while testing |
+| cmp | in | CMP, asynchronous: two flops synchronise it |
+| trim_in[7:0] | in | the fused code |
+| code[7:0] | out | to D7..D0: the search register in test mode, trim_in in normal mode (gates only) |
+| code_out[7:0] | out | the search result, for your tester to read and fuse |
+| done | out | 1 when the search has finished and code_out is valid |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| VCM | | 1.0 | | V |
+| Photocurrent drawn out of IIN (linear) | 0 | | 150 | uA |
+| Photodiode capacitance on IIN (the rows were run with) | | 2 | | pF |
+| Load on VOUT (the rows were run with) | | 1 | | pF |
+| Test clock | | 1 | | MHz |
+| Tester's sink at ITEST in test mode | | 100 | | uA |
+| VREF - VCM in test mode | | 1.0 | | V |
+
+Process corners of the runs: tt at 3.3 V and 27 C; slow_cold and slow_hot (ss MOS, resistors and
+capacitors at their high corner, 3.0 V, VDDD 1.08 V, -40 and 125 C); fast_cold and fast_hot (ff,
+resistors and capacitors low, 3.6 V, VDDD 1.32 V, -40 and 125 C). Mismatch: 20 fixed-seed samples
+at tt.
+
+## Electrical characteristics
+
+Min and max are over the corners (or samples) named under "Run at"; Typ is the tt corner's value.
+"TIA, matrix and op-amp extracted" means the whole IP on transistors in ngspice with the drawn
+matrix and op-amp as their extracted netlists (Magic, wiring capacitance) and the bias, comparator,
+level shifters and top as schematic with estimated wire loads; the logic runs as its RTL in
+d_cosim where it acts. Model rows compare the real-number model with that TIA.
+
+<!-- electrical: begin -->
+<!-- electrical: end -->
+
+## Curves
+
+All from the run named in the electrical table; generated by doc/plots.py from the benches' own
+tables.
+
+Transimpedance against code at the five corners (range bench, chord 0 to 100 uA; TIA, matrix and
+op-amp extracted):
+
+![Zt against code](img/zt_vs_code.png)
+
+Closed-loop transimpedance against frequency at both ends of the code, code 0 (solid) and code 255
+(dashed), with 2 pF on IIN and 1 pF on VOUT (ac bench; TIA, matrix and op-amp extracted):
+
+![Zt against frequency](img/zt_vs_freq.png)
+
+Drift at the code the search found at 27 C, -40 to 125 C, one curve a process corner (drift bench;
+TIA, matrix and op-amp extracted):
+
+![Drift](img/zt_vs_temp.png)
+
+Input-referred current noise density at 125 C, code 0 and code 255 (noise bench, .noise of the
+continuous-time circuit; TIA, matrix and op-amp extracted):
+
+![Input noise density](img/in_vs_freq.png)
+
+The drawn blocks (KLayout on IHP's PCells, DRC and LVS clean in `signoff run signoff/matrix.toml`
+and `signoff/opamp.toml`): the matrix with its transmission gates, 227.7 x 217.7 um, and the
+op-amp, 113.9 x 70.5 um.
+
+![Matrix layout](img/matrix_layout.png)
+![Op-amp layout](img/opamp_layout.png)
+
+## Trimming: the test procedure
+
+Your tester trims each die once, at wafer or final test, at any temperature in the operating range
+(the trim row holds at every corner temperature; the drift is then the drift from that
+temperature).
+
+Tester settings:
+- VDDA and VDDD within their operating range, VCM at 1.0 V.
+- VREF = VCM + 1.0 V (2.0 V), from 50 Ohm or less; an error dV in VREF moves the found Zt by
+  dV / 1 V, so hold it within 1 mV for a 0.1 % share of the budget.
+- A current sink of 100 uA on ITEST (up to 20 pF of probe and pad), accurate to 0.1 % for a
+  0.1 % share of the budget; the photodiode dark (or the die unlit).
+- A 1 MHz clock on clk; rst_n and test_en at VDDD levels, synchronous to clk.
+
+Steps and timing (clock periods T = 1 us):
+1. Power up, rst_n low, TEST low. Raise rst_n.
+2. Switch the sink on and raise TEST at a clock edge. The comparator and the bias settle during
+   8 waiting clocks (8 us).
+3. The search runs 24 clocks, three for each bit from bit 7 down: the trial bit is set, the TIA and
+   comparator settle for one clock, cmp is synchronised over two clocks, and the bit is kept if
+   VOUT > VREF (the resistance still above 10 kOhm) or cleared. The search finds the largest code
+   whose VOUT at 100 uA is above VREF plus the comparator's offset: within one step above
+   10 kOhm, whatever the op-amp's and comparator's offsets do to the decision.
+4. About 32 us after TEST rose, done rises. Read code_out[7:0] while TEST is still high, and
+   check done = 1.
+5. Reject the die if code_out is 0 or 255 (a saturated search: the resistors lie outside the trim
+   range, or cmp is stuck), or if done never rises within 40 clocks.
+6. Blow the fuses with code_out. Drop TEST and switch the sink off; the clock may stop.
+7. In the field trim_in holds the fused code, and code = trim_in through gates: no clock and no
+   reset act on it (the trim_clock row shows no shift with the clock running or stopped).
+
+What a faulty or aborted search shows (the logic bench runs each case, see "Verification"):
+
+| Case | done | code_out |
+|---|---|---|
+| a good search | 1 | the code to fuse, 1 to 254 |
+| resistors above the range (every code decides VOUT > VREF) | 1 | 255: reject |
+| resistors below the range (no code does) | 1 | 0: reject |
+| cmp stuck at 1 | 1 | 255: reject |
+| cmp stuck at 0 | 1 | 0: reject |
+| TEST dropped mid-search | 0 | the partial register, known (no unknown bit); never fuse without done |
+| clock stopped mid-search | 0 | the partial register, known; never fuse without done |
+
+Raising TEST again after a dropped TEST starts a fresh search (8 waiting clocks, then 24).
+
+## Application notes
+
+- Photodiode and bandwidth: the loop's phase margin and the bandwidth rows were run with 2 pF on
+  IIN and 1 pF on VOUT. More photodiode capacitance lowers the phase margin; stay within 2 pF or
+  re-run the loop bench (benches/loop.sp) with yours.
+- Supplies: decouple VDDA and VDDD on chip; the runs used 1 Ohm and 100 nF. VCM from 100 Ohm with
+  10 nF.
+- Start-up: the bias has a start-up injector that leaves the zero-current state on any supply ramp
+  (startup bench, every corner, ramps from 0 V with every node at 0); the IP needs no enable.
+- VREF in the field: the comparator is off when TEST = 0; VREF may stay driven.
+- The top's 0 V probes: ip/alnorm_tia.spice holds three 0 V sources, VPRB (between the op-amp's
+  output and VOUT, the loop bench's injection point) and VIB1, VIB2 (on the two bias lines, read
+  by the startup bench). In your netlist for LVS or a top-level simulation, short each of them
+  (a wire).
+- At ss with low resistors at -40 C, a crossing outside the five corners, the matrix's MSB carry
+  (code 127 to 128) steps by about one LSB the wrong way (schematic, `make crossings`; signoff/pending
+  `matrix_msb_dnl`): the search there still landed within budget (+0.08 %).
+
+## Verification
+
+The figures above come from `signoff run signoff/alnorm.toml` (run named in the table). It runs
+every bench at the five corners (and 20 mismatch samples for the mismatch rows): trim (the search on
+transistors with the logic in d_cosim, then Zt in normal mode), trim_vref (the comparator
+undecided at the last step), drift, range, matrix_mc, ac, loop (including test mode with the
+tester's network), noise, startup, supply, the model against the transistors, the logic's bench
+around the model with its reset test, and the logic through OpenROAD. The drawn blocks have
+configurations of their own (signoff/matrix.toml, signoff/opamp.toml: DRC, LVS, extraction and
+their rows). Planted faults (a logic slip, a bias without start-up, a swapped mirror finger in the
+op-amp layout) must each fail their check; a matrix branch whose materials are split the wrong way
+is written as a patch and not yet run (signoff/pending `fault_model`).
+
+## What was not simulated
+
+- The comparator, bias, level shifters and top are not drawn: their figures are schematic with
+  estimated wire loads; the matrix and the op-amp are extracted with capacitance only (no wiring
+  resistance, no inductance).
+- Noise is the continuous-time .noise of normal mode; ngspice has no periodic noise analysis and
+  its devices are silent in transient, so the noise during the search is not simulated.
+- Photodiode models, ESD and pads, package and bond wires, and supply ripple (PSRR) are not
+  simulated; the photodiode is a current source with 2 pF.
+- The fuses and their programming are outside the IP; the benches model a blown fuse as a register
+  that takes code_out when done rises.
+- Ageing, radiation and long-term drift of the poly resistors are not simulated.
+- The crossings of process and passives outside the five corners ran at design time only
+  (`make crossings`, schematic), not in sign-off.
+- Long records (every code at every temperature and corner, the trim yield over 1000 dies) are to
+  come from the model, not from transistors; they are not recorded yet.
