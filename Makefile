@@ -117,3 +117,17 @@ clean:
 .PHONY: flow
 flow:
 	$(PYTHON) benches/flow.py
+
+# ---------------------------------------------------------------------------------------------
+# Long records on the model, outside CI: each corner's coefficients from the model bench
+# (signoff sim, build/model_rec/CORNER), then all 256 codes from -40 to 125 C at the five corners,
+# and the trim of 1000 dies at tt (alnorm_ctrl + the model in Icarus, fixed seed).
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+.PHONY: model-coef model-codes model-yield
+model-coef: cosim layout extracted
+	for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --samples 0 --out build/model_rec/$$c -j 1 || exit 1; done
+model-codes: model-coef
+	$(PYTHON) benches/model.py codes build/model_rec $(MODEL_CORNERS)
+model-yield: model-coef
+	$(PYTHON) benches/model.py yield build/model_rec tt
