@@ -128,6 +128,6 @@ model-coef: cosim layout extracted
 	for c in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --samples 0 --out build/model_rec/$$c -j 1 || exit 1; done
 model-codes: model-coef
-	$(PYTHON) benches/model.py codes build/model_rec $(MODEL_CORNERS)
+	$(PYTHON) benches/model_bench.py codes build/model_rec $(MODEL_CORNERS)
 model-yield: model-coef
-	$(PYTHON) benches/model.py yield build/model_rec tt
+	$(PYTHON) benches/model_bench.py yield build/model_rec tt

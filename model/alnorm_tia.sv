@@ -30,7 +30,7 @@ module alnorm_tia_model (
   real vos_opamp_v = -0.0099e-3;
   real vos_cmp_v = -0.006e-3;
 
-  // Defaults: the typical corner as the model bench fits it (benches/model.py at tt, matrix and
+  // Defaults: the typical corner as the model bench fits it (benches/model_bench.py at tt, matrix and
   // op-amp extracted). load() replaces every coefficient with the fit of the corner it names.
 
   // materials: a in 1/K, b in 1/K^2 about 27 C

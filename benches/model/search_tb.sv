@@ -1,6 +1,6 @@
 // model search bench: alnorm_ctrl's search around the real-number model, then its chords
 //
-// +coef=FILE   coefficients written by benches/model.py (alnorm_tia_model.load)
+// +coef=FILE   coefficients written by benches/model_bench.py (alnorm_tia_model.load)
 // +points=FILE one point a line: "zt CODE TEMP" prints the model's normal-mode chord at that code
 //              and temperature; "r CODE TEMP VA" prints the matrix alone at 100 uA with A at VA
 // +temp=T +vdda=V  the corner's temperature (C) and supply (V)

@@ -1,6 +1,6 @@
 // model yield bench: alnorm_ctrl's search on many dies of the real-number model
 //
-// +coef=FILE  coefficients of one corner (benches/model.py's fit)
+// +coef=FILE  coefficients of one corner (benches/model_bench.py's fit)
 // +dies=FILE  one die a line: "SCALE_RHIGH SCALE_RSIL VOS_OPAMP_V VOS_CMP_V TEMP_C"
 // +vdda=V     the supply
 // For each die: the search at its temperature (100 uA, VREF = VCM + 1.0 V), the reference code
