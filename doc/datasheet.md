@@ -190,7 +190,8 @@ What a faulty or aborted search shows (the logic bench runs each case, see "Veri
 | TEST dropped mid-search | 0 | the partial register, known (no unknown bit); never fuse without done |
 | clock stopped mid-search | 0 | the partial register, known; never fuse without done |
 
-Raising TEST again after a dropped TEST starts a fresh search (8 waiting clocks, then 24).
+Raising TEST again after a dropped TEST starts a fresh search (8 waiting clocks, then 24). Once done
+has risen, it stays high until rst_n falls: pulse rst_n low before you search the same die again.
 
 ## Application notes
 
