@@ -156,7 +156,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - medium
      - Margin at the weakest carries kept while R_L was added (no draw of 400 above 0.4 %).
      - The model's 400 draws; ``step_mc`` on the extracted matrix.
-     - step_mc at most 0.362 % (tt sample 20) on the extracted matrix (CI of commit 85ea292, matrix and op-amp extracted).
+     - step_mc at most 0.358 % (tt sample 18) on the extracted matrix alone (``matrix_mc``, CI of commit 6333d84).
    * - V6
      - The range bench's own time step leaves a tail that fails its settled test at ff_highres.
      - medium
@@ -175,7 +175,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The project's own merged extracted netlist (layout/merge.py: Magic's fingers back into one
        device each, every capacitor kept), signed off by ``extracted = path``.
      - One range sample timed on both netlists; CI's time in the README.
-     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292), over the 30-minute aim: signoff/pending ``ci_time``, doc/notes/ci-time.md.
+     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), within the aim (doc/notes/ci-time.md).
    * - W3
      - R_L at 60 to 100 kOhm erodes step_mc and the rsil budget; budgets() miscounted rsil.
      - medium
@@ -189,7 +189,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The reference is the largest code whose model VOUT at 100 uA exceeds VREF plus the
        comparator's offset.
      - The logic bench around the model (benches/logic/logic_tb.sv, ``logic``).
-     - Standalone run of benches/logic.py on commit after 9834e5a: failures = 0, reset_unknowns = 0 (RTL and model in Icarus); not yet in a whole sign-off run.
+     - failures 0 and reset_unknowns 0 (RTL and model in Icarus, ``logic``, CI of commit 6333d84).
    * - W5
      - layout/rules.py measures rules that the kit's DRC deck also checks.
      - low

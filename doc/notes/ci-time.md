@@ -43,5 +43,7 @@ runs.
 - Shorter code periods were looked at and left: at slow_hot the 300 ns phase already settles
   within 91 uV of the 100 uV test, and a 233 ns phase leaves 1 mV.
 
-## Still open
-CI takes about 35 min, listed in signoff/pending as `ci_time`. No row was dropped or shortened.
+## Now
+With matrix_mc in place of range_mc, and the model, logic and flow benches added, `.ci/run` on a
+clean clone took 20 min 32 s (commit 6333d84), within the 30-minute aim. No row was dropped or
+shortened.
