@@ -120,14 +120,25 @@ flow:
 
 # ---------------------------------------------------------------------------------------------
 # Long records on the model, outside CI: each corner's coefficients from the model bench
-# (signoff sim, build/model_rec/CORNER), then all 256 codes from -40 to 125 C at the five corners,
-# and the trim of 1000 dies at tt (alnorm_ctrl + the model in Icarus, fixed seed).
+# (signoff sim, build/model_rec/CORNER; make -j5 model-coef runs the corners side by side). sim
+# exits non-zero when a row misses even at a corner outside the row's list (model_drift holds at tt
+# only), so the rule asks for the bench's figures and its coefficient file instead. Then
+# all 256 codes from -40 to 125 C at the five corners, and the trim of 1000 dies at tt
+# (alnorm_ctrl + the model in Icarus, fixed seed). Results: doc/model_records.md.
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+MODEL_COEF    := $(patsubst %,build/model_rec/%.done,$(MODEL_CORNERS))
 .PHONY: model-coef model-codes model-yield
-model-coef: cosim layout extracted
-	for c in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --samples 0 --out build/model_rec/$$c -j 1 || exit 1; done
+model-coef: $(MODEL_COEF)
+build/model_rec/%.done: $(patsubst %,build/extracted/%_merged.spice,$(DRAWN)) $(wildcard ip/*.spice) \
+		model/alnorm_tia.sv benches/model_bench.py benches/drift.py $(wildcard benches/model/*)
+	mkdir -p build/model_rec
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --samples 0 --out build/model_rec/$* -j 1 \
+	  > build/model_rec/$*.log 2>&1 || true
+	cat build/model_rec/$*.log
+	grep -q '^model $*: .*zt_agree_pct=' build/model_rec/$*.log
+	test -s build/model_rec/$*/spec/model/$*/alnorm_tia.coef
+	touch $@
 model-codes: model-coef
 	$(PYTHON) benches/model_bench.py codes build/model_rec $(MODEL_CORNERS)
-model-yield: model-coef
+model-yield: build/model_rec/tt.done
 	$(PYTHON) benches/model_bench.py yield build/model_rec tt

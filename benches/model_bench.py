@@ -489,7 +489,7 @@ def main():
 # ---------------------------------------------------------------------------------------------
 # long records on the model, outside CI (make model-codes, make model-yield; doc/model_records.md)
 
-RECORD_TEMPS = [-40 + 5 * k for k in range(34)]          # C, -40..125 in 5 C steps
+RECORD_TEMPS = sorted([-40 + 5 * k for k in range(34)] + [27])  # C, -40..125 in 5 C steps, and 27
 ZT_TARGET = 10e3                                          # Ohm, the trim's target
 DIE_SIGMA = {"rhigh_pct": 25.0 / 3, "rsil_pct": 14.0 / 3, "vos_opamp_mv": 0.7, "vos_cmp_mv": 0.7}
 DIE_RE = re.compile(r"^die (\d+) (\d+) (-?\d+) (\S+) (\S+) (\S+)$")
@@ -502,8 +502,9 @@ def coef_path_of(base, corner):
 
 def codes_summary(temps, zt, t_corner):
     """Figures of a 256-code table zt[code][temp] (Ohm) over temps (C): the ends, cover and steps
-    at the corner's temperature, the largest step and DNL anywhere, the drift of each code (p-p, %
-    of Zt at 27 C), the worst of them, and the drift at the code nearest 10 kOhm at 27 C."""
+    at the corner's temperature, the largest step and DNL anywhere, the code steps that rise at any
+    temperature (non_monotonic), the drift of each code (p-p, % of Zt at 27 C), the worst of them,
+    and the drift at the code nearest 10 kOhm at 27 C."""
     z = np.asarray(zt, float)
     if z.shape != (256, len(temps)) or not np.all(z > 0):
         raise ValueError(f"a code table needs 256 x {len(temps)} positive values, has {z.shape}")
@@ -520,7 +521,8 @@ def codes_summary(temps, zt, t_corner):
             "cover_low_pct": (1 - ZT_TARGET / z[0, ic]) * 100, "cover_high_pct": (ZT_TARGET / z[255, ic] - 1) * 100,
             "step_max_pct": float(steps.max()), "step_max_code": int(k_step) + 1,
             "step_max_temp_c": temps[t_step], "step_corner_pct": float(steps[:, ic].max()),
-            "dnl_max_lsb": float(np.abs(dnl).max()), "non_monotonic": int((np.diff(z, axis=0) > 0).sum()),
+            "dnl_max_lsb": float(np.abs(dnl).max()),
+            "non_monotonic": int((np.diff(z, axis=0) > 0).any(axis=1).sum()),
             "drift_max_pct": float(drift.max()), "drift_max_code": int(np.argmax(drift)),
             "drift_min_pct": float(drift.min()), "code_10k": c10, "drift_10k_pct": float(drift[c10])}
 
@@ -554,7 +556,7 @@ def record_codes(base, corners):
 
 def draw_dies(n, seed, vos_opamp_v, vos_cmp_v):
     """n dies with a fixed seed: each material's spread (factors), each offset (its systematic plus
-    a draw, V) and the die's temperature (uniform over -40..125 C)."""
+    a draw, V) and the die's operating temperature (uniform over -40..125 C; the search is at 27 C)."""
     rng = np.random.default_rng(seed)
     rh = 1 + rng.standard_normal(n) * DIE_SIGMA["rhigh_pct"] / 100
     rs = 1 + rng.standard_normal(n) * DIE_SIGMA["rsil_pct"] / 100
@@ -590,9 +592,9 @@ def parse_dies(text, n):
 
 
 def yield_summary(rows, limit_pct=1.5):
-    """Trim results: the error at the die's own temperature and the worst over -40..125 C (% of
-    10 kOhm), the share within limit_pct of each, the worst die of each, the failures and the
-    searches that missed their reference code."""
+    """Trim results, the code found at 27 C: the error at the die's operating temperature and the
+    worst over -40..125 C (% of 10 kOhm), the share within limit_pct of each, the worst die of each,
+    the failures and the searches that missed their reference code."""
     if not rows:
         raise ValueError("no dies")
     err = [100 * (z / ZT_TARGET - 1) for _, _, z, _, _ in rows]

@@ -87,8 +87,8 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The resistor split was stated three ways; the literal recipe fails drift.
      - high
      - R_rsil / R_rhigh = 0.719 at 27 C with heads, every composite.
-     - benches/blocks/resfit.sp; benches/blocks/matrix_temp.sp; ``drift`` at five corners.
-     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 85ea292, matrix and op-amp extracted).
+     - benches/blocks/resfit.sp; benches/blocks/matrix_temp.sp; ``drift`` at five corners; the row ``model_drift`` and the planted fault ``matrix_split_swap`` (bit 6's series resistor split the wrong way, the matrix re-drawn and re-extracted), which must fail it.
+     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 85ea292, matrix and op-amp extracted). model_drift 1.07 % at tt; with the fault 5.37 % against 1.5 %, caught (``signoff run signoff/alnorm.toml --only faults``, 2026-12-24, model fitted from the extracted matrix).
    * - R10
      - The noise budget left out en/R and the op-amp's flicker noise.
      - medium

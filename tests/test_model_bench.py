@@ -216,3 +216,123 @@ def test_normal_body_numbers_each_codes_points():
     body = mb.normal_body([162, 0, 255], 27)
     assert body.count("alterparam code") == 3 and body.count("reset") == 3
     assert "op1.v0" in body and "op3.v0" in body and "op5.v0" in body and "op7" not in body
+
+
+# ---------------------------------------------------------------------------------------------
+# long records: the 256-code table's summary, the yield bench's lines and the trim's figures
+
+TEMPS = [-40, 27, 125]
+
+
+def code_table(z27, k_per_c=None):
+    """z[code][temp] from Zt at 27 C and a first-order drift k (1/C) a code: pp = 165 k exactly."""
+    z27 = np.asarray(z27, float)
+    k = np.full(256, 1e-4) if k_per_c is None else np.asarray(k_per_c, float)
+    return np.array([[z * (1 + kc * (t - 27)) for t in TEMPS] for z, kc in zip(z27, k)])
+
+
+def test_codes_summary_known_answer():
+    z27 = 13000.0 - 20.0 * np.arange(256)            # 13000 .. 7900 Ohm, 20 Ohm a code
+    k = 1e-4 * (1 + np.arange(256) / 255.0)           # drift 1.65 % at code 0, 3.3 % at 255
+    s = mb.codes_summary(TEMPS, code_table(z27, k), 27)
+    assert s["zt0_ohm"] == pytest.approx(13000) and s["zt255_ohm"] == pytest.approx(7900)
+    assert s["cover_low_pct"] == pytest.approx(100 * (1 - 10000 / 13000), rel=1e-9)    # 23.08 %
+    assert s["cover_high_pct"] == pytest.approx(100 * (10000 / 7900 - 1), rel=1e-9)    # 26.58 %
+    assert s["step_corner_pct"] == pytest.approx(100 * 20 / 7920, rel=1e-9)            # largest at code 255
+    assert s["dnl_max_lsb"] < 0.02 and s["non_monotonic"] == 0   # the drifts differ a code: 0.0098 LSB
+    assert s["drift_max_pct"] == pytest.approx(3.3, rel=1e-9) and s["drift_max_code"] == 255
+    assert s["drift_min_pct"] == pytest.approx(1.65, rel=1e-9)
+    assert s["code_10k"] == 150 and s["drift_10k_pct"] == pytest.approx(1.65 * (1 + 150 / 255), rel=1e-9)
+
+
+def test_codes_summary_one_code_out_of_line():
+    z27 = 13000.0 - 20.0 * np.arange(256)
+    z27[100] -= 30                                     # 99 -> 100 steps 50 Ohm, 100 -> 101 rises 10
+    s = mb.codes_summary(TEMPS, code_table(z27), 27)
+    assert s["step_max_code"] == 100
+    assert s["step_max_pct"] == pytest.approx(100 * 50 / (13000 - 1980), rel=1e-9)
+    assert s["dnl_max_lsb"] == pytest.approx(1.5, rel=1e-9)   # +1.5 LSB and -1.5 LSB
+    assert s["non_monotonic"] == 1                          # one code step, at all three temperatures
+
+
+@pytest.mark.parametrize("big, small", [(30, 200), (200, 30)])
+def test_codes_summary_worst_step_both_orders(big, small):
+    z27 = 13000.0 - 20.0 * np.arange(256)
+    z27[big:] -= 100                                   # a 120 Ohm step into code `big`
+    z27[small:] -= 40                                  # a 60 Ohm step into code `small`
+    s = mb.codes_summary(TEMPS, code_table(z27), 27)
+    assert s["step_max_code"] == big
+
+
+def test_codes_summary_rejects_bad_tables():
+    z = code_table(13000.0 - 20.0 * np.arange(256))
+    with pytest.raises(ValueError):
+        mb.codes_summary(TEMPS, z[:255], 27)            # a code missing
+    with pytest.raises(ValueError):
+        mb.codes_summary([-40, 25, 125], z, 25)         # no 27 C
+    bad = z.copy()
+    bad[17, 1] = np.nan
+    with pytest.raises(ValueError):
+        mb.codes_summary(TEMPS, bad, 27)
+    bad[17, 1] = -1.0
+    with pytest.raises(ValueError):
+        mb.codes_summary(TEMPS, bad, 27)
+
+
+def test_parse_dies_reads_the_bench():
+    with open(os.path.join(CASES, "model_yield_dies.log")) as f:
+        rows = mb.parse_dies(f.read(), 3)
+    assert rows == [(163, 163, 10100.0, 10050.0, 10230.0), (158, 158, 9800.0, 9700.0, 9900.0),
+                    (170, 171, 10160.0, 10020.0, 10190.0)]
+
+
+def test_parse_dies_rejects_missing_garbled_and_wrong_counts():
+    with open(os.path.join(CASES, "model_yield_dies_gap.log")) as f:
+        with pytest.raises(ValueError):
+            mb.parse_dies(f.read(), 2)                  # die 1 missing
+    good = "die 0 163 163 10100 10050 10230\ndies = 1\n"
+    with pytest.raises(ValueError):
+        mb.parse_dies(good, 2)                          # fewer than asked
+    for bad in ("die 0 163 163 10100 10050\ndies = 1\n",           # a field missing
+                "die 0 163 163 10100 x 10230\ndies = 1\n",          # not a number
+                "die 0 163 163 nan 10050 10230\ndies = 1\n",        # not finite
+                "die 0 163 163 -10100 10050 10230\ndies = 1\n",     # not positive
+                "die 0 163 163 10100 10050 10230\n"):               # no count line
+        with pytest.raises(ValueError):
+            mb.parse_dies(bad, 1)
+
+
+def test_yield_summary_known_answer():
+    rows = [(163, 163, 10100.0, 10050.0, 10230.0), (158, 158, 9800.0, 9700.0, 9900.0),
+            (170, 171, 10160.0, 10020.0, 10190.0)]
+    s = mb.yield_summary(rows)
+    assert s["dies"] == 3
+    assert s["within_pct"] == pytest.approx(100 / 3)
+    assert s["worst_err_pct"] == pytest.approx(-2.0) and s["worst_die"] == 1   # sign kept
+    assert s["failures"] == [1, 2]
+    assert s["worst_over_temp_pct"] == pytest.approx(3.0) and s["worst_over_temp_die"] == 1
+    assert s["within_over_temp_pct"] == 0 and s["failures_over_temp"] == [0, 1, 2]
+    assert s["reference_misses"] == [2]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_yield_summary_worst_both_orders(order):
+    dies = [(160, 160, 10300.0, 10300.0, 10300.0), (161, 161, 9900.0, 9600.0, 9950.0)]
+    rows = [dies[i] for i in order]
+    s = mb.yield_summary(rows)
+    assert s["worst_err_pct"] == pytest.approx(3.0) and s["worst_die"] == order.index(0)
+    assert s["worst_over_temp_pct"] == pytest.approx(4.0) and s["worst_over_temp_die"] == order.index(1)
+
+
+def test_yield_summary_rejects_no_dies():
+    with pytest.raises(ValueError):
+        mb.yield_summary([])
+
+
+def test_draw_dies_fixed_seed():
+    a = mb.draw_dies(50, 1, 1e-4, -2e-4)
+    assert a == mb.draw_dies(50, 1, 1e-4, -2e-4) and a != mb.draw_dies(50, 2, 1e-4, -2e-4)
+    rh, rs, vo, vc, t = (np.array(x) for x in zip(*mb.draw_dies(4000, 1, 1e-4, -2e-4)))
+    assert np.std(rh) == pytest.approx(25 / 3 / 100, rel=0.1) and np.std(rs) == pytest.approx(14 / 3 / 100, rel=0.1)
+    assert np.mean(vo) == pytest.approx(1e-4, abs=5e-5) and np.mean(vc) == pytest.approx(-2e-4, abs=5e-5)
+    assert t.min() >= -40 and t.max() <= 125

@@ -3,12 +3,14 @@
 // +coef=FILE  coefficients of one corner (benches/model_bench.py's fit)
 // +dies=FILE  one die a line: "SCALE_RHIGH SCALE_RSIL VOS_OPAMP_V VOS_CMP_V TEMP_C"
 // +vdda=V     the supply
-// For each die: the search at its temperature (100 uA, VREF = VCM + 1.0 V), the reference code
-// (the largest code whose VOUT at 100 uA exceeds VREF plus the comparator's offset), and the
-// normal-mode chord at the fused code at the die's temperature and its extremes over -40..125 C.
+// For each die: the search at 27 C, as the specification trims (100 uA, VREF = VCM + 1.0 V), the
+// reference code (the largest code whose VOUT at 100 uA exceeds VREF plus the comparator's offset),
+// and the normal-mode chord at the fused code at the die's operating temperature and its extremes
+// over -40..125 C.
 `timescale 1ns / 1ps
 module yield_tb;
   localparam real I_TEST = 100e-6;
+  localparam real T_TRIM = 27.0;  // C, the tester's temperature (specification: the code found at 27 C)
   localparam int MAX_CLOCKS = 100;
 
   real iin = 0.0, vcm = 1.0, vref = 2.0, temp = 27.0, vdda = 3.3;
@@ -56,7 +58,7 @@ module yield_tb;
       tia.res_scale_rsil = scale_s;
       tia.vos_opamp_v = vos_op;
       tia.vos_cmp_v = vos_cmp;
-      temp = t_die;
+      temp = T_TRIM;
       test = 1'b0;
       iin = 0.0;
       @(negedge clk) rst_n = 1'b0;
@@ -79,6 +81,7 @@ module yield_tb;
       @(negedge clk) test = 1'b0;
       iin = 0.0;
       trim_in = code_out;
+      temp = t_die;
       #1;
       zt = chord(code_out);
       zt_min = zt;

@@ -1,9 +1,9 @@
 # Alnorm: trimmable photodiode transimpedance amplifier on IHP SG13G2
 
 Alnorm is an analog IP for automotive and industrial optical receivers (light curtains,
-encoders): a photodiode transimpedance amplifier whose 10 kOhm is held within 1.5 % after an
-on-chip trim, from -40 to 125 C, on IHP SG13G2 with sg13_hv MOS at VDDA 3.0 to 3.6 V and a 1.2 V
-logic supply. Its feedback is an 8-bit switched matrix of temperature-compensated resistors
+encoders): a photodiode transimpedance amplifier trimmed on chip to within 1.5 % of 10 kOhm, its
+drift from -40 to 125 C held to 1.5 % peak to peak at the typical process, on IHP SG13G2 with
+sg13_hv MOS at VDDA 3.0 to 3.6 V and a 1.2 V logic supply. Its feedback is an 8-bit switched matrix of temperature-compensated resistors
 (rhigh in series with rsil, split in the inverse ratio of their temperature coefficients); in
 test mode the tester sinks 100 uA and drives a reference 1.0 V above VCM, and the logic's binary
 search on a comparator finds the code to fuse. The matrix follows the mixed series-parallel
@@ -125,6 +125,7 @@ The drawn blocks (KLayout on IHP's PCells; 227.7 x 217.7 um and 113.9 x 70.5 um)
 | `signoff/alnorm.toml` | the sign-off configuration of the whole TIA: leaf blocks (matrix and op-amp extracted), benches, the project's own rows, planted faults |
 | `signoff/matrix.toml`, `signoff/opamp.toml` | the drawn blocks alone: DRC, LVS, extraction and one row each on a bench that holds the block alone |
 | `signoff/pending` | every row not met and every part not built yet, with its figure and reason |
+| `doc/model_records.md` | the long records on the model, outside CI: all 256 codes from -40 to 125 C at five corners, and the trim of 1000 dies (`make model-codes`, `make model-yield`) |
 | `doc/datasheet.md` | the datasheet; its electrical table and curves are generated from a whole run (`make plots`) |
 | `doc/design_review.rst` | the review table: each design-review finding and the test or run that covers it |
 | `doc/notes/` | one note per design failure met: what was seen, the cause, the fix |

@@ -7,13 +7,18 @@ that made it and says whether it comes from the extracted layout, the schematic 
 ## What it is
 
 Alnorm is a transimpedance amplifier for a photodiode in an automotive or industrial optical
-receiver (light curtains, encoders). Its transimpedance is trimmed on chip to 10 kOhm and then
-stays within 1.5 % of it from -40 to 125 C. It is built on IHP SG13G2 with the kit's sg13_hv MOS,
+receiver (light curtains, encoders). Its transimpedance is trimmed on chip to 10 kOhm at 27 C,
+and its temperature-compensated feedback holds its drift from -40 to 125 C to 1.5 % peak to peak
+at the typical process. It is built on IHP SG13G2 with the kit's sg13_hv MOS,
 rhigh and rsil resistors and MIM capacitor, runs from VDDA 3.0 to 3.6 V, and its logic from a
 1.2 V VDDD.
 
 Features:
-- 10 kOhm after trim, within 1.5 % at every process corner, across mismatch and from -40 to 125 C.
+- 10 kOhm after trim, within 1.5 % at every process corner and across mismatch; drift from -40 to
+  125 C at the code found at 27 C at most 1.5 % peak to peak at the typical process and 6 % at the
+  slow and fast process corners. Over the kit's statistical spread of rhigh and rsil, the model
+  holds 1.5 % at every temperature on 37.8 % of 1000 dies, 92.2 % at their own operating
+  temperature ([model_records.md](model_records.md)).
 - An 8-bit feedback matrix of temperature-compensated resistors (rhigh in series with rsil in the
   inverse ratio of their temperature coefficients): the trim covers more than +-25 % of resistor
   spread in steps of at most 0.4 %.
@@ -252,9 +257,10 @@ undecided at the last step), drift, range, matrix_mc, ac, loop (including test m
 tester's network), noise, startup, supply, the model against the transistors, the logic's bench
 around the model with its reset test, and the logic through OpenROAD. The drawn blocks have
 configurations of their own (signoff/matrix.toml, signoff/opamp.toml: DRC, LVS, extraction and
-their rows). Planted faults (a logic slip, a bias without start-up, a swapped mirror finger in the
-op-amp layout) must each fail their check; a matrix branch whose materials are split the wrong way
-is written as a patch and not yet run (signoff/pending `fault_model`).
+their rows). Planted faults must each fail their check: a logic slip, a bias without start-up, a
+swapped mirror finger in the op-amp layout, and a matrix branch whose materials are split the wrong
+way (the matrix re-drawn and re-extracted; the model fitted from it fails the project's row
+`model_drift`, the model's drift at its found code within 1.5 % at tt).
 
 ## What was not simulated
 
@@ -270,5 +276,5 @@ is written as a patch and not yet run (signoff/pending `fault_model`).
 - Ageing, radiation and long-term drift of the poly resistors are not simulated.
 - The crossings of process and passives outside the five corners ran at design time only
   (`make crossings`, schematic), not in sign-off.
-- Long records (every code at every temperature and corner, the trim yield over 1000 dies) are to
-  come from the model, not from transistors; they are not recorded yet.
+- Long records (every code at every temperature and corner, the trim over 1000 dies) come from
+  the model, not from transistors: [model_records.md](model_records.md).
