@@ -88,7 +88,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - high
      - R_rsil / R_rhigh = 0.719 at 27 C with heads, every composite.
      - benches/blocks/resfit.sp; benches/blocks/matrix_temp.sp; ``drift`` at five corners; the row ``model_drift`` and the planted fault ``matrix_split_swap`` (bit 6's series resistor split the wrong way, the matrix re-drawn and re-extracted), which must fail it.
-     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 85ea292, matrix and op-amp extracted). model_drift 1.07 % at tt; with the fault 5.37 % against 1.5 %, caught (``signoff run signoff/alnorm.toml --only faults``, 2026-12-24, model fitted from the extracted matrix).
+     - Model: 0.91 % p-p at the 10 kOhm code, vertex 42.6 C (``make model``). drift_tt 1.07 % p-p; drift_corners 1.73 % slow_cold, 2.95 % fast_hot (CI of commit 85ea292, matrix and op-amp extracted). model_drift 1.07 % at tt; with the fault 5.37 % against 1.5 %, caught (``signoff run signoff/alnorm.toml --only faults``, 2026-12-24, and CI of commit 4c7c553: faults 3 of 3; model fitted from the extracted matrix).
    * - R10
      - The noise budget left out en/R and the op-amp's flicker noise.
      - medium
@@ -175,7 +175,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The project's own merged extracted netlist (layout/merge.py: Magic's fingers back into one
        device each, every capacitor kept), signed off by ``extracted = path``.
      - One range sample timed on both netlists; CI's time in the README.
-     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), within the aim (doc/notes/ci-time.md).
+     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), and 17 min 34 s with the model's fault added (commit 4c7c553), within the aim (doc/notes/ci-time.md).
    * - W3
      - R_L at 60 to 100 kOhm erodes step_mc and the rsil budget; budgets() miscounted rsil.
      - medium
