@@ -1,13 +1,11 @@
 """Short tests of the datasheet's electrical-characteristics generator (doc/datasheet.py)."""
-import importlib.util
 import os
 
 import pytest
 
-_spec = importlib.util.spec_from_file_location(
-    "datasheet", os.path.join(os.path.dirname(__file__), "..", "doc", "datasheet.py"))
-datasheet = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(datasheet)
+from project import load
+
+datasheet = load("doc/datasheet.py")
 
 SPECS = [{"name": "trim", "figure": "trim.zt_err_pct", "min": -1.5, "max": 1.5, "unit": "%",
           "about": "Zt error after trim"},

@@ -1,14 +1,12 @@
 """Short tests of the drift bench's measurement (benches/drift.py): known answers, both orders
 where it picks a worst, and garbled input that must fail."""
-import importlib.util
 import os
 
 import pytest
 
-_spec = importlib.util.spec_from_file_location(
-    "drift", os.path.join(os.path.dirname(__file__), "..", "benches", "drift.py"))
-drift = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(drift)
+from project import load
+
+drift = load("benches/drift.py")
 
 
 def test_pp_known_answer():

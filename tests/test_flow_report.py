@@ -1,22 +1,15 @@
 """Short tests of the flow bench's report reader (benches/flow.py): known answers from small
 excerpts in tests/cases/flow_*, the worst corner picked in both orders, and missing, garbled or
 incomplete reports that must fail."""
-import importlib.util
 import os
 import shutil
 
 import pytest
 
+from project import case, load
+
 HERE = os.path.dirname(__file__)
-_spec = importlib.util.spec_from_file_location(
-    "flow", os.path.join(HERE, "..", "benches", "flow.py"))
-flow = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(flow)
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as f:
-        return f.read()
+flow = load("benches/flow.py")
 
 
 def test_sta_known_answer():

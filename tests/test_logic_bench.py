@@ -1,22 +1,16 @@
 """The logic bench's command (benches/logic.py): its parser on known logs, garbled and missing
 output that must fail, and one run of the bench around the model."""
-import importlib.util
 import os
 import subprocess
 import sys
 
 import pytest
 
+from project import case, load
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-_spec = importlib.util.spec_from_file_location("logic", os.path.join(ROOT, "benches", "logic.py"))
-logic = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(logic)
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as f:
-        return f.read()
+logic = load("benches/logic.py")
 
 
 def test_known_answer():

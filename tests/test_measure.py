@@ -1,16 +1,14 @@
 """Short tests of the benches' own measurements (benches/measure.py): known answers tight enough to
 catch a factor of 2 or a swapped sign or edge, both orders where a worst is picked, and missing or
 garbled input, which must fail."""
-import importlib.util
 import math
 import os
 
 import pytest
 
-_spec = importlib.util.spec_from_file_location(
-    "measure", os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py"))
-measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(measure)
+from project import load
+
+measure = load("benches/measure.py")
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -454,10 +452,7 @@ def test_bandwidth_garbled():
 
 # --- trim_vref (R5) ----------------------------------------------------------------------------
 
-_spec_v = importlib.util.spec_from_file_location(
-    "trim_vref", os.path.join(os.path.dirname(__file__), "..", "benches", "trim_vref.py"))
-trim_vref = importlib.util.module_from_spec(_spec_v)
-_spec_v.loader.exec_module(trim_vref)
+trim_vref = load("benches/trim_vref.py")
 
 
 def test_last_decision_and_offset():

@@ -1,16 +1,15 @@
 """Short tests of the model bench's measurements (benches/model_bench.py): known answers from a network
 solved by hand, both orders where it picks a worst, and garbled or missing input that must fail."""
-import importlib.util
 import os
 
 import numpy as np
 import pytest
 
+from project import load
+
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
-_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "..", "benches", "model_bench.py"))
-mb = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(mb)
+mb = load("benches/model_bench.py")
 
 # a matrix with round element values (Ohm): rhigh and rsil parts, and the TGs
 ELEMENTS = {"fix": (180.0, 120.0), "l": (55000.0, 40000.0)}

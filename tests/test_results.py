@@ -1,13 +1,11 @@
 """Short tests of the README's results generator (doc/results.py)."""
-import importlib.util
 import os
 
 import pytest
 
-_spec = importlib.util.spec_from_file_location(
-    "results", os.path.join(os.path.dirname(__file__), "..", "doc", "results.py"))
-results = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(results)
+from project import load
+
+results = load("doc/results.py")
 
 TABLE = "| Row | Limit | Worst |\n|---|---|---|\n| trim | at most 1.5 | 0.02 |\n"
 
