@@ -6,8 +6,8 @@
 For every row of signoff/alnorm.toml and the limits it includes, the least, the typical (the tt
 corner's value, where the row has one) and the greatest value that the run's spec/values.csv holds,
 with the limit, the corners or samples it was run at, and what the figure comes from: the TIA with
-its matrix and op-amp extracted (the other blocks schematic), the model against that TIA, the logic
-in Icarus or the logic through OpenROAD. The table replaces what lies between the datasheet's
+its matrix and op-amp extracted (the other blocks schematic), the model fitted from those blocks,
+the logic in Icarus or the logic through OpenROAD. The table replaces what lies between the datasheet's
 markers '<!-- electrical: begin -->' and '<!-- electrical: end -->'. A missing file, a row with no
 value, an unknown bench or a datasheet without both markers fails.
 """
@@ -22,7 +22,7 @@ TIA = "TIA, matrix and op-amp extracted"
 SOURCE = {"trim": TIA, "drift": TIA, "trim_vref": TIA, "range": TIA, "ac": TIA, "loop": TIA,
           "noise": TIA, "startup": TIA, "supply": TIA,
           "matrix_mc": "matrix extracted, alone",
-          "model": "model against the TIA (extracted)",
+          "model": "model fitted from the blocks (matrix and op-amp extracted)",
           "logic": "logic RTL and model, Icarus",
           "flow": "logic through OpenROAD, sg13g2 cells"}
 

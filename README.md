@@ -3,10 +3,10 @@
 Alnorm is an analog IP for automotive and industrial optical receivers (light curtains,
 encoders): a photodiode transimpedance amplifier trimmed on chip to within 1.5 % of 10 kOhm, its
 drift from -40 to 125 C held to 1.5 % peak to peak at the typical process, on IHP SG13G2 with
-sg13_hv MOS at VDDA 3.0 to 3.6 V and a 1.2 V logic supply. Its feedback is an 8-bit switched matrix of temperature-compensated resistors
-(rhigh in series with rsil, split in the inverse ratio of their temperature coefficients); in
-test mode the tester sinks 100 uA and drives a reference 1.0 V above VCM, and the logic's binary
-search on a comparator finds the code to fuse. The matrix follows the mixed series-parallel
+sg13_hv MOS at VDDA 3.0 to 3.6 V and a 1.2 V logic supply. Its feedback is an 8-bit switched
+matrix of temperature-compensated resistors (rhigh in series with rsil, split in the inverse ratio
+of their temperature coefficients); in test mode the tester sinks 100 uA and drives a reference
+1.0 V above VCM, and the logic's binary search on a comparator finds the code to fuse. The matrix follows the mixed series-parallel
 equations of "Design and investigation of resistor matrix for active analog RC filters"
 (translated title), sections 1 and 2, with coefficients fitted from the kit's models.
 
