@@ -66,13 +66,15 @@ def gate_levels(code, vdd, n_on=True, p_on=True):
 
 
 def matrix_deck(vdd):
-    """The matrix alone: A held at VA through 1 Ohm, the current pushed into B, gates from sources;
-    every case an operating point that prints the chain's nodes."""
+    """The matrix alone: A held at VA through 1 Ohm, the current pushed into B, gates from sources
+    through 1 kOhm; every case an operating point that prints the chain's nodes."""
     lines = ["* A held at VA (VCM) through 1 Ohm; IT pushes the current into B as the op-amp does",
              "VA va_src 0 1.0", "RA va_src a 1", "IT 0 b 100u", "CB b 0 1p",
              "VDD vdd_src 0 {vdd}", "RDD vdd_src vdda 1"]
+    # the gates through 1 kOhm, as the level shifters drive them (no gate current at DC)
     for k in range(8):
-        lines += [f"VG{k} g{k} 0 0", f"VG{k}B g{k}b 0 {{vdd}}"]
+        lines += [f"VG{k} g{k}s 0 0", f"RG{k} g{k}s g{k} 1k",
+                  f"VG{k}B g{k}bs 0 {{vdd}}", f"RG{k}B g{k}bs g{k}b 1k"]
     lines += ["XDUT a b g7 g7b g6 g6b g5 g5b g4 g4b g3 g3b g2 g2b g1 g1b g0 g0b vdda 0 matrix",
               ".control"]
     probe = "print " + " ".join(f"v({n})" if n in ("a", "b") else f"v(xdut.{n})" for n in NODES)
@@ -342,25 +344,33 @@ def write_coefficients(path, coef, corner):
 # ---------------------------------------------------------------------------------------------
 # the model in Icarus, the transistors in normal mode, the figures
 
+def icarus(folder, bench, plusargs):
+    """Compile the model, alnorm_ctrl and benches/model/BENCH_tb.sv into folder and run it with the
+    plusargs: its log, also in folder/BENCH.log. The bench bounds itself by clock counts. A compile
+    error, a non-zero exit or a fatal or error line raises RuntimeError."""
+    vvp = os.path.join(folder, f"{bench}.vvp")
+    src = [os.path.join(ROOT, p) for p in ("model/alnorm_tia.sv", "rtl/alnorm_ctrl.sv",
+                                           f"benches/model/{bench}_tb.sv")]
+    res = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "benches", "model"),
+                          "-o", vvp] + src, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {res.stderr.strip()}")
+    res = subprocess.run(["vvp", "-n", vvp] + plusargs, capture_output=True, text=True)
+    log = res.stdout + res.stderr
+    with open(os.path.join(folder, f"{bench}.log"), "w") as f:
+        f.write(log)
+    if res.returncode != 0 or re.search(r"(?i)fatal|error", log):
+        raise RuntimeError(f"the {bench} bench failed: see {folder}/{bench}.log")
+    return log
+
+
 def run_model(folder, coef_path, points, temp, vdd):
-    """Compile and run the search bench: its figures as drift.figures gives them."""
+    """Run the search bench on the points: its figures as drift.figures gives them."""
     pts = os.path.join(folder, "points.txt")
     with open(pts, "w") as f:
         f.write("".join(p + "\n" for p in points))
-    vvp = os.path.join(folder, "search.vvp")
-    src = [os.path.join(ROOT, p) for p in ("model/alnorm_tia.sv", "rtl/alnorm_ctrl.sv",
-                                           "benches/model/search_tb.sv")]
-    res = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", vvp] + src, capture_output=True, text=True)
-    if res.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {res.stderr.strip()}")
-    res = subprocess.run(["vvp", "-n", vvp, f"+coef={coef_path}", f"+points={pts}", f"+temp={temp}",
-                          f"+vdda={vdd}"], capture_output=True, text=True, timeout=600)
-    log = res.stdout + res.stderr
-    with open(os.path.join(folder, "search.log"), "w") as f:
-        f.write(log)
-    if res.returncode != 0 or re.search(r"(?i)fatal|error", log):
-        raise RuntimeError(f"the model's search failed: see {folder}/search.log")
-    return drift.figures(log)
+    return drift.figures(icarus(folder, "search", [f"+coef={coef_path}", f"+points={pts}",
+                                                   f"+temp={temp}", f"+vdda={vdd}"]))
 
 
 NORMAL_BODY = """.include benches/lib/normal_mode.spice
@@ -620,19 +630,9 @@ def record_yield(base, corner, n=1000, seed=1):
     dies = draw_dies(n, seed, coef["vos_opamp_v"], coef["vos_cmp_v"])
     with open(os.path.join(folder, "dies.txt"), "w") as f:
         f.write("".join("%.9g %.9g %.9g %.9g %.6g\n" % d for d in dies))
-    vvp = os.path.join(folder, "yield.vvp")
-    src = [os.path.join(ROOT, p) for p in ("model/alnorm_tia.sv", "rtl/alnorm_ctrl.sv", "benches/model/yield_tb.sv")]
-    res = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", vvp] + src, capture_output=True, text=True)
-    if res.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {res.stderr.strip()}")
     print(f"model yield: {n} dies at {corner}, seed {seed}", file=sys.stderr, flush=True)
-    res = subprocess.run(["vvp", "-n", vvp, f"+coef={coef_file}", f"+dies={folder}/dies.txt",
-                          f"+vdda={coef['tg_vdda_v']}"], capture_output=True, text=True, timeout=3600)
-    log = res.stdout + res.stderr
-    with open(os.path.join(folder, "yield.log"), "w") as f:
-        f.write(log)
-    if res.returncode != 0 or re.search(r"(?i)fatal|error", log):
-        raise RuntimeError(f"the yield bench failed: see {folder}/yield.log")
+    log = icarus(folder, "yield", [f"+coef={coef_file}", f"+dies={folder}/dies.txt",
+                                   f"+vdda={coef['tg_vdda_v']}"])
     rows = parse_dies(log, n)
     summary = yield_summary(rows)
     print(f"corner = {corner}")
@@ -660,6 +660,6 @@ if __name__ == "__main__":
             main()
         else:
             raise ValueError("usage: model_bench.py | model_bench.py codes DIR CORNER... | model_bench.py yield DIR CORNER")
-    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as e:
+    except (RuntimeError, ValueError, KeyError, OSError) as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)

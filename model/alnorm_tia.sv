@@ -67,7 +67,7 @@ module alnorm_tia_model (
   // op-amp, feedback capacitor, comparator
   real a0 = 4801.5;                 // chord gain over the TIA's swing, V/V (73.6 dB)
   real cf_f = 0.8969e-12;           // Cf: the pole tau = Zt Cf
-  real t_cmp_s = 78.5e-9;           // comparator decision, 2 mV overdrive
+  real t_cmp_s = 78.7e-9;           // comparator decision, 2 mV overdrive
   real vout_headroom_v = 0.0196;    // output ceiling below VDDA, sourcing 150 uA
 
   // ---------------------------------------------------------------------------------------------

@@ -4,8 +4,12 @@ VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 1
-* bias block stand-in, as the comparator's trip bench: 10 uA sourced into IB from VDDA
-IIB vdda ib 10u
+* the bias block, as in the top: IB2 into the comparator, IB1 into the op-amp (a follower at VCM
+* here, its load on the bias as in the TIA)
+XBIAS ib1 ib vdda 0 bias
+VCM vcm_src 0 1.0
+RCM vcm_src vcm 100
+XOA vcm oafb oafb ib1 vdda 0 opamp
 * enabled (VDDA level)
 VEN en 0 {vdd}
 * INN = VREF = 2.0 V from the tester through 1 kOhm; INP = VOUT of the TIA through 1 kOhm, 1 pF

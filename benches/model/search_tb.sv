@@ -6,23 +6,7 @@
 // +temp=T +vdda=V  the corner's temperature (C) and supply (V)
 `timescale 1ns / 1ps
 module search_tb;
-  localparam real I_TEST = 100e-6;
-  localparam int MAX_CLOCKS = 100;
-
-  real iin = 0.0, vcm = 1.0, vref = 2.0, temp = 27.0, vdda = 3.3;
-  logic clk = 1'b0, rst_n = 1'b1, test = 1'b0;
-  logic [7:0] trim_in = 8'h00;
-  logic [7:0] code, code_out;
-  logic done, cmp;
-  real vout;
-
-  alnorm_ctrl ctrl (.clk(clk), .rst_n(rst_n), .test_en(test), .cmp(cmp), .trim_in(trim_in),
-                    .code(code), .code_out(code_out), .done(done));
-  alnorm_tia_model tia (.iin_a(iin), .vcm_v(vcm), .vref_v(vref), .temp_c(temp), .vdda_v(vdda),
-                        .code(code), .test(test), .vout_v(vout), .cmp(cmp));
-
-  // tester's clock, 1 MHz
-  always #500 clk = ~clk;
+  `include "tia_harness.svh"
 
   // Take the normal-mode chord (VOUT(100 uA) - VOUT(0)) / 100 uA at code c and temperature t.
   task automatic chord(input int c, input real t, output real zt);

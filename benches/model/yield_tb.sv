@@ -9,23 +9,8 @@
 // over -40..125 C.
 `timescale 1ns / 1ps
 module yield_tb;
-  localparam real I_TEST = 100e-6;
+  `include "tia_harness.svh"
   localparam real T_TRIM = 27.0;  // C, the tester's temperature (specification: the code found at 27 C)
-  localparam int MAX_CLOCKS = 100;
-
-  real iin = 0.0, vcm = 1.0, vref = 2.0, temp = 27.0, vdda = 3.3;
-  logic clk = 1'b0, rst_n = 1'b1, test = 1'b0;
-  logic [7:0] trim_in = 8'h00;
-  logic [7:0] code, code_out;
-  logic done, cmp;
-  real vout;
-
-  alnorm_ctrl ctrl (.clk(clk), .rst_n(rst_n), .test_en(test), .cmp(cmp), .trim_in(trim_in),
-                    .code(code), .code_out(code_out), .done(done));
-  alnorm_tia_model tia (.iin_a(iin), .vcm_v(vcm), .vref_v(vref), .temp_c(temp), .vdda_v(vdda),
-                        .code(code), .test(test), .vout_v(vout), .cmp(cmp));
-
-  always #500 clk = ~clk;
 
   function automatic real chord(input int c);
     return (tia.vout_at(c, I_TEST) - tia.vout_at(c, 0.0)) / I_TEST;
