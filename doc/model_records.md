@@ -5,8 +5,9 @@ coefficients were fitted at each corner by the model bench from the extracted ma
 op-amp with the schematic bias, and the schematic comparator (`make -j5 model-coef`: `signoff sim
 signoff/alnorm.toml model --corner C`). Each corner's fit agreed with the transistors within
 0.0023 % (tt) to 0.0123 % (slow_cold) on Zt at the found code and at codes 0 and 255. The runs were
-made on 2026-12-24 from the tree committed with this file (benches/model_bench.py,
-benches/model/yield_tb.sv, model/alnorm_tia.sv, rtl/alnorm_ctrl.sv). They run outside CI.
+made on 2026-12-24 from the tree of commit 14fc950 (benches/model_bench.py, benches/model/,
+model/alnorm_tia.sv, rtl/alnorm_ctrl.sv), and gave the same figures as the first runs from commit
+4c7c553, whose comparator fit had an ideal bias current. They run outside CI.
 
 ## All 256 codes from -40 to 125 C at the five corners (`make model-codes`)
 
