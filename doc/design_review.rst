@@ -175,7 +175,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The project's own merged extracted netlist (layout/merge.py: Magic's fingers back into one
        device each, every capacitor kept), signed off by ``extracted = path``.
      - One range sample timed on both netlists; CI's time in the README.
-     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), and 17 min 34 s with the model's fault added (commit 4c7c553), within the aim (doc/notes/ci-time.md).
+     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), 17 min 34 s with the model's fault added (commit 4c7c553) and 16 min 17 s at commit bb58a18, within the aim (doc/notes/ci-time.md).
    * - W3
      - R_L at 60 to 100 kOhm erodes step_mc and the rsil budget; budgets() miscounted rsil.
      - medium
