@@ -6,8 +6,10 @@ corner's models from $SIGNOFF_HEADER; the leaf blocks from $SIGNOFF_NETLIST):
   1. runs the trim deck (benches/trim.sp: the whole IP with its logic in d_cosim) at 27 C and
      reads the code that the search found and the fuse holds;
   2. holds that code on D7..D0 in normal mode (benches/lib/normal_mode.spice) and takes the chord
-     Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA from -40 to 125 C;
-  3. prints pp_pct = (max Zt - min Zt) / Zt(27 C) * 100, with the code and the extremes.
+     Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA from -40 to 125 C, in range 1 and then in range 2
+     (RANGE high, the same code: Zt2, about 2.5 kOhm);
+  3. prints pp_pct = (max Zt - min Zt) / Zt(27 C) * 100, with the code and the extremes, and
+     range 2's pp2_pct the same way.
 Exits non-zero when a simulation fails or a figure is missing.
 The matrix and the op-amp run as their extracted netlists inside the top ($SIGNOFF_NETLIST).
 """
@@ -89,6 +91,15 @@ def body_of(path):
         return f.read().split("\n", 1)[1]
 
 
+def range1_trim(body):
+    """The trim deck's body ending after its range 1 chords (52 us): the search, the fused code and
+    Zt in range 1, without range 2's phases."""
+    new, n = re.subn(r"(?m)^tran 5n 66u 0 20n$", "tran 5n 52u 0 20n", body)
+    if n != 1:
+        raise ValueError("the trim deck has no single 'tran 5n 66u 0 20n' line")
+    return new
+
+
 def run(folder, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
@@ -108,6 +119,7 @@ IPD IIN 0 0
 .control
 save VOUT
 alterparam code = {code}
+alterparam range_mode = {range_mode}
 reset
 {steps}
 .endc
@@ -129,24 +141,28 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header = f.read()
     spiceinit(folder)
-    run(folder, "trim27", deck("Alnorm drift: trim at 27 C", header, body_of("benches/trim.sp"), 27))
-    trim = dict(measure.trim(folder))
+    run(folder, "trim27", deck("Alnorm drift: trim at 27 C", header,
+                              range1_trim(body_of("benches/trim.sp")), 27))
+    trim = dict(measure.trim_figures(measure.read_table(os.path.join(folder, "trim_wave.txt"))))
     code = int(trim["code"])
     # each temperature runs two operating points: op1, op2 for the first, op3, op4 ...
     steps = "".join(STEP.format(t=t, n0=2 * i + 1) for i, t in enumerate(TEMPS))
-    normal = run(folder, "normal", deck("Alnorm drift: normal mode over temperature", header,
-                                        NORMAL_BODY.format(code=code, steps=steps), 27))
-    zts = normal.get("zt_ohm", [])
-    if len(zts) != len(TEMPS):
-        raise RuntimeError(f"expected {len(TEMPS)} values of zt_ohm, found {len(zts)}")
-    pp, t_lo, t_hi = drift_pp_pct(TEMPS, zts)
     print(f"code = {code}")
-    print(f"zt27_ohm = {zts[TEMPS.index(27)]:.6g}")
-    print(f"zt_cold_ohm = {zts[0]:.6g}")
-    print(f"zt_hot_ohm = {zts[-1]:.6g}")
-    print(f"t_zt_min_c = {t_lo:g}")
-    print(f"t_zt_max_c = {t_hi:g}")
-    print(f"pp_pct = {pp:.6g}")
+    # range 1 (names as before), then range 2 at the same code (names with a 2)
+    for range_mode, tag in ((0, ""), (1, "2")):
+        normal = run(folder, f"normal{tag}",
+                     deck(f"Alnorm drift: normal mode over temperature, range {range_mode + 1}", header,
+                          NORMAL_BODY.format(code=code, range_mode=range_mode, steps=steps), 27))
+        zts = normal.get("zt_ohm", [])
+        if len(zts) != len(TEMPS):
+            raise RuntimeError(f"range {range_mode + 1}: expected {len(TEMPS)} values of zt_ohm, found {len(zts)}")
+        pp, t_lo, t_hi = drift_pp_pct(TEMPS, zts)
+        print(f"zt{tag}27_ohm = {zts[TEMPS.index(27)]:.6g}")
+        print(f"zt{tag}_cold_ohm = {zts[0]:.6g}")
+        print(f"zt{tag}_hot_ohm = {zts[-1]:.6g}")
+        print(f"t_zt{tag}_min_c = {t_lo:g}")
+        print(f"t_zt{tag}_max_c = {t_hi:g}")
+        print(f"pp{tag}_pct = {pp:.6g}")
 
 
 if __name__ == "__main__":

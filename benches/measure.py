@@ -64,11 +64,12 @@ VG_TOL_V = 0.02                           # the summing node within this of VCM
 VOUT_DARK_TOL_V = 0.02                    # dark VOUT within this of VCM
 
 
-def check_state(path, code, test_mode=False, i_test=0.0, r_span=(7e3, 15e3)):
+def check_state(path, code, test_mode=False, i_test=0.0, r_span=(7e3, 15e3), range_mode=0):
     """The operating point in a state table (one row: the gates v(xdut.gK), v(xdut.gKb), TEN and
-    TENB, VDDA, IIN, VCM, VOUT). Each gate must lie within GATE_TOL_V of the rail that its bit of
-    code (and TEST for TEN) sets, the summing node within VG_TOL_V of VCM, and VOUT within
-    VOUT_DARK_TOL_V of VCM when dark, or i_test times a matrix resistance in r_span above it in test
+    TENB, RG and RGB, VDDA, the summing node xdut.s, VCM, VOUT). Each gate must lie within
+    GATE_TOL_V of the rail that its bit of code (TEST for TEN, range_mode for RG: 0 range 1, 1 range
+    2) sets, the summing node within VG_TOL_V of VCM, and VOUT within VOUT_DARK_TOL_V of VCM when
+    dark, or i_test times a matrix resistance in r_span (a quarter of it in range 2) above it in test
     mode. Returns the largest gate distance from its rail (V); a wrong state raises ValueError."""
     tab = read_table(path)
     row = {}
@@ -89,19 +90,24 @@ def check_state(path, code, test_mode=False, i_test=0.0, r_span=(7e3, 15e3)):
     rails = {f"xdut.g{k}": (code >> k) & 1 for k in range(8)}
     rails.update({f"xdut.g{k}b": 1 - ((code >> k) & 1) for k in range(8)})
     rails.update({"xdut.ten": int(test_mode), "xdut.tenb": 1 - int(test_mode)})
+    if range_mode not in (0, 1):
+        raise ValueError(f"range_mode {range_mode!r}: 0 (range 1) or 1 (range 2)")
+    rails.update({"xdut.rg": range_mode, "xdut.rgb": 1 - range_mode})
     worst = 0.0
     for node, high in rails.items():
         err = abs(v(node) - (vdda if high else 0.0))
         if err > GATE_TOL_V:
             raise ValueError(f"{path}: {node} at {v(node):.3f} V, not at {'VDDA' if high else '0'} "
-                             f"for code {code}{' in test mode' if test_mode else ''}")
+                             f"for code {code}{' in test mode' if test_mode else ''}"
+                             f"{' in range 2' if range_mode else ''}")
         worst = max(worst, err)
     vcm = v("vcm")
-    if abs(v("iin") - vcm) > VG_TOL_V:
-        raise ValueError(f"{path}: summing node {v('iin') - vcm:+.4f} V from VCM")
+    if abs(v("xdut.s") - vcm) > VG_TOL_V:
+        raise ValueError(f"{path}: summing node {v('xdut.s') - vcm:+.4f} V from VCM")
     rise = v("vout") - vcm
     if test_mode:
-        lo, hi = i_test * r_span[0], i_test * r_span[1]
+        share = 0.25 if range_mode else 1.0
+        lo, hi = i_test * r_span[0] * share, i_test * r_span[1] * share
         if not lo < rise < hi:
             raise ValueError(f"{path}: VOUT {rise:.3f} V above VCM in test mode, not {lo:.2f}..{hi:.2f} V")
     elif abs(rise) > VOUT_DARK_TOL_V:
@@ -369,15 +375,22 @@ def phase_margin(freq, t):
     raise ValueError("the loop gain never falls through 0 dB")
 
 
-LOOP_CASES = (("loop_n0", "normal", 0), ("loop_n255", "normal", 255), ("loop_t128", "test", 128))
+# (stem, mode, range_mode, code, names of (a0, ugf, pm) or None to leave one out)
+LOOP_CASES = tuple(
+    [(f"loop_r0_2000f_c{c}", "normal", 0, c, ("a0_db", "ugf_mhz", "pm_deg")) for c in (0, 255)]
+    + [(f"loop_r1_2000f_c{c}", "normal", 1, c, ("a02_db", "ugf2_mhz", "pm2_deg")) for c in (0, 255)]
+    + [(f"loop_r{r}_{cf}f_c{c}", "normal", r, c, (None, "ugf_cpd_mhz", "pm_cpd_deg"))
+       for r in (0, 1) for cf in (500, 3000) for c in (0, 255)]
+    + [("loop_t_2000f_c128", "test", 0, 128, (None, "ugf_test_mhz", "pm_test_deg"))])
 
 
 def loop_bench(folder):
     out = []
-    for stem, mode, code in LOOP_CASES:
+    for stem, mode, rng, code, names in LOOP_CASES:
         test = mode != "normal"
         out.append(("state_gate_err_v", check_state(os.path.join(folder, stem + "_state.txt"), code,
-                                                    test_mode=test, i_test=100e-6 if test else 0.0)))
+                                                    test_mode=test, i_test=100e-6 if test else 0.0,
+                                                    range_mode=rng)))
         fv, cv = read_complex_table(os.path.join(folder, stem + "_v.txt"))
         fi, ci = read_complex_table(os.path.join(folder, stem + "_i.txt"))
         if len(fv) != len(fi) or any(abs(a - b) > 1e-9 * a for a, b in zip(fv, fi)):
@@ -388,10 +401,7 @@ def loop_bench(folder):
             raise ValueError(f"{stem}: no tv or ip column")
         a0, ugf, pm = phase_margin(fv, loop_gain(tv, ip))
         out.append(("code", code))
-        if mode == "normal":
-            out += [("a0_db", a0), ("ugf_mhz", ugf / 1e6), ("pm_deg", pm)]
-        else:
-            out += [("ugf_test_mhz", ugf / 1e6), ("pm_test_deg", pm)]
+        out += [(n, x) for n, x in zip(names, (a0, ugf / 1e6, pm)) if n]
     return out
 
 
@@ -513,8 +523,57 @@ def last_decision(tab, path="trim_wave.txt"):
     return value_at(t, column(tab, "v(vout)", path), at), value_at(t, column(tab, "v(vref)", path), at)
 
 
+# range 2 at the fused code, after the range 1 chords (benches/trim.sp)
+T_RANGE_UP = 54e-6          # RANGE rises, 100 uA of light
+LIT2 = (56.5e-6, 57e-6)     # range 2 at 100 uA
+DARK2 = (58.5e-6, 59e-6)    # range 2 dark
+FULL2 = (60.5e-6, 61e-6)    # range 2 at 600 uA
+T_RANGE_DOWN = 63e-6        # RANGE falls, 100 uA of light
+LIT1_BACK = (65.5e-6, 66e-6)
+I_FULL2 = 600e-6
+ZT2_TARGET = 2.5e3
+SWITCH_BAND = 0.01          # settled: within 1 % of the new range's signal
+
+
+def settle_time(t, y, t0, t1, final, band):
+    """Time from t0 until y stays within band of final (up to t1), in s; 0 if it never leaves.
+    ValueError if y is still outside the band at t1."""
+    last_out = None
+    for x, v in zip(t, y):
+        if t0 <= x <= t1 and abs(v - final) > band:
+            last_out = x
+    if last_out is not None and last_out >= t1 - 1e-12:
+        raise ValueError(f"not settled within {band * 1e3:.3g} mV by {t1 * 1e6:.4g} us")
+    return 0.0 if last_out is None else last_out - t0
+
+
+def range2_figures(tab, path="trim_wave.txt"):
+    """Range 2 at the fused code: Zt2 = (VOUT(100 uA) - VOUT(0)) / 100 uA and its error from
+    2.5 kOhm, VOUT at 600 uA from the chord's line in % of the line's rise, and the settling after
+    RANGE changes both ways, each to 1 % of the new range's signal (VOUT lit less VOUT dark)."""
+    t = column(tab, "time", path)
+    if t[-1] < LIT1_BACK[1]:
+        raise ValueError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before range 2's phases end")
+    vout = column(tab, "v(vout)", path)
+    v_lit2, v_dark2 = average(t, vout, *LIT2), average(t, vout, *DARK2)
+    v_full2 = average(t, vout, *FULL2)
+    zt2 = (v_lit2 - v_dark2) / I_TEST
+    if zt2 <= 0:
+        raise ValueError(f"range 2's chord is {zt2:.4g} Ohm: VOUT does not rise with the light")
+    line = v_dark2 + I_FULL2 * zt2
+    linear = (v_full2 - line) / (I_FULL2 * zt2) * 100
+    v_lit1 = average(t, vout, *LIT1_BACK)
+    v_dark1 = average(t, vout, *DARK_RUN)
+    up = settle_time(t, vout, T_RANGE_UP, LIT2[0], v_lit2, SWITCH_BAND * abs(v_lit2 - v_dark2))
+    down = settle_time(t, vout, T_RANGE_DOWN, LIT1_BACK[0], v_lit1, SWITCH_BAND * abs(v_lit1 - v_dark1))
+    return [("zt2_ohm", zt2), ("zt2_err_pct", (zt2 / ZT2_TARGET - 1) * 100),
+            ("linear2_pct", abs(linear)), ("switch_up_us", up * 1e6), ("switch_down_us", down * 1e6),
+            ("range_switch_us", max(up, down) * 1e6)]
+
+
 def trim(folder):
-    return trim_figures(read_table(os.path.join(folder, "trim_wave.txt")))
+    tab = read_table(os.path.join(folder, "trim_wave.txt"))
+    return trim_figures(tab) + range2_figures(tab)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -597,7 +656,9 @@ def noise_part_patterns(pair):
     return (("in_matrix_na", r"\.xdut\.xmat\."),
             ("in_pair_na", r"\.xdut\.xoa\.(%s)\." % "|".join(re.escape(n) for n in pair)),
             ("in_opamp_rest_na", r"\.xdut\.xoa\."),
-            ("in_bias_na", r"\.xdut\.xbias\."))
+            ("in_bias_na", r"\.xdut\.xbias\."),
+            ("in_divider_na", r"\.xdut\.xdiv\."),
+            ("in_vcmbuf_na", r"\.xdut\.xbuf\."))
 
 
 NOISE_PARTS = noise_part_patterns(["xm1", "xm2"])
@@ -640,12 +701,17 @@ def noise_parts(point, tol=0.01, parts=NOISE_PARTS):
 
 
 def noise_bench(folder):
+    """Range 1 (files state_c*, noise_c*), then range 2 (state2_c*, noise2_c*); range 2's parts are
+    printed as in2_*."""
     parts = noise_part_patterns(input_pair(os.path.join(folder, "cells.spice")))
     out = []
-    for code in (0, 255):
-        out.append(("code", code))
-        out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state_c{code}.txt"), code)))
-        out += noise_parts(read_raw_point(os.path.join(folder, f"noise_c{code}.raw")), parts=parts)
+    for rng, tag in ((0, ""), (1, "2")):
+        for code in (0, 255):
+            out.append(("code", code))
+            out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state{tag}_c{code}.txt"), code,
+                                                        range_mode=rng)))
+            split = noise_parts(read_raw_point(os.path.join(folder, f"noise{tag}_c{code}.raw")), parts=parts)
+            out += [(name.replace("in_", f"in{tag}_", 1), value) for name, value in split]
     return out
 
 
@@ -672,14 +738,19 @@ def bandwidth(freq, z):
 
 
 def ac_bench(folder):
+    """Range 1 (files state_c*, ac_c*: zt_kohm, bw_mhz, peaking_db), then range 2 (state2_c*, ac2_c*:
+    zt2_kohm, bw2_mhz, peaking2_db), each at code 0 and 255."""
     out = []
-    for code in (0, 255):
-        out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state_c{code}.txt"), code)))
-        f, cols = read_complex_table(os.path.join(folder, f"ac_c{code}.txt"))
-        if "zt" not in cols:
-            raise ValueError(f"ac_c{code}.txt: no zt column")
-        z0, bw, pk = bandwidth(f, cols["zt"])
-        out += [("code", code), ("zt_kohm", z0 / 1e3), ("bw_mhz", bw / 1e6), ("peaking_db", pk)]
+    for rng, tag in ((0, ""), (1, "2")):
+        for code in (0, 255):
+            out.append(("state_gate_err_v", check_state(os.path.join(folder, f"state{tag}_c{code}.txt"), code,
+                                                        range_mode=rng)))
+            f, cols = read_complex_table(os.path.join(folder, f"ac{tag}_c{code}.txt"))
+            if "zt" not in cols:
+                raise ValueError(f"ac{tag}_c{code}.txt: no zt column")
+            z0, bw, pk = bandwidth(f, cols["zt"])
+            out += [("code", code), (f"zt{tag}_kohm", z0 / 1e3), (f"bw{tag}_mhz", bw / 1e6),
+                    (f"peaking{tag}_db", pk)]
     return out
 
 

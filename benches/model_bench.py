@@ -303,6 +303,157 @@ def fit_matrix(cases, netlist_text):
 
 
 # ---------------------------------------------------------------------------------------------
+# range 2's divider: its block run (benches/model/div_fit.sp)
+
+I_DIV = 100e-6                         # A, drawn out of P in the divider's run (a quarter reaches S)
+# each leg from P: its 500 Ohm units as (low node, between the rhigh pair and the rsil, high node),
+# then its TG from the leg's top node to the held end, whose source's current is the leg's
+DIV_LEGS = {"a": {"units": [("p", "ra1_2", "ra_m"), ("ra_m", "ra2_2", "ra_t")],
+                  "end": "vcmb", "source": "vb", "tg": "tga"},
+            "b": {"units": [("p", "rb1_2", "rb_1")] + [(f"rb_{u}", f"rb{u + 1}_2", f"rb_{u + 1}")
+                                                         for u in range(1, 5)] + [("rb_5", "rb6_2", "rb_t")],
+                  "end": "s", "source": "vs", "tg": "tgc"}}
+DIV_NODES = sorted({n for leg in DIV_LEGS.values() for u in leg["units"] for n in u}
+                   | {leg["end"] for leg in DIV_LEGS.values()})
+DIV_SOURCES = [leg["source"] for leg in DIV_LEGS.values()]
+DIV_PRINT = re.compile(r"^(v|i)\((?:xdut\.)?([a-z0-9_]+)\)\s*=\s*(\S+)$")
+DIV_CASE = re.compile(r"^case\s+t(-?[0-9.]+)$")
+
+
+def div_cases(text):
+    """The divider run's cases: {temperature (C): {node: V, source: A}}. Each case must print every
+    node of both legs and both sources' currents once; a case repeated, a value missing or repeated,
+    or a value that is no number raises ValueError."""
+    cases, cur, temp = {}, None, None
+    for line in text.splitlines():
+        line = line.strip()
+        m = DIV_CASE.match(line)
+        if m:
+            temp = float(m.group(1))
+            if temp in cases:
+                raise ValueError(f"divider case at {temp:g} C printed twice")
+            cur = cases[temp] = {}
+            continue
+        m = DIV_PRINT.match(line)
+        if m and cur is not None:
+            kind, name, value = m.groups()
+            if (kind == "v") != (name in DIV_NODES) or (kind == "i") != (name in DIV_SOURCES):
+                continue
+            if name in cur:
+                raise ValueError(f"divider case {temp:g} C: {name} printed twice")
+            try:
+                cur[name] = float(value)
+            except ValueError:
+                raise ValueError(f"divider case {temp:g} C: {name} = {value!r} is no number") from None
+            if not math.isfinite(cur[name]):
+                raise ValueError(f"divider case {temp:g} C: {name} is not finite")
+    if not cases:
+        raise ValueError("no divider case in the log")
+    for temp, vals in cases.items():
+        missing = [n for n in DIV_NODES + DIV_SOURCES if n not in vals]
+        if missing:
+            raise ValueError(f"divider case {temp:g} C: no value for {', '.join(missing)}")
+    return cases
+
+
+def div_parts(c, i_total=I_DIV):
+    """One temperature's legs: {leg: (rhigh Ohm, rsil Ohm, TG Ohm, TG mid-drop V, leg current A)}
+    and the measured ratio k = I_b / (I_a + I_b). The held ends source the legs' currents (each
+    source's current is negative); they must add up to i_total."""
+    out = {}
+    for name, leg in DIV_LEGS.items():
+        i = -c[leg["source"]]
+        if not i > 0:
+            raise ValueError(f"leg {name}: no current from {leg['end']} into P ({i:.6g} A)")
+        rh = sum(c[mid] - c[lo] for lo, mid, _ in leg["units"]) / i
+        rs = sum(c[hi] - c[mid] for _, mid, hi in leg["units"]) / i
+        top = leg["units"][-1][2]
+        drop = c[leg["end"]] - c[top]
+        if not (rh > 0 and rs > 0 and drop > 0):
+            raise ValueError(f"leg {name}: a drop is not positive (rhigh {rh:.6g}, rsil {rs:.6g} Ohm, TG {drop:.6g} V)")
+        out[name] = (rh, rs, drop / i, c[top] + 0.5 * drop, i)
+    total = out["a"][4] + out["b"][4]
+    if abs(total / i_total - 1.0) > 1e-4:
+        raise ValueError(f"the legs carry {total:.6g} A, not the {i_total:.6g} A drawn from P")
+    return out, out["b"][4] / total
+
+
+def div_tg_widths(netlist_text):
+    """Drawn widths (um) of TG_a and TG_c in the divider subcircuit: {"tga": (n, p), "tgc": (n, p)},
+    each the devices between the leg's top node (ra_t, rb_t) and its end (VCMB, S), the nmos on RG
+    and the pmos on RGB, fingers and parallel devices summed."""
+    m = re.search(r"(?ims)^\.subckt\s+divider\b(.*?)^\.ends", netlist_text)
+    if not m:
+        raise ValueError("no divider subcircuit in the netlist")
+    ends = {"tga": {"ra_t", "vcmb"}, "tgc": {"rb_t", "s"}}
+    widths = {"tga": [0.0, 0.0], "tgc": [0.0, 0.0]}
+    for line in m.group(1).splitlines():
+        dev = re.match(r"(?i)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_([np])mos\b(.*)$", line.strip())
+        if not dev:
+            continue
+        d, g, src, half, params = (dev.group(1).lower(), dev.group(2).lower(), dev.group(3).lower(),
+                                   dev.group(4).lower(), dev.group(5))
+        tg = [name for name, pair in ends.items() if {d, src} == pair]
+        if not tg:
+            continue
+        w = re.search(r"(?i)\bw=([0-9.eE+-]+)u\b", params)
+        if not w or g != ("rg" if half == "n" else "rgb"):
+            raise ValueError(f"a divider TG device not on its gate: {line.strip()}")
+        widths[tg[0]][0 if half == "n" else 1] += float(w.group(1))
+    if not all(w[0] > 0 for w in widths.values()):
+        raise ValueError(f"a divider TG has no nmos: {widths}")
+    return {name: tuple(w) for name, w in widths.items()}
+
+
+def fit_divider(cases, coef, widths):
+    """The model's divider coefficients from its run, on the matrix's fitted laws and TG tables in
+    coef: R_a's and R_b's rhigh and rsil parts at 27 C, and each TG's nmos width on the tables with
+    its pmos at the drawn width (off near VCM). Returns ({name: value}, {T: measured k}, worst part
+    against its law (ppm), worst TG conductance against its table (%))."""
+    temps = sorted(cases)
+    if 27.0 not in temps or not set(TG_TEMPS) <= set(temps) or len(temps) < 3:
+        raise ValueError(f"the divider run needs 27 C and {TG_TEMPS} C, has {temps}")
+    parts, k_meas = {}, {}
+    for t in temps:
+        parts[t], k_meas[t] = div_parts(cases[t])
+    out, law_worst = {}, 0.0
+    for leg in DIV_LEGS:
+        for side, mat in ((0, "rhigh"), (1, "rsil")):
+            a, b = coef[f"a_{mat}"], coef[f"b_{mat}"]
+            vals = [parts[t][leg][side] for t in temps]
+            r27 = scale_at_27(temps, vals, a, b)
+            out[f"{mat}_r{leg}"] = r27
+            for t, v in zip(temps, vals):
+                law_worst = max(law_worst, abs(r27 * (1 + a * (t - 27) + b * (t - 27) ** 2) / v - 1.0))
+    grid = np.array(TG_GRID)
+    tg_worst = 0.0
+    for leg, spec in DIV_LEGS.items():
+        wn_drawn, wp = widths[spec["tg"]]
+        gn, gp, g = [], [], []
+        for i, t in enumerate(TG_TEMPS):
+            _, _, r_tg, v_mid, _ = parts[float(t)][leg]
+            gn.append(np.interp(v_mid, grid, [coef[f"gn_t{i}_v{j}"] for j in range(len(grid))]))
+            gp.append(np.interp(v_mid, grid, [coef[f"gp_t{i}_v{j}"] for j in range(len(grid))]))
+            g.append(1.0 / r_tg)
+        gn, gp, g = np.array(gn), np.array(gp), np.array(g)
+        wn = float(np.dot(g - wp * gp, gn) / np.dot(gn, gn))
+        if not wn > 0:
+            raise ValueError(f"{spec['tg']}: fitted nmos width {wn:.6g} um is not positive")
+        out[f"wn_{spec['tg']}"], out[f"wp_{spec['tg']}"] = wn, wp
+        tg_worst = max(tg_worst, float(np.abs((wn * gn + wp * gp) / g - 1.0).max()))
+    return out, k_meas, law_worst * 1e6, tg_worst * 100.0
+
+
+def fit_divider_run(folder, header, netlist_text, coef, temp):
+    """Run benches/model/div_fit.sp at the corner and fit the divider from it."""
+    drift.run(folder, "div_fit", drift.deck("Alnorm model: divider fit", header,
+                                            drift.body_of("benches/model/div_fit.sp"), temp))
+    with open(os.path.join(folder, "div_fit.log")) as f:
+        cases = div_cases(f.read())
+    return fit_divider(cases, coef, div_tg_widths(netlist_text))
+
+
+# ---------------------------------------------------------------------------------------------
 # op-amp, comparator and Cf
 
 def top_cf_w(path=os.path.join(ROOT, "ip", "alnorm_tia.spice")):

@@ -8,6 +8,9 @@ Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mo
 * Normal mode: photodiode dark to 39 us, then 100 uA; Zt = (VOUT(100 uA) - VOUT(0)) / 100 uA.
 * Then the same chord with the clock running again and rst_n high (normal mode must not
 * depend on them): clock and rst_n back at 46 us, lit 47-48 us, dark again from 49 us, 51-52 us.
+* Range 2 at the same fused code: 100 uA from 52 us; RANGE rises at 54 us (VOUT at 56.5-57 us);
+* dark from 57 us (58.5-59 us); 600 uA from 59 us (60.5-61 us); 100 uA from 61 us; RANGE falls
+* at 63 us, back to range 1 at 100 uA (65.5-66 us).
 * The matrix and the op-amp run as their extracted netlists inside the top (signoff/alnorm.toml).
 .include ip/alnorm_tia.spice
 
@@ -33,7 +36,8 @@ ITST ITEST 0 PWL(0 0 1u 0 1.2u 100u 35u 100u 35.2u 0)
 CTST ITEST 0 20p
 RTST ITEST 0 1G
 * photodiode: current drawn out of IIN, 2 pF; dark during the search
-IPD IIN 0 PWL(0 0 39u 0 39.05u 100u 49u 100u 49.05u 0)
+IPD IIN 0 PWL(0 0 39u 0 39.05u 100u 49u 100u 49.05u 0 52u 0 52.05u 100u 57u 100u 57.05u 0
++ 59u 0 59.05u 600u 61u 600u 61.05u 100u)
 CPD IIN 0 2p
 * next stage
 CL VOUT 0 1p
@@ -48,9 +52,12 @@ RTE test_src TEST 100
 VRST rst_src 0 PWL(0 0 0.3u 0 0.305u {vddd} 36u {vddd} 36.005u 0 46u 0 46.005u {vddd})
 RRS rst_src rst_n 100
 CRS rst_n 0 10f
+* RANGE from the receiver's logic, VDDD level, 5 ns edges through 100 Ohm
+VRNG range_src 0 PWL(0 0 54u 0 54.005u {vddd} 63u {vddd} 63.005u 0)
+RRG range_src RANGE 100
 
 * the IP
-XDUT IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
+XDUT IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
 * the logic: RTL in d_cosim; one threshold at VDDD/2 into it, 0.5 ns bridge edges (a standard
 * cell's output at 1.2 V into a route), 1 kOhm of driver resistance and 20 fF of route to the
@@ -82,13 +89,16 @@ CD0 D0 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT VREF VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
-tran 5n 52u 0 20n
+save VOUT VREF VCM VDDD done co7 co6 co5 co4 co3 co2 co1 co0 D7 D6 D5 D4 D3 D2 D1 D0
+tran 5n 66u 0 20n
 * the post script `python3 benches/measure.py trim` reads this table: the code read by the tester
 * from CODE_OUT at 34 us, the code on D in normal mode at 44 us (the fuse), DONE's time and the
 * chord (VOUT averaged 44-45 us minus 38-39 us) / 100 uA, and the chord with the clock running
 * (47-48 us minus 51-52 us); it prints code, code_normal, done_us, zt_ohm, zt_err_pct and
-* clock_shift_pct, and fails if DONE never rose or a bit is undecided
-wrdata trim_wave.txt v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT) v(VREF)
+* clock_shift_pct, and fails if DONE never rose or a bit is undecided; then range 2's chord at the
+* same code, zt2_ohm and zt2_err_pct (from 2.5 kOhm), linear2_pct (VOUT at 600 uA from the chord's
+* line, in % of the line's rise) and range_switch_us (the later of the two settlings to within 1 %
+* of the new range's signal after RANGE changes)
+wrdata trim_wave.txt v(VCM) v(VDDD) v(done) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7) v(VOUT) v(VREF)
 .endc
 .end

@@ -51,7 +51,7 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header = f.read()
     drift.spiceinit(folder)
-    body = drift.body_of("benches/trim.sp")
+    body = drift.range1_trim(drift.body_of("benches/trim.sp"))
     figs, diff0 = one_trim(folder, "trim_ref", header, body)
     tab = measure.read_table(os.path.join(folder, "trim_wave.txt"))
     vout_dec, vref_dec = measure.last_decision(tab)

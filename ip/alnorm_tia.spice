@@ -1,24 +1,24 @@
 * alnorm_tia: Alnorm trimmable photodiode TIA, top level
-.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
+.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
 
-* bias: 10 uA to the op-amp (IB1) and to the comparator (IB2)
-XBIAS IB1S IB2S VDDA VSS bias
+* bias: 10 uA to the op-amp (IB1), the comparator (IB2) and the VCM buffer (IB3)
+XBIAS IB1S IB2S IB3 VDDA VSS bias
 * Current probes on the two bias lines: 0 V sources, each a wire, read by the startup bench.
 * An integrator's netlist shorts them.
 VIB1 IB1S IB1 0
 VIB2 IB2S IB2 0
 
-* op-amp: current drawn out of IIN moves VOUT up
-XOA VCM IIN VOA IB1 VDDA VSS opamp
+* op-amp: current drawn out of IIN moves VOUT up; S is the summing node
+XOA VCM S VOA IB1 VDDA VSS opamp
 * Loop-break probe: a 0 V source, a wire in every run but the loop bench's double injection.
 * An integrator's netlist shorts it.
 VPRB VOA VOUT 0
 
 * feedback matrix and Cf
-XMAT IIN VOUT G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS matrix
+XMAT S VOUT G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS matrix
 * Cf 0.90 pF (24.4 um square, 1.5 fF/um2): pm 69 deg at code 255 fast_hot, bw 11.9 MHz at code 0
 * slow_cold in the Cf sweep; 0.73 pF gave 61 deg and 14.9 MHz. Top plate on VOUT
-XCF VOUT IIN cap_cmim w={cf_w} l={cf_w}
+XCF VOUT S cap_cmim w={cf_w} l={cf_w}
 
 * level shifters for the code and TEST
 XLS7 D7 G7 G7B VDDA VDDD VSS ls_up
@@ -30,6 +30,12 @@ XLS2 D2 G2 G2B VDDA VDDD VSS ls_up
 XLS1 D1 G1 G1B VDDA VDDD VSS ls_up
 XLS0 D0 G0 G0B VDDA VDDD VSS ls_up
 XLST TEST TEN TENB VDDA VDDD VSS ls_up
+XLSR RANGE RG RGB VDDA VDDD VSS ls_up
+
+* range 2: the photodiode node IIN divided by four ahead of S; R_a returns to the VCM buffer,
+* which runs in range 2 only; the op-amp's + input stays on the VCM pin
+XDIV IIN S VCMB RG RGB VDDA VSS divider
+XBUF VCM VCMB RG RGB IB3 VDDA VSS vcmbuf
 
 * comparator, enabled in test mode
 XCMP VOUT VREF CMPA TEN IB2 VDDA VSS comparator
@@ -44,6 +50,8 @@ XMTP ITS TENB IIN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 
 * estimated wire loads of the top
 CW_IIN IIN VSS 40f
+CW_S S VSS 20f
+CW_VCMB VCMB VSS 20f
 CW_VOUT VOUT VSS 40f
 CW_ITS ITS VSS 5f
 .ends alnorm_tia

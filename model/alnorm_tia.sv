@@ -1,6 +1,10 @@
 // alnorm_tia_model: real-number model of the Alnorm TIA and its comparator
 //
-//   VOUT = VCM + Vos + I Zt,  Zt = R(code, T) A0 / (1 + A0), reached through one pole tau = Zt Cf
+//   VOUT = VCM + Vos g + I k Zt1,  Zt1 = R(code, T, k I) A0 / (A0 + g), reached through one pole tau = Zt1 Cf
+//     range 1 (RANGE = 0): k = 1, g = 1 (the photodiode is a current source on S)
+//     range 2 (RANGE = 1): k = R_a' / (R_a' + R_b'), g = 1 + R / (R_a' + R_b'): the divider's
+//     Norton equivalent on S is k I with R_a' + R_b' to VCM, so S's noise gain rises to g
+//     R_a' = R_a(T) + R_TGa, R_b' = R_b(T) + R_TGc, each R like a matrix element, each TG like the matrix's
 //   R(code, T) = R_FIX + R_L || R_chain,  R_chain = sum_k (bit k ? R_Nk || (R_Pk + R_TGk) : R_Nk)
 //   R_X(T) = s_h R_Xh (1 + a_h dT + b_h dT^2) + s_s R_Xs (1 + a_s dT + b_s dT^2),  dT = T - 27 C
 //   R_TGk = 1 / (Wn_k gn(V_k - (VDDA - VDDA_fit), T) + Wp_k gp(V_k, T)),  V_k its node voltage
@@ -14,6 +18,7 @@ module alnorm_tia_model (
   input  real        vdda_v,  // VDDA, V
   input  logic [7:0] code,    // D7..D0 (bit set = TG on = lower resistance)
   input  logic       test,    // TEST: comparator enabled
+  input  logic       range,   // RANGE: 0 range 1 (10 kOhm), 1 range 2 (the divider: 2.5 kOhm)
   output real        vout_v,  // VOUT, V
   output logic       cmp      // CMP at VDDD: 1 while VOUT > VREF + comparator offset; 0 when test = 0 (unpowered)
 );
@@ -21,7 +26,8 @@ module alnorm_tia_model (
   localparam int NT = 5;                        // TG table temperatures
   localparam real V_TG0 = 1.0, DV_TG = 0.1;
   localparam int G0 = 63 + NT;                  // first TG conductance in the coefficient list
-  localparam int NCOEF = G0 + 2 * NT * NV;
+  localparam int DIV0 = G0 + 2 * NT * NV;       // first divider coefficient
+  localparam int NCOEF = DIV0 + 8;
   localparam real SETTLED_V = 1e-7;             // the pole stops stepping within this of its target
   localparam real VOUT_FLOOR_V = 0.1;           // output stage's lowest level
 
@@ -69,6 +75,13 @@ module alnorm_tia_model (
   real cf_f = 0.8969e-12;           // Cf: the pole tau = Zt Cf
   real t_cmp_s = 78.7e-9;           // comparator decision, 2 mV overdrive
   real vout_headroom_v = 0.0196;    // output ceiling below VDDA, sourcing 150 uA
+
+  // range 2's divider (ip/divider.spice): R_a's and R_b's rhigh and rsil parts at 27 C (Ohm, heads
+  // included) on the matrix's material laws; TG_a's and TG_c's effective widths (um) on its TG tables
+  real rhigh_ra = 0.0, rsil_ra = 0.0;
+  real rhigh_rb = 0.0, rsil_rb = 0.0;
+  real wn_tga = 0.0, wp_tga = 0.0;
+  real wn_tgc = 0.0, wp_tgc = 0.0;
 
   // ---------------------------------------------------------------------------------------------
   // matrix
@@ -122,11 +135,16 @@ module alnorm_tia_model (
     return g_lo + tg_ft * (g_hi - g_lo);
   endfunction
 
-  // The nmos sees VDDA - V on its gate: a higher VDDA reads its table at a lower node voltage.
-  function real r_tg(input int k, input real v, input real vdda);
+  // A TG of widths w_n, w_p at node voltage v. The nmos sees VDDA - V on its gate: a higher VDDA
+  // reads its table at a lower node voltage.
+  function real r_tg_w(input real w_n, input real w_p, input real v, input real vdda);
     real g;
-    g = wn[k] * g_per_um(1'b0, v - (vdda - tg_vdda_v)) + wp[k] * g_per_um(1'b1, v);
+    g = w_n * g_per_um(1'b0, v - (vdda - tg_vdda_v)) + w_p * g_per_um(1'b1, v);
     return g > 1e-12 ? 1.0 / g : 1e12;
+  endfunction
+
+  function real r_tg(input int k, input real v, input real vdda);
+    return r_tg_w(wn[k], wp[k], v, vdda);
   endfunction
 
   // Solve the chain from A (v_a) at chain current i_c; each TG at its low node plus half its drop.
@@ -173,19 +191,59 @@ module alnorm_tia_model (
   endfunction
 
   // ---------------------------------------------------------------------------------------------
-  // static transfer at the present temperature, VCM, VDDA and die
+  // range 2's divider
+  //
+  // k = R_a' / (R_a' + R_b') at photocurrent i_a; leaves R_a' and R_b' in ra_div and rb_div. Both
+  // TGs sit at VCM less half their drop: TG_a carries (1 - k) i_a from VCMB, TG_c k i_a from S.
+
+  real ra_div, rb_div;
+
+  function real divider(input real i_a, input real t, input real vdda, input real v_cm);
+    real ra, rb, rtga, rtgc, k;
+    ra = composite(rhigh_ra, rsil_ra, t);
+    rb = composite(rhigh_rb, rsil_rb, t);
+    tg_temperature(t);
+    rtga = 0.0;
+    rtgc = 0.0;
+    k = ra / (ra + rb);
+    for (int n = 0; n < 3; n++) begin
+      rtga = r_tg_w(wn_tga, wp_tga, v_cm - 0.5 * (1.0 - k) * i_a * rtga, vdda);
+      rtgc = r_tg_w(wn_tgc, wp_tgc, v_cm - 0.5 * k * i_a * rtgc, vdda);
+      k = (ra + rtga) / (ra + rtga + rb + rtgc);
+    end
+    ra_div = ra + rtga;
+    rb_div = rb + rtgc;
+    return k;
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // static transfer at the present temperature, VCM, VDDA, range and die
+
+  real k_div = 1.0, g_noise = 1.0;              // k and g of the range, as zt_at last solved them
 
   function real r_at(input int c, input real i_a);
     return r_matrix(c[7:0], i_a, temp_c, vdda_v, vcm_v + vos_opamp_v);
   endfunction
 
+  // k Zt1 = k R(code, T, k I) A0 / (A0 + g); the matrix carries k i_a
   function real zt_at(input int c, input real i_a);
-    return r_at(c, i_a) * a0 / (1.0 + a0);
+    real r;
+    if (range === 1'b1) begin
+      k_div = divider(i_a, temp_c, vdda_v, vcm_v);
+      r = r_at(c, k_div * i_a);
+      g_noise = 1.0 + r / (ra_div + rb_div);
+    end else begin
+      k_div = 1.0;
+      r = r_at(c, i_a);
+      g_noise = 1.0;
+    end
+    return k_div * r * a0 / (a0 + g_noise);
   endfunction
 
   function real vout_at(input int c, input real i_a);
-    real v;
-    v = vcm_v + vos_opamp_v + i_a * zt_at(c, i_a);
+    real v, zt;
+    zt = zt_at(c, i_a);
+    v = vcm_v + vos_opamp_v * g_noise + i_a * zt;
     if (v > vdda_v - vout_headroom_v) v = vdda_v - vout_headroom_v;
     if (v < VOUT_FLOOR_V) v = VOUT_FLOOR_V;
     return v;
@@ -205,10 +263,11 @@ module alnorm_tia_model (
     cmp = 1'b0;
   end
 
-  always @(iin_a or vcm_v or temp_c or vdda_v or code or res_scale_rhigh or res_scale_rsil
+  // The pole is Zt1 Cf in both ranges: the divider scales the signal, not the feedback.
+  always @(iin_a or vcm_v or temp_c or vdda_v or code or range or res_scale_rhigh or res_scale_rsil
            or vos_opamp_v or loads) begin
     target_v = vout_at(code, iin_a);
-    tau_ns = zt_at(code, 0.0) * cf_f * 1e9;
+    tau_ns = zt_at(code, 0.0) / k_div * cf_f * 1e9;
     settled = 1'b0;
   end
 
@@ -230,6 +289,17 @@ module alnorm_tia_model (
   // coefficient file: one "name value" a line, '#' comments; every coefficient once
 
   function automatic string coef_name(input int n);
+    if (n >= DIV0)
+      case (n - DIV0)
+        0: return "rhigh_ra";
+        1: return "rsil_ra";
+        2: return "rhigh_rb";
+        3: return "rsil_rb";
+        4: return "wn_tga";
+        5: return "wp_tga";
+        6: return "wn_tgc";
+        default: return "wp_tgc";
+      endcase
     case (n)
       0: return "a_rhigh";
       1: return "b_rhigh";
@@ -260,6 +330,19 @@ module alnorm_tia_model (
   endfunction
 
   task automatic set_coef(input int n, input real x);
+    if (n >= DIV0) begin
+      case (n - DIV0)
+        0: rhigh_ra = x;
+        1: rsil_ra = x;
+        2: rhigh_rb = x;
+        3: rsil_rb = x;
+        4: wn_tga = x;
+        5: wp_tga = x;
+        6: wn_tgc = x;
+        default: wp_tgc = x;
+      endcase
+      return;
+    end
     case (n)
       0: a_rhigh = x;
       1: b_rhigh = x;
@@ -300,6 +383,9 @@ module alnorm_tia_model (
       $fatal(1, "alnorm_tia_model: %s: a0, cf_f, t_cmp_s or tg_vdda_v out of range", path);
     for (int i = 0; i + 1 < NT; i++)
       if (tg_t[i + 1] <= tg_t[i]) $fatal(1, "alnorm_tia_model: %s: tg_t not rising", path);
+    if (rhigh_ra <= 0 || rsil_ra <= 0 || rhigh_rb <= 0 || rsil_rb <= 0 || wn_tga <= 0 || wn_tgc <= 0
+        || wp_tga < 0 || wp_tgc < 0)
+      $fatal(1, "alnorm_tia_model: %s: a divider resistance or TG width out of range", path);
   endtask
 
   // Load every coefficient from path; a missing, repeated, unknown or unparsed line is fatal.

@@ -610,14 +610,16 @@ def test_range_bench_accepts_repeated_times_and_rejects_going_back(tmp_path):
 
 # check_state: the operating point a linearising bench (ac, loop, noise) runs about
 
-def _state_table(tmp_path, code, test_mode=False, vdda=3.3, vout=1.0, iin=1.0, offsets=None):
+def _state_table(tmp_path, code, test_mode=False, vdda=3.3, vout=1.0, s=1.0, offsets=None, range_mode=0):
     names, vals = [], []
     for k in range(7, -1, -1):
         bit = (code >> k) & 1
         names += [f"v(xdut.g{k})", f"v(xdut.g{k}b)"]
         vals += [vdda if bit else 0.0, 0.0 if bit else vdda]
-    names += ["v(xdut.ten)", "v(xdut.tenb)", "v(VDDA)", "v(IIN)", "v(VCM)", "v(VOUT)"]
-    vals += [vdda if test_mode else 0.0, 0.0 if test_mode else vdda, vdda, iin, 1.0, vout]
+    names += ["v(xdut.ten)", "v(xdut.tenb)", "v(xdut.rg)", "v(xdut.rgb)", "v(VDDA)", "v(xdut.s)", "v(VCM)",
+              "v(VOUT)"]
+    vals += [vdda if test_mode else 0.0, 0.0 if test_mode else vdda, vdda if range_mode else 0.0,
+             0.0 if range_mode else vdda, vdda, s, 1.0, vout]
     for node, dv in (offsets or {}).items():
         vals[names.index(node)] += dv
     path = tmp_path / "state.txt"
@@ -657,7 +659,26 @@ def test_state_summing_node_and_vout(tmp_path):
         measure.check_state(_state_table(tmp_path, 128, test_mode=True, vout=1.0), 128,
                             test_mode=True, i_test=100e-6)
     with pytest.raises(ValueError, match="summing node"):
-        measure.check_state(_state_table(tmp_path, 0, iin=1.03), 0)
+        measure.check_state(_state_table(tmp_path, 0, s=1.03), 0)
+
+
+def test_state_range(tmp_path):
+    # range 2 found where range 1 is expected, and the other way round, must fail on RG
+    p = _state_table(tmp_path, 17, range_mode=1)
+    assert measure.check_state(p, 17, range_mode=1) < 1e-9
+    with pytest.raises(ValueError, match="xdut.rg"):
+        measure.check_state(p, 17)
+    p = _state_table(tmp_path, 17)
+    with pytest.raises(ValueError, match="xdut.rg"):
+        measure.check_state(p, 17, range_mode=1)
+    with pytest.raises(ValueError, match="range_mode"):
+        measure.check_state(p, 17, range_mode=2)
+    # test mode in range 2: 100 uA over a quarter of 7..15 kOhm, 0.175..0.375 V above VCM
+    p = _state_table(tmp_path, 128, test_mode=True, vout=1.25, range_mode=1)
+    assert measure.check_state(p, 128, test_mode=True, i_test=100e-6, range_mode=1) < 1e-9
+    p = _state_table(tmp_path, 128, test_mode=True, vout=2.0, range_mode=1)
+    with pytest.raises(ValueError, match="test mode"):
+        measure.check_state(p, 128, test_mode=True, i_test=100e-6, range_mode=1)
 
 
 def test_state_missing_or_garbled(tmp_path):

@@ -6,7 +6,9 @@
 * supply from the corner through 1 Ohm
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
-XBIAS ib1 ib2 vdda 0 bias
+XBIAS ib1 ib2 ib3 vdda 0 bias
+* IB3 (the VCM buffer's line) into a diode load as the buffer's, here a resistor to VSS
+RIB3 ib3 0 80k
 * IB2's consumer (the comparator's diode), a like device
 XDCMP ib2 ib2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=2
 * VCM reference through a real source resistance, decoupled as on chip

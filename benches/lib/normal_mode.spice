@@ -46,3 +46,5 @@ RD0 d0_src D0 1k
 .nodeset v(xdut.xls0.outi)={vdd*(code-2*floor(code/2))} v(xdut.xls0.outbi)={vdd*(1-code+2*floor(code/2))}
 .nodeset v(xdut.ten)={vdd*test_mode} v(xdut.tenb)={vdd*(1-test_mode)}
 .nodeset v(xdut.xlst.outi)={vdd*test_mode} v(xdut.xlst.outbi)={vdd*(1-test_mode)}
+.nodeset v(xdut.rg)={vdd*range_mode} v(xdut.rgb)={vdd*(1-range_mode)}
+.nodeset v(xdut.xlsr.outi)={vdd*range_mode} v(xdut.xlsr.outbi)={vdd*(1-range_mode)}

@@ -30,7 +30,7 @@ module logic_tb;
 
   alnorm_tia_model tia (
       .iin_a(iin_a), .vcm_v(vcm_v), .vref_v(vref_v), .temp_c(temp_c), .vdda_v(vdda_v),
-      .code(code), .test(test_en), .vout_v(vout_v), .cmp(cmp_model));
+      .code(code), .test(test_en), .range(1'b0), .vout_v(vout_v), .cmp(cmp_model));
 
   // comparator as the logic sees it: the model's, or a tester fault
   assign cmp = cmp_source == CMP_MODEL ? cmp_model :
