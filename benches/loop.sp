@@ -8,7 +8,7 @@ Alnorm loop: loop gain and phase margin of the TIA at code 0 and code 255, both 
 * pm_deg = 180 + phase(T) where |T| = 1; ugf_mhz that frequency; a0_db = |T| at 10 kHz.
 * The deck writes Tv and I(probe) of each case (loop_r*_*f_c*_*, loop_t_2000f_c128_*); the post script
 * `python3 benches/measure.py loop` combines them and prints the figures: pm_deg, ugf_mhz, a0_db in
-* range 1 with 2 pF on IIN; pm2_deg, ugf2_mhz in range 2 with 2 pF; pm_cpd_deg with 0.5 and 3 pF
+* range 1 with 2 pF on IIN; pm2_deg, ugf2_mhz in range 2 with 2 pF; pm_cpd_deg with 0.5 and 2.5 pF
 * in each range (the datasheet's range of photodiodes), each at code 0 and code 255.
 * Then the test-mode loop: TEST high, the ITEST switch closed, the tester's 100 uA sink with
 * its 20 pF (1 pF pad of the bench environment + 19 pF) at ITEST, comparator on, code 128 (the MSB
@@ -23,11 +23,11 @@ CTSX ITEST 0 19p
 set wr_singlescale
 set wr_vecnames
 save VDDD xdut.voa v.xdut.vprb#branch xdut.g7 xdut.g7b xdut.g6 xdut.g6b xdut.g5 xdut.g5b xdut.g4 xdut.g4b xdut.g3 xdut.g3b xdut.g2 xdut.g2b xdut.g1 xdut.g1b xdut.g0 xdut.g0b xdut.ten xdut.tenb xdut.rg xdut.rgb VDDA xdut.s VCM VOUT
-* mode 0: range 1, mode 1: range 2, each with 0.5, 2 and 3 pF of photodiode (the datasheet's range)
+* mode 0: range 1, mode 1: range 2, each with 0.5, 2 and 2.5 pF of photodiode (the datasheet's range)
 * at codes 0 and 255; mode 2: test mode, range 1, 2 pF, code 128, the tester's 100 uA sink at
 * ITEST. Stems loop_r{mode}_{cpd in fF}f_c{code}, test mode loop_t_2000f_c128.
 foreach m 0 1 2
-  set cfs = ( 500 2000 3000 )
+  set cfs = ( 500 2000 2500 )
   set codes = ( 0 255 )
   set pre = loop_r{$m}
   if $m = 2

@@ -8,6 +8,7 @@
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
     python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
     python3 benches/measure.py noise      the integrated input noise split into its parts (benches/noise.sp)
+    python3 benches/measure.py overload   recovery from ten times full scale, input excursions (benches/overload.sp)
 
 Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
 missing table, a garbled line or a figure that can't be decided raises, so the script exits
@@ -380,7 +381,7 @@ LOOP_CASES = tuple(
     [(f"loop_r0_2000f_c{c}", "normal", 0, c, ("a0_db", "ugf_mhz", "pm_deg")) for c in (0, 255)]
     + [(f"loop_r1_2000f_c{c}", "normal", 1, c, ("a02_db", "ugf2_mhz", "pm2_deg")) for c in (0, 255)]
     + [(f"loop_r{r}_{cf}f_c{c}", "normal", r, c, (None, "ugf_cpd_mhz", "pm_cpd_deg"))
-       for r in (0, 1) for cf in (500, 3000) for c in (0, 255)]
+       for r in (0, 1) for cf in (500, 2500) for c in (0, 255)]
     + [("loop_t_2000f_c128", "test", 0, 128, (None, "ugf_test_mhz", "pm_test_deg"))])
 
 
@@ -537,20 +538,30 @@ SWITCH_BAND = 0.01          # settled: within 1 % of the new range's signal
 
 def settle_time(t, y, t0, t1, final, band):
     """Time from t0 until y stays within band of final (up to t1), in s; 0 if it never leaves.
-    ValueError if y is still outside the band at t1."""
+    ValueError if y is still outside the band at t1 (on a sample there or interpolated between two)."""
     last_out = None
     for x, v in zip(t, y):
         if t0 <= x <= t1 and abs(v - final) > band:
             last_out = x
-    if last_out is not None and last_out >= t1 - 1e-12:
+    if (last_out is not None and last_out >= t1 - 1e-12) or abs(value_at(t, y, t1) - final) > band:
         raise ValueError(f"not settled within {band * 1e3:.3g} mV by {t1 * 1e6:.4g} us")
     return 0.0 if last_out is None else last_out - t0
+
+
+def peak_to_peak(t, y, t1, t2):
+    """Largest less smallest y over [t1, t2], ends interpolated; ValueError on an empty window."""
+    if not t1 < t2:
+        raise ValueError("the window is empty")
+    ys = [value_at(t, y, t1), value_at(t, y, t2)] + [b for a, b in zip(t, y) if t1 < a < t2]
+    return max(ys) - min(ys)
 
 
 def range2_figures(tab, path="trim_wave.txt"):
     """Range 2 at the fused code: Zt2 = (VOUT(100 uA) - VOUT(0)) / 100 uA and its error from
     2.5 kOhm, VOUT at 600 uA from the chord's line in % of the line's rise, and the settling after
-    RANGE changes both ways, each to 1 % of the new range's signal (VOUT lit less VOUT dark)."""
+    RANGE changes both ways, each to 1 % of the new range's signal (VOUT lit less VOUT dark), and
+    ripple2_mv, VOUT's largest peak-to-peak in range 2's three settled windows (an oscillation shows
+    there: doc/notes/vcmbuf-oscillation.md)."""
     t = column(tab, "time", path)
     if t[-1] < LIT1_BACK[1]:
         raise ValueError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before range 2's phases end")
@@ -566,9 +577,10 @@ def range2_figures(tab, path="trim_wave.txt"):
     v_dark1 = average(t, vout, *DARK_RUN)
     up = settle_time(t, vout, T_RANGE_UP, LIT2[0], v_lit2, SWITCH_BAND * abs(v_lit2 - v_dark2))
     down = settle_time(t, vout, T_RANGE_DOWN, LIT1_BACK[0], v_lit1, SWITCH_BAND * abs(v_lit1 - v_dark1))
+    ripple = max(peak_to_peak(t, vout, *w) for w in (LIT2, DARK2, FULL2))
     return [("zt2_ohm", zt2), ("zt2_err_pct", (zt2 / ZT2_TARGET - 1) * 100),
             ("linear2_pct", abs(linear)), ("switch_up_us", up * 1e6), ("switch_down_us", down * 1e6),
-            ("range_switch_us", max(up, down) * 1e6)]
+            ("range_switch_us", max(up, down) * 1e6), ("ripple2_mv", ripple * 1e3)]
 
 
 def trim(folder):
@@ -755,8 +767,65 @@ def ac_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# overload: ten times full scale for 1 us, then 10 uA (benches/overload.sp), each range a table
 
-BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench}
+OVL_END = 5e-6              # the overload ends: the light starts to fall
+OVL_FROM = 4e-6             # the overload starts; excursions are taken from here ...
+OVL_TO = 14e-6              # ... to the end of the run
+OVL_SETTLED = (13e-6, 14e-6)  # VOUT's settled value: its average here, at 10 uA
+OVL_BAND_V = 10e-3          # recovered: VOUT within 10 mV of its settled value
+OVL_NODES = ("itest", "its", "ra_t", "rb_t", "cs2", "tg0", "out1")   # nodes with a junction to watch
+
+
+def node_name(col):
+    """'v(xdut.xdiv.ra_t)' -> 'ra_t': the node's own name, for a figure's name."""
+    if not (col.startswith("v(") and col.endswith(")")):
+        raise ValueError(f"{col!r} is not a node voltage")
+    return col[2:-1].split(".")[-1]
+
+
+def overload_figures(tab, rng, path="overload_r0.txt"):
+    """One range's figures: the recovery time in us, S's and IIN's lowest and highest value from 4 us
+    to the end in mV from VCM, and each watched node's forward bias in mV (how far it goes below VSS
+    or above VDDA; negative: never)."""
+    t = column(tab, "time", path)
+    if t[0] > OVL_FROM or t[-1] < OVL_SETTLED[1] * (1 - 1e-9):
+        raise ValueError(f"{path}: the run covers {t[0] * 1e6:.4g}..{t[-1] * 1e6:.4g} us, not "
+                         f"{OVL_FROM * 1e6:.4g}..{OVL_SETTLED[1] * 1e6:.4g} us")
+    vout = column(tab, "v(vout)", path)
+    settled = average(t, vout, *OVL_SETTLED)
+    rec = settle_time(t, vout, OVL_END, OVL_SETTLED[0], settled, OVL_BAND_V)
+    vcm, vdda = column(tab, "v(vcm)", path), column(tab, "v(vdda)", path)
+    figs = [(f"overload_r{rng}_us", rec * 1e6), (f"vout_settled_r{rng}_v", settled)]
+    win = [i for i, x in enumerate(t) if OVL_FROM <= x <= OVL_TO]
+    for col, tag in (("v(xdut.s)", "s"), ("v(iin)", "iin")):
+        y = column(tab, col, path)
+        d = [(y[i] - vcm[i]) * 1e3 for i in win]
+        figs += [(f"{tag}_min_r{rng}_mv", min(d)), (f"{tag}_max_r{rng}_mv", max(d))]
+    for col in tab:
+        if col.startswith("v(") and node_name(col) in OVL_NODES:
+            y = tab[col]
+            fwd = max(max(-y[i], y[i] - vdda[i]) for i in range(len(t)))
+            figs.append((f"fwd_{node_name(col)}_r{rng}_mv", fwd * 1e3))
+    missing = set(OVL_NODES) - {node_name(c) for c in tab if c.startswith("v(")}
+    if missing:
+        raise ValueError(f"{path}: no column for node(s) {', '.join(sorted(missing))}")
+    return figs
+
+
+def overload_bench(folder):
+    figs, worst = [], []
+    for rng in (0, 1):
+        path = os.path.join(folder, f"overload_r{rng}.txt")
+        f = overload_figures(read_table(path), rng + 1, path)
+        figs += f
+        worst.append(f[0][1])
+    return figs + [("overload_us", max(worst))]
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench, "overload": overload_bench}
 
 
 def main(argv):

@@ -16,7 +16,7 @@ Alnorm overload: recovery after ten times full scale for 1 us, range 1 and range
 IPD IIN 0 PWL(0 10u 4u 10u 4.01u {iovl} 5u {iovl} 5.01u 10u)
 
 * the nodes read: VOUT, the references, S and IIN, and each node with a junction that forward-biases
-* (survey of every node at tt, both ranges, doc/notes/overload-junctions.md): below VSS, the pad
+* (doc/notes/overload-junctions.md has their figures at tt): below VSS, the pad
 * ITEST and the test switch's ITS (XMTN's n+), the divider's TG nodes ra_t, rb_t (XMNA1-3, XMNC) and
 * its range 2 capacitor switch cs2 (XMCS), the matrix's TG node tg0 (XMN0; S itself carries the
 * matrix's, TG_b's and TG_c's n+); above VDDA, the VCM buffer's out1 (XMOFO's and XMP2's p+) in range 1

@@ -69,12 +69,12 @@ IPD IIN 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.g7 xdut.g7b xdut.g6 xdut.g6b xdut.g5 xdut.g5b xdut.g4 xdut.g4b xdut.g3 xdut.g3b xdut.g2 xdut.g2b xdut.g1 xdut.g1b xdut.g0 xdut.g0b xdut.ten xdut.tenb VDDA IIN VCM VOUT
+save xdut.g7 xdut.g7b xdut.g6 xdut.g6b xdut.g5 xdut.g5b xdut.g4 xdut.g4b xdut.g3 xdut.g3b xdut.g2 xdut.g2b xdut.g1 xdut.g1b xdut.g0 xdut.g0b xdut.ten xdut.tenb xdut.rg xdut.rgb VDDA IIN xdut.s VCM VOUT
 alterparam code = {code}
 reset
 alter ipd dc = 0
 op
-wrdata {state} v(xdut.g7) v(xdut.g7b) v(xdut.g6) v(xdut.g6b) v(xdut.g5) v(xdut.g5b) v(xdut.g4) v(xdut.g4b) v(xdut.g3) v(xdut.g3b) v(xdut.g2) v(xdut.g2b) v(xdut.g1) v(xdut.g1b) v(xdut.g0) v(xdut.g0b) v(xdut.ten) v(xdut.tenb) v(VDDA) v(IIN) v(VCM) v(VOUT)
+wrdata {state} v(xdut.g7) v(xdut.g7b) v(xdut.g6) v(xdut.g6b) v(xdut.g5) v(xdut.g5b) v(xdut.g4) v(xdut.g4b) v(xdut.g3) v(xdut.g3b) v(xdut.g2) v(xdut.g2b) v(xdut.g1) v(xdut.g1b) v(xdut.g0) v(xdut.g0b) v(xdut.ten) v(xdut.tenb) v(xdut.rg) v(xdut.rgb) v(VDDA) v(IIN) v(xdut.s) v(VCM) v(VOUT)
 let v0 = v(VOUT)
 alter ipd dc = 100u
 op

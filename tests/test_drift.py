@@ -50,3 +50,17 @@ def test_figures_parse_and_reject():
         drift.one(f, "pp_pct")                               # missing
     with pytest.raises(ValueError):
         drift.figures("code = nan_or_garbage\n")             # garbled value
+
+
+def test_range1_trim_cuts_the_transient_at_52us():
+    body = "* trim\n.control\ntran 5n 66u 0 20n\nwrdata trim_wave.txt v(VOUT)\n.endc\n"
+    assert drift.range1_trim(body) == body.replace("66u", "52u")
+    with pytest.raises(ValueError):
+        drift.range1_trim(body.replace("66u", "52u"))                 # no 66 us line
+    with pytest.raises(ValueError):
+        drift.range1_trim(body + "tran 5n 66u 0 20n\n")               # two of them
+
+
+def test_range1_trim_on_the_trim_deck():
+    body = drift.range1_trim(drift.body_of("benches/trim.sp"))
+    assert "tran 5n 52u 0 20n" in body and "66u" not in body

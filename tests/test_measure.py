@@ -717,3 +717,242 @@ def test_input_pair_missing_or_one_sided(tmp_path):
     one.write_text(".subckt opamp INP INN OUT IB VDDA VSS\nX0 d1 INN tail tail sg13_hv_pmos w=1u l=1u\n.ends\n")
     with pytest.raises(ValueError, match="each"):
         measure.input_pair(str(one))
+
+
+# --- range 2 and overload ----------------------------------------------------------------------
+
+def test_settle_time_known_answer_from_t0():
+    # flat at 1 V to 0.2, then e^-(t - 0.2)/0.1 towards 0: within 0.01 from 0.2 + 0.1 ln 100
+    t = [k * 0.01 for k in range(201)]
+    y = [1.0 if x < 0.2 else math.exp(-(x - 0.2) / 0.1) for x in t]
+    s = measure.settle_time(t, y, 0.2, 1.5, 0.0, 0.01)
+    assert s == pytest.approx(0.1 * math.log(100), abs=0.011)      # the last sample out, one step early
+    assert measure.settle_time(t, [0.0] * len(t), 0.2, 1.5, 0.0, 0.01) == 0.0
+
+
+def test_settle_time_last_excursion_in_both_orders_and_edges():
+    # out of band at 0.5 and 0.8 (one of them below final), the later one counts whatever its size;
+    # excursions before t0 and after t1 do not count
+    t = [k * 0.01 for k in range(201)]
+    for big, small in ((50, 80), (80, 50)):
+        y = [0.0] * len(t)
+        y[big], y[small] = 0.5, -0.02
+        y[10], y[180] = 9.0, 9.0
+        assert measure.settle_time(t, y, 0.2, 1.5, 0.0, 0.01) == pytest.approx(0.8 - 0.2)
+
+
+def test_settle_time_fails_when_out_at_t1_on_its_sample():
+    t = [k * 0.01 for k in range(201)]
+    with pytest.raises(ValueError):
+        measure.settle_time(t, [1.0] * len(t), 0.2, 1.5, 0.0, 0.01)
+
+
+def test_settle_time_fails_when_out_at_t1_between_samples():
+    t = [0.0, 0.3, 0.6, 0.9, 1.2]
+    with pytest.raises(ValueError):
+        measure.settle_time(t, [1.0] * 5, 0.0, 1.0, 0.0, 0.01)
+
+
+def test_peak_to_peak_known_answer_and_window():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    y = [0.0, 5.0, -3.0, 2.0, 10.0]
+    # ends interpolated: 2.5 at 0.5 and 6 at 3.5; inside 5, -3, 2
+    assert measure.peak_to_peak(t, y, 0.5, 3.5) == pytest.approx(9.0)
+    assert measure.peak_to_peak(t, [-v for v in y], 0.5, 3.5) == pytest.approx(9.0)
+    assert measure.peak_to_peak(t, y, 1.5, 2.5) == pytest.approx(1.0 - (-3.0))
+    for t1, t2 in ((2.0, 2.0), (3.0, 1.0), (3.0, 5.0)):
+        with pytest.raises(ValueError):
+            measure.peak_to_peak(t, y, t1, t2)
+
+
+def range2_table(zt2=2500.0, full_err=0.0, tau_up=0.2e-6, tau_down=0.1e-6, ripple=None, v_dark=1.0,
+                 v_lit=2.0):
+    """trim_table's run extended to 66 us with range 2's phases (benches/trim.sp): 100 uA from 52 us,
+    RANGE up at 54 us (VOUT settles to v_dark + 100 uA zt2 with tau_up), dark from 57 us, 600 uA
+    (from the chord's line by full_err) from 59 us, 100 uA from 61 us, RANGE down at 63 us (back to
+    v_lit with tau_down); ripple {(t1, t2): A} adds +-A on alternate samples inside (t1, t2)."""
+    tab = trim_table(v_dark=v_dark, v_lit=v_lit)
+    t = [i * 20e-9 for i in range(66 * 50 + 1)]
+    n = len(tab["time"])
+    for name, col in tab.items():
+        if name not in ("time", "v(vout)"):
+            tab[name] = col + [col[-1]] * (len(t) - n)
+    lit2, full2 = v_dark + 100e-6 * zt2, v_dark + 600e-6 * zt2 * (1 + full_err)
+
+    def ramp(x, t0, a, b):
+        return a + (b - a) * min(1.0, (x - t0) / 50e-9)
+
+    def v(x):
+        us = x * 1e6
+        if us < 54:
+            return ramp(x, 52e-6, v_dark, v_lit)
+        if us < 57:
+            return lit2 + (v_lit - lit2) * math.exp(-(x - 54e-6) / tau_up)
+        if us < 59:
+            return ramp(x, 57e-6, lit2, v_dark)
+        if us < 61:
+            return ramp(x, 59e-6, v_dark, full2)
+        if us < 63:
+            return ramp(x, 61e-6, full2, lit2)
+        return v_lit + (lit2 - v_lit) * math.exp(-(x - 63e-6) / tau_down)
+    vout = tab["v(vout)"] + [v(x) for x in t[n:]]
+    for (t1, t2), a in (ripple or {}).items():
+        vout = [y + (a if i % 2 else -a) * (t1 < x < t2) for i, (x, y) in enumerate(zip(t, vout))]
+    tab["time"], tab["v(vout)"] = t, vout
+    return tab
+
+
+def test_range2_known_answer():
+    f = dict(measure.range2_figures(range2_table(zt2=2450.0, full_err=-0.004)))
+    assert f["zt2_ohm"] == pytest.approx(2450.0, abs=0.1)
+    assert f["zt2_err_pct"] == pytest.approx(-2.0, abs=0.005)
+    assert f["linear2_pct"] == pytest.approx(0.4, abs=0.005)
+    # 600 uA above the line reads the same
+    assert dict(measure.range2_figures(range2_table(full_err=0.004)))["linear2_pct"] == pytest.approx(0.4, abs=0.005)
+    # up: 2.0 V to 1.245 V, to 1 % of range 2's 0.245 V; down: 1.245 V to 2.0 V, to 1 % of range 1's 1 V
+    assert f["switch_up_us"] == pytest.approx(0.2 * math.log(0.755 / 0.00245), abs=0.025)
+    assert f["switch_down_us"] == pytest.approx(0.1 * math.log(0.755 / 0.01), abs=0.025)
+    assert f["ripple2_mv"] == pytest.approx(0.0, abs=0.01)   # the tail of the switch: 2.8 uV
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(0.2e-6, 0.1e-6), (0.1e-6, 0.25e-6)])
+def test_range2_switch_is_the_later_in_both_orders(tau_up, tau_down):
+    f = dict(measure.range2_figures(range2_table(tau_up=tau_up, tau_down=tau_down)))
+    up, down = tau_up * 1e6 * math.log(300), tau_down * 1e6 * math.log(75)
+    assert f["switch_up_us"] == pytest.approx(up, abs=0.025)
+    assert f["switch_down_us"] == pytest.approx(down, abs=0.025)
+    assert f["range_switch_us"] == max(f["switch_up_us"], f["switch_down_us"])
+    assert f["range_switch_us"] == pytest.approx(max(up, down), abs=0.025)
+
+
+@pytest.mark.parametrize("big, small", [(measure.DARK2, measure.FULL2), (measure.FULL2, measure.LIT2)])
+def test_range2_ripple_is_the_largest_window_in_both_orders(big, small):
+    f = dict(measure.range2_figures(range2_table(ripple={big: 0.4e-3, small: 0.15e-3})))
+    assert f["ripple2_mv"] == pytest.approx(0.8, abs=0.01)
+    # a ripple outside the three windows (dark, before 58.5 us) is not counted
+    f = dict(measure.range2_figures(range2_table(ripple={(57.5e-6, 58.4e-6): 1e-3})))
+    assert f["ripple2_mv"] == pytest.approx(0.0, abs=0.01)   # the tail of the switch: 2.8 uV
+
+
+def test_range2_fails_on_short_falling_or_missing():
+    with pytest.raises(ValueError):
+        measure.range2_figures(trim_table())                 # range 1 only: the run ends at 52 us
+    with pytest.raises(ValueError):
+        measure.range2_figures(range2_table(zt2=-2500.0))    # VOUT falls with the light
+    tab = range2_table()
+    del tab["v(vout)"]
+    with pytest.raises(ValueError):
+        measure.range2_figures(tab)
+
+
+def test_range2_fails_when_range_2_never_settles():
+    with pytest.raises(ValueError):
+        measure.range2_figures(range2_table(tau_up=5e-6))
+
+
+def test_node_name():
+    assert measure.node_name("v(xdut.xdiv.ra_t)") == "ra_t"
+    assert measure.node_name("v(itest)") == "itest"
+    assert measure.node_name("v(xdut.xbuf.out1)") == "out1"
+    for bad in ("@ipd[current]", "i(vb)", "v(vout", "time"):
+        with pytest.raises(ValueError):
+            measure.node_name(bad)
+
+
+OVL_COLUMNS = ["time", "v(vout)", "v(vcm)", "v(vdda)", "v(iin)", "v(xdut.s)", "v(itest)", "v(xdut.its)",
+               "v(xdut.xdiv.ra_t)", "v(xdut.xdiv.rb_t)", "v(xdut.xdiv.cs2)", "v(xdut.xmat.tg0)",
+               "v(xdut.xbuf.out1)", "@ipd[current]"]
+
+
+def overload_table(tau=0.2e-6, tg0=(-0.2, 0.1), t_end=14e-6):
+    """One range of benches/overload.sp, 10 ns steps: VOUT 1.1 V, at 3.1 V from 4 to 5 us, then back
+    with tau; VCM 1 V; VDDA 3.3 V, 3.25 V in the overload. S: +100 mV at 2 us (before the window),
+    -30 mV in the overload, +12 mV at 6-6.5 us; IIN -500 mV in the overload, +20 mV at 7-7.5 us.
+    Junction nodes (below VSS or above VDDA in the overload): itest -0.4 V, its -0.35 V, rb_t -0.3 V,
+    cs2 -0.05 V, out1 VDDA + 0.2 V; ra_t stays at 1 V; tg0 goes tg0[0] below VSS at 4.5 us and tg0[1]
+    above VDDA at 6 us."""
+    t = [k / 1e8 for k in range(int(round(t_end * 1e8)) + 1)]
+    ovl = [4e-6 <= x < 5e-6 for x in t]
+    at = [lambda x, a=a, b=b: a <= x * 1e6 < b for a, b in ((2, 2.01), (6, 6.5), (7, 7.5), (4.5, 4.51))]
+    vdda = [3.25 if o else 3.3 for o in ovl]
+    tab = {"time": t,
+           "v(vout)": [3.1 if o else 1.1 + (2.0 * math.exp(-(x - 5e-6) / tau) if x >= 5e-6 else 0.0)
+                       for x, o in zip(t, ovl)],
+           "v(vcm)": [1.0] * len(t), "v(vdda)": vdda,
+           "v(iin)": [0.5 if o else 1.02 if at[2](x) else 1.0 for x, o in zip(t, ovl)],
+           "v(xdut.s)": [0.97 if o else 1.1 if at[0](x) else 1.012 if at[1](x) else 1.0 for x, o in zip(t, ovl)],
+           "v(itest)": [-0.4 if o else 4e-4 for o in ovl],
+           "v(xdut.its)": [-0.35 if o else 4e-4 for o in ovl],
+           "v(xdut.xdiv.ra_t)": [1.0] * len(t),
+           "v(xdut.xdiv.rb_t)": [-0.3 if o else 1.0 for o in ovl],
+           "v(xdut.xdiv.cs2)": [-0.05 if o else 0.0 for o in ovl],
+           "v(xdut.xmat.tg0)": [-tg0[0] if at[3](x) else v + tg0[1] if 6e-6 <= x < 6.01e-6 else 1.0
+                                for x, v in zip(t, vdda)],
+           "v(xdut.xbuf.out1)": [v + 0.2 if o else v for v, o in zip(vdda, ovl)],
+           "@ipd[current]": [1.5e-3 if o else 10e-6 for o in ovl]}
+    return tab
+
+
+def test_overload_known_answer():
+    f = dict(measure.overload_figures(overload_table(), 1))
+    assert f["overload_r1_us"] == pytest.approx(0.2 * math.log(2.0 / 0.01), abs=0.015)
+    assert f["vout_settled_r1_v"] == pytest.approx(1.1, abs=1e-6)
+    # from VCM, in mV, from 4 us on: the +100 mV at 2 us is before the window
+    assert (f["s_min_r1_mv"], f["s_max_r1_mv"]) == (pytest.approx(-30.0), pytest.approx(12.0))
+    assert (f["iin_min_r1_mv"], f["iin_max_r1_mv"]) == (pytest.approx(-500.0), pytest.approx(20.0))
+    assert f["fwd_itest_r1_mv"] == pytest.approx(400.0)
+    assert f["fwd_its_r1_mv"] == pytest.approx(350.0)
+    assert f["fwd_rb_t_r1_mv"] == pytest.approx(300.0)
+    assert f["fwd_cs2_r1_mv"] == pytest.approx(50.0)
+    assert f["fwd_out1_r1_mv"] == pytest.approx(200.0)        # from VDDA as it is then (3.25 V)
+    assert f["fwd_ra_t_r1_mv"] == pytest.approx(-1000.0)      # never: 1 V from VSS
+    assert dict(measure.overload_figures(overload_table(), 2))["overload_r2_us"] == f["overload_r1_us"]
+
+
+@pytest.mark.parametrize("below, above", [(0.2, 0.1), (0.1, 0.2)])
+def test_overload_forward_bias_either_side(below, above):
+    f = dict(measure.overload_figures(overload_table(tg0=(below, above)), 1))
+    assert f["fwd_tg0_r1_mv"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("tau0, tau1", [(0.2e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
+def test_overload_bench_worst_range_in_both_orders(tmp_path, tau0, tau1):
+    for rng, tau in ((0, tau0), (1, tau1)):
+        tab = overload_table(tau=tau)
+        with open(tmp_path / f"overload_r{rng}.txt", "w") as f:
+            f.write(" " + " ".join(f"{c:<16}" for c in OVL_COLUMNS) + "\n")
+            f.writelines(" " + " ".join(f"{tab[c][i]:.10e}" for c in OVL_COLUMNS) + "\n"
+                         for i in range(len(tab["time"])))
+    f = dict(measure.overload_bench(str(tmp_path)))
+    ln200 = math.log(2.0 / 0.01)
+    # overload_r0.txt is range 1, overload_r1.txt range 2
+    assert f["overload_r1_us"] == pytest.approx(tau0 * 1e6 * ln200, abs=0.015)
+    assert f["overload_r2_us"] == pytest.approx(tau1 * 1e6 * ln200, abs=0.015)
+    assert f["overload_us"] == max(f["overload_r1_us"], f["overload_r2_us"])
+    # a garbled line in range 2's table, then range 2's table missing
+    text = (tmp_path / "overload_r1.txt").read_text().splitlines()
+    text[100] = text[100].replace("e-", "x-", 1)
+    (tmp_path / "overload_r1.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        measure.overload_bench(str(tmp_path))
+    os.remove(tmp_path / "overload_r1.txt")
+    with pytest.raises(ValueError):
+        measure.overload_bench(str(tmp_path))
+
+
+def test_overload_fails_on_short_run_or_missing_column():
+    with pytest.raises(ValueError):
+        measure.overload_figures(overload_table(t_end=12e-6), 1)       # ends before the settled window
+    late = {c: v[500:] for c, v in overload_table().items()}           # starts at 5 us
+    with pytest.raises(ValueError):
+        measure.overload_figures(late, 1)
+    for col in ("v(xdut.xdiv.cs2)", "v(vcm)", "v(xdut.s)", "v(vout)"):
+        tab = overload_table()
+        del tab[col]
+        with pytest.raises(ValueError):
+            measure.overload_figures(tab, 1)
+    tab = overload_table()
+    tab["v(vout)"] = [1.1 + (0.5 if x > 3e-6 else 0.0) * (1 if i % 2 else -1)
+                      for i, x in enumerate(tab["time"])]                # never settles: rings to the end
+    with pytest.raises(ValueError):
+        measure.overload_figures(tab, 1)
