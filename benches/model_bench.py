@@ -16,7 +16,12 @@ as their extracted netlists):
   3. runs the whole top on transistors in normal mode (benches/lib/normal_mode.spice) at the same
      codes and temperature and takes the chord as the trim and drift benches do;
   4. prints zt_agree_pct, the worst of the three codes, each code's agreement, code, and the
-     model's drift_pct at the found code (peak to peak over -40..125 C, % of Zt at 27 C).
+     model's drift_pct at the found code (peak to peak over -40..125 C, % of Zt at 27 C);
+  5. range 2: fits the divider (benches/model/div_fit.sp, the block alone from -40 to 125 C: R_a's
+     and R_b's rhigh and rsil parts on the matrix's laws, TG_a's and TG_c's nmos widths on its TG
+     tables), takes the model's range 2 chord at range 1's found code and at codes 0 and 255, and
+     the transistors' in normal mode with RANGE high at the same codes, and prints zt2_agree_pct,
+     the worst of the three, each code's agreement, and the divider's fit residuals and its ratio k.
 Exits non-zero when a simulation, a parse or a fit fails.
 """
 import math
@@ -533,9 +538,12 @@ save VOUT
 """
 
 
-def normal_body(codes, temp):
-    """Normal mode at each code in turn: its chord, two operating points a code."""
-    blocks = ""
+def normal_body(codes, temp, range_mode=0):
+    """Normal mode at each code in turn: its chord, two operating points a code; range_mode 1 raises
+    RANGE (range 2, the divider ahead of S) for every code."""
+    if range_mode not in (0, 1):
+        raise ValueError(f"range_mode is 0 or 1, not {range_mode!r}")
+    blocks = f"alterparam range_mode = {range_mode}\n" if range_mode else ""
     for i, code in enumerate(codes):
         blocks += f"alterparam code = {code}\nreset\n" + drift.STEP.format(t=temp, n0=2 * i + 1)
     return NORMAL_BODY.format(blocks=blocks)
@@ -593,6 +601,11 @@ def main():
     coef, law_ppm, tg_pct = fit_matrix(cases, netlist)
     print("model: op-amp and comparator block runs", file=sys.stderr, flush=True)
     coef.update(fit_amplifiers(folder, header, vdd))
+    print("model: divider block run", file=sys.stderr, flush=True)
+    div_coef, k_block, div_law_ppm, div_tg_pct = fit_divider_run(folder, header, netlist, coef, temp)
+    if temp not in k_block:
+        raise ValueError(f"the divider run has no case at the corner's {temp:g} C")
+    coef.update(div_coef)
     coef_path = os.path.join(folder, "alnorm_tia.coef")
     write_coefficients(coef_path, coef, corner)
 
@@ -600,7 +613,8 @@ def main():
     print("model: search in Icarus", file=sys.stderr, flush=True)
     checks = [(t, tag) for t in R_TEMPS for tag in CODES]
     first = run_model(folder, coef_path, [f"zt 0 {temp}", f"zt 255 {temp}"]
-                      + [f"r {tag[1:]} {t} {cases[f't{t}_{tag}']['a']:.12g}" for t, tag in checks],
+                      + [f"r {tag[1:]} {t} {cases[f't{t}_{tag}']['a']:.12g}" for t, tag in checks]
+                      + [f"zt2 0 {temp}", f"zt2 255 {temp}", f"k {temp}"],
                       temp, vdd)
     code = int(drift.one(first, "code"))
     zt_model = drift.one(first, "zt_model_ohm")
@@ -609,11 +623,17 @@ def main():
     if len(zt_ends) != 2 or len(rs) != len(checks):
         raise RuntimeError(f"expected 2 model chords and {len(checks)} resistances, found "
                            f"{len(zt_ends)} and {len(rs)}")
+    zt2_ends = first.get("zt2_point_ohm", [])
+    if len(zt2_ends) != 2:
+        raise RuntimeError(f"expected 2 model chords in range 2, found {len(zt2_ends)}")
+    k_err = drift.one(first, "k_point") / k_block[temp] - 1.0
     r_err = max(abs(r / ((cases[f"t{t}_{tag}"]["b"] - cases[f"t{t}_{tag}"]["a"]) / I_FIT) - 1.0)
                 for r, (t, tag) in zip(rs, checks))
-    second = run_model(folder, coef_path, [f"zt {code} {t}" for t in drift.TEMPS], temp, vdd)
+    second = run_model(folder, coef_path, [f"zt {code} {t}" for t in drift.TEMPS] + [f"zt2 {code} {temp}"],
+                       temp, vdd)
     if int(drift.one(second, "code")) != code:
         raise RuntimeError("the model's search gave two codes")
+    zt2_model = drift.one(second, "zt2_point_ohm")
     zts = second.get("zt_point_ohm", [])
     if len(zts) != len(drift.TEMPS):
         raise RuntimeError(f"expected {len(drift.TEMPS)} model chords over temperature, found {len(zts)}")
@@ -630,6 +650,16 @@ def main():
     pct, worst = worst_agreement({"code": (zt_model, zt_tr[0]), "code0": (zt_ends[0], zt_tr[1]),
                                   "code255": (zt_ends[1], zt_tr[2])})
 
+    # range 2 on the transistors: RANGE high, the same codes and temperature
+    print(f"model: transistors in normal mode, range 2, at codes {code}, 0, 255", file=sys.stderr, flush=True)
+    normal2 = drift.run(folder, "normal2", drift.deck("Alnorm model: normal mode in range 2 on transistors",
+                                                      header, normal_body(codes, temp, 1), temp))
+    zt2_tr = normal2.get("zt_ohm", [])
+    if len(zt2_tr) != len(codes):
+        raise RuntimeError(f"expected {len(codes)} values of zt_ohm in range 2, found {len(zt2_tr)}")
+    pct2, worst2 = worst_agreement({"code": (zt2_model, zt2_tr[0]), "code0": (zt2_ends[0], zt2_tr[1]),
+                                    "code255": (zt2_ends[1], zt2_tr[2])})
+
     print(f"code = {code}")
     print(f"zt_model_ohm = {zt_model:.8g}")
     print(f"zt_transistors_ohm = {zt_tr[0]:.8g}")
@@ -645,6 +675,16 @@ def main():
     print(f"vos_opamp_mv = {coef['vos_opamp_v'] * 1e3:.6g}")
     print(f"vos_cmp_mv = {coef['vos_cmp_v'] * 1e3:.6g}")
     print(f"t_cmp_ns = {coef['t_cmp_s'] * 1e9:.6g}")
+    print(f"zt2_model_ohm = {zt2_model:.8g}")
+    print(f"zt2_transistors_ohm = {zt2_tr[0]:.8g}")
+    print(f"zt2_agree_code_pct = {pct2['code']:.6g}")
+    print(f"zt2_agree_code0_pct = {pct2['code0']:.6g}")
+    print(f"zt2_agree_code255_pct = {pct2['code255']:.6g}")
+    print(f"zt2_agree_pct = {pct2[worst2]:.6g}")
+    print(f"div_k = {k_block[temp]:.8g}")
+    print(f"div_k_err_ppm = {k_err * 1e6:.6g}")
+    print(f"div_law_fit_ppm = {div_law_ppm:.6g}")
+    print(f"div_tg_fit_pct = {div_tg_pct:.6g}")
 
 
 # ---------------------------------------------------------------------------------------------

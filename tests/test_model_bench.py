@@ -335,3 +335,205 @@ def test_draw_dies_fixed_seed():
     assert np.std(rh) == pytest.approx(25 / 3 / 100, rel=0.1) and np.std(rs) == pytest.approx(14 / 3 / 100, rel=0.1)
     assert np.mean(vo) == pytest.approx(1e-4, abs=5e-5) and np.mean(vc) == pytest.approx(-2e-4, abs=5e-5)
     assert t.min() >= -40 and t.max() <= 125
+
+
+# ---------------------------------------------------------------------------------------------
+# range 2's divider: a synthetic run solved by hand
+
+# per leg: rhigh and rsil of one 500 Ohm unit, the TG (Ohm) and the leg's current (A); leg a
+# carries 3/4 of the 100 uA, leg b (to S) 1/4
+DIV = {"a": (290.0, 210.0, 40.0, 75e-6), "b": (300.0, 200.0, 120.0, 25e-6)}
+
+
+def div_solve(legs=DIV, v_p=0.922):
+    """Every node of both legs and both sources' currents, walking up each leg from P."""
+    c = {}
+    for name, (rh, rs, r_tg, i) in legs.items():
+        spec = mb.DIV_LEGS[name]
+        v = v_p
+        for lo, mid, hi in spec["units"]:
+            c[lo], c[mid], c[hi] = v, v + i * rh, v + i * (rh + rs)
+            v = c[hi]
+        c[spec["end"]] = v + i * r_tg
+        c[spec["source"]] = -i                 # each held end sources its leg's current
+    return c
+
+
+def div_log(cases):
+    """A divider log as benches/model/div_fit.sp prints it."""
+    out = ["Circuit: model div_fit"]
+    for t, c in cases.items():
+        out.append(f"case t{t:g}")
+        for n in mb.DIV_NODES:
+            name = f"v({n})" if n in ("p", "vcmb", "s") else f"v(xdut.{n})"
+            out.append(f"{name} = {c[n]:.12e}")
+        out += [f"i({s}) = {c[s]:.12e}" for s in mb.DIV_SOURCES]
+    return "\n".join(out) + "\n"
+
+
+def test_div_solve_is_a_divider():
+    # both ends at 1.0 V: 0.922 + 75 uA * (2 * 500 + 40) = 0.922 + 25 uA * (6 * 500 + 120) = 1.0
+    c = div_solve()
+    assert c["vcmb"] == pytest.approx(1.0) and c["s"] == pytest.approx(1.0)
+
+
+def test_div_parts_known_answer():
+    parts, k = mb.div_parts(div_solve())
+    # leg a: 2 units of 290 + 210, TG 40 Ohm; leg b: 6 units of 300 + 200, TG 120 Ohm
+    assert parts["a"][:3] == pytest.approx((580.0, 420.0, 40.0), rel=1e-9)
+    assert parts["b"][:3] == pytest.approx((1800.0, 1200.0, 120.0), rel=1e-9)
+    # each TG's mid-drop: 1.0 V less half of 75 uA * 40 Ohm (= 25 uA * 120 Ohm) = 0.9985 V
+    assert parts["a"][3] == pytest.approx(0.9985) and parts["b"][3] == pytest.approx(0.9985)
+    assert (parts["a"][4], parts["b"][4]) == pytest.approx((75e-6, 25e-6))
+    assert k == pytest.approx(0.25)                  # I_b / (I_a + I_b) = 25 / 100
+
+
+def test_div_parts_rejects_wrong_currents_and_drops():
+    with pytest.raises(ValueError):
+        mb.div_parts(div_solve(), i_total=200e-6)    # the legs carry 100 uA, not 200
+    c = div_solve()
+    c["vs"] = -30e-6                                 # 105 uA in all
+    with pytest.raises(ValueError):
+        mb.div_parts(c)
+    c = div_solve()
+    c["vb"] = 75e-6                                  # a source's sign flipped
+    with pytest.raises(ValueError):
+        mb.div_parts(c)
+    c = div_solve()
+    c["vcmb"] = c["ra_t"]                            # no drop across TG_a
+    with pytest.raises(ValueError):
+        mb.div_parts(c)
+    with pytest.raises(ValueError):
+        mb.div_parts(div_solve({"a": DIV["a"], "b": (300.0, 0.0, 120.0, 25e-6)}))    # no rsil in leg b
+    with pytest.raises(ValueError):
+        mb.div_parts(div_solve({"a": (-290.0, 210.0, 40.0, 75e-6), "b": DIV["b"]}))  # rhigh negative
+
+
+def test_div_cases_reads_every_value():
+    log = div_log({-40: div_solve(), 42.5: div_solve(v_p=0.9)})
+    cases = mb.div_cases(log)
+    assert set(cases) == {-40.0, 42.5}
+    assert cases[42.5]["p"] == pytest.approx(0.9) and cases[-40.0]["vs"] == pytest.approx(-25e-6)
+    assert cases[-40.0]["rb_t"] == pytest.approx(div_solve()["rb_t"], rel=1e-10)
+
+
+def test_div_cases_rejects_garbled_and_missing():
+    good = div_log({27: div_solve()})
+    line = next(ln for ln in good.splitlines() if ln.startswith("v(xdut.ra_m)"))
+    with pytest.raises(ValueError):
+        mb.div_cases(good + div_log({27: div_solve()}))                 # case printed twice
+    with pytest.raises(ValueError):
+        mb.div_cases(good + line + "\n")                                 # value printed twice
+    with pytest.raises(ValueError):
+        mb.div_cases(good.replace(line + "\n", ""))                      # value missing
+    with pytest.raises(ValueError):
+        mb.div_cases(good.replace(line, "v(xdut.ra_m) = garbage"))      # no number
+    with pytest.raises(ValueError):
+        mb.div_cases(good.replace(line, "v(xdut.ra_m) = nan"))          # not finite
+    with pytest.raises(ValueError):
+        mb.div_cases("\n".join(ln for ln in good.splitlines() if not ln.startswith("case")))
+
+
+DIV_NETLIST = """.subckt matrix A B VSS
+XM9 ra_t RG VCMB VSS sg13_hv_nmos w=100u l=0.45u ng=1
+.ends matrix
+.subckt divider P S VCMB RG RGB VDDA VSS
+XRA2S ra2_2 ra_t VSS rsil w=1u l=29.17u b=0
+XMNC rb_t RG S VSS sg13_hv_nmos w=18u l=0.45u ng=2
+XMPC S RGB rb_t VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+XMNA1 ra_t RG VCMB VSS sg13_hv_nmos w=18u l=0.45u ng=2
+XMNA2 VCMB RG ra_t VSS sg13_hv_nmos w=9u l=0.45u ng=1
+XMPA1 ra_t RGB VCMB VDDA sg13_hv_pmos w=2.5u l=0.45u ng=1
+XMNB P RGB S VSS sg13_hv_nmos w=20u l=0.45u ng=2
+.ends divider
+"""
+
+
+def test_div_tg_widths_sums_each_tg():
+    # TG_a: nmos 18 + 9 (either orientation), pmos 2.5; TG_c: 18 and 1; TG_b and the matrix not counted
+    w = mb.div_tg_widths(DIV_NETLIST)
+    assert w["tga"] == pytest.approx((27.0, 2.5)) and w["tgc"] == pytest.approx((18.0, 1.0))
+
+
+def test_div_tg_widths_rejects_a_misplaced_gate_and_no_divider():
+    with pytest.raises(ValueError):
+        mb.div_tg_widths(DIV_NETLIST.replace("XMNC rb_t RG S", "XMNC rb_t RGB S"))     # nmos on RGB
+    with pytest.raises(ValueError):
+        mb.div_tg_widths(DIV_NETLIST.replace("XMPA1 ra_t RGB", "XMPA1 ra_t RG"))       # pmos on RG
+    with pytest.raises(ValueError):
+        mb.div_tg_widths(DIV_NETLIST.split(".subckt divider")[0])                  # no divider
+    with pytest.raises(ValueError):
+        mb.div_tg_widths(DIV_NETLIST.replace("XMNC rb_t RG S VSS sg13_hv_nmos w=18u l=0.45u ng=2\n", ""))  # TG_c: no nmos
+
+
+def test_div_tg_widths_on_the_divider():
+    with open(os.path.join(os.path.dirname(HERE), "ip", "divider.spice")) as f:
+        w = mb.div_tg_widths(f.read())
+    assert all(x > 0 for pair in w.values() for x in pair)
+    assert w["tga"][0] == pytest.approx(3 * w["tgc"][0])     # TG_a is three copies of TG_c
+
+
+# the matrix's laws and TG tables for the fit: gn falls 0.2 %/C, gp constant (S/um)
+DIV_COEF = {"a_rhigh": -1e-3, "b_rhigh": 2e-6, "a_rsil": 2e-3, "b_rsil": 0.0}
+for _i, _t in enumerate(mb.TG_TEMPS):
+    for _j in range(len(mb.TG_GRID)):
+        DIV_COEF[f"gn_t{_i}_v{_j}"] = 4e-4 * (1 - 2e-3 * (_t - 27))
+        DIV_COEF[f"gp_t{_i}_v{_j}"] = 1e-4
+DIV_WIDTHS = {"tga": (54.0, 3.0), "tgc": (18.0, 1.0)}
+# the nmos widths the fit must find: TG_a 40 Ohm and TG_c 125 Ohm at 27 C with the pmos at its drawn width,
+# (1/40 - 3 * 1e-4) / 4e-4 = 61.75 um and (1/125 - 1 * 1e-4) / 4e-4 = 19.75 um
+DIV_WN = {"a": 61.75, "b": 19.75}
+
+
+def div_run(temps=(27,) + tuple(mb.TG_TEMPS)):
+    """Cases whose parts follow DIV_COEF's laws and whose TGs are the fitted widths on its tables."""
+    cases = {}
+    for t in temps:
+        dt = t - 27
+        fh = 1 + DIV_COEF["a_rhigh"] * dt + DIV_COEF["b_rhigh"] * dt ** 2
+        fs = 1 + DIV_COEF["a_rsil"] * dt
+        gn = 4e-4 * (1 - 2e-3 * dt)
+        legs = {}
+        for name, tg in (("a", "tga"), ("b", "tgc")):
+            rh, rs, _, i = DIV[name]
+            r_tg = 1 / (DIV_WN[name] * gn + DIV_WIDTHS[tg][1] * 1e-4)
+            legs[name] = (rh * fh, rs * fs, r_tg, i)
+        cases[float(t)] = div_solve(legs)
+    return cases
+
+
+def test_fit_divider_known_answer():
+    out, k, law_ppm, tg_pct = mb.fit_divider(div_run(), DIV_COEF, DIV_WIDTHS)
+    # the parts at 27 C: 2 and 6 units of DIV's rhigh and rsil
+    assert (out["rhigh_ra"], out["rsil_ra"]) == pytest.approx((580.0, 420.0), rel=1e-9)
+    assert (out["rhigh_rb"], out["rsil_rb"]) == pytest.approx((1800.0, 1200.0), rel=1e-9)
+    assert out["wn_tga"] == pytest.approx(61.75, rel=1e-9) and out["wn_tgc"] == pytest.approx(19.75, rel=1e-9)
+    assert (out["wp_tga"], out["wp_tgc"]) == (3.0, 1.0)
+    assert k[27.0] == pytest.approx(0.25) and k[-40.0] == pytest.approx(0.25)
+    assert law_ppm < 1e-3 and tg_pct < 1e-6
+
+
+def test_fit_divider_shows_a_tg_off_its_table():
+    cases = div_run()
+    c = cases[125.0]
+    c["vcmb"] = c["ra_t"] + 2 * (c["vcmb"] - c["ra_t"])    # TG_a twice its resistance at 125 C
+    out, _, _, tg_pct = mb.fit_divider(cases, DIV_COEF, DIV_WIDTHS)
+    assert tg_pct > 20.0 and out["wn_tga"] < 61.75
+
+
+def test_fit_divider_needs_27c_and_the_tg_temperatures():
+    with pytest.raises(ValueError):
+        mb.fit_divider(div_run(tuple(mb.TG_TEMPS)), DIV_COEF, DIV_WIDTHS)           # no 27 C
+    with pytest.raises(ValueError):
+        mb.fit_divider(div_run((27, -40, 0, 80, 125)), DIV_COEF, DIV_WIDTHS)        # no 42.5 C
+
+
+def test_normal_body_range_mode():
+    body = mb.normal_body([162, 0, 255], 27, 1)
+    assert body.count("alterparam range_mode = 1\n") == 1
+    assert body.index("alterparam range_mode") < body.index("alterparam code")   # before the first reset
+    assert "range_mode" not in mb.normal_body([162, 0, 255], 27, 0)
+    assert "range_mode" not in mb.normal_body([162], 27)
+    for bad in (2, "1", -1):
+        with pytest.raises(ValueError):
+            mb.normal_body([162], 27, bad)

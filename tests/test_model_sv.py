@@ -34,6 +34,10 @@ def matrix_py_coefficients():
         c[f"rhigh_n{k}"], c[f"rsil_n{k}"] = parts(matrix.BITS[k][0])
         c[f"rhigh_p{k}"], c[f"rsil_p{k}"] = parts(matrix.BITS[k][1])
         c[f"wn{k}"], c[f"wp{k}"] = matrix.W_TG[k]
+    # range 2's divider (ip/divider.spice): R_a two, R_b six 500 Ohm units of 290.8 Ohm rhigh and
+    # 209.2 Ohm rsil; TG_a three copies of TG_c (these tests read range 1 only)
+    c.update({"rhigh_ra": 581.6, "rsil_ra": 418.4, "rhigh_rb": 1744.8, "rsil_rb": 1255.2,
+              "wn_tga": 30.0, "wp_tga": 30.0, "wn_tgc": 10.0, "wp_tgc": 10.0})
     c.update({"tg_vdda_v": 3.3, "a0": A0, "vos_opamp_v": VOS, "vos_cmp_v": 0.0, "cf_f": 0.9e-12,
               "t_cmp_s": 100e-9, "vout_headroom_v": 0.3})
     gn, gp = matrix.G_TG["tt"]
