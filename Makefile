@@ -123,8 +123,9 @@ flow:
 # (signoff sim, build/model_rec/CORNER; make -j5 model-coef runs the corners side by side). sim
 # exits non-zero when a row misses even at a corner outside the row's list (model_drift holds at tt
 # only), so the rule asks for the bench's figures and its coefficient file instead. Then
-# all 256 codes from -40 to 125 C at the five corners, and the trim of 1000 dies at tt
-# (alnorm_ctrl + the model in Icarus, fixed seed). Results: doc/model_records.md.
+# all 256 codes from -40 to 125 C at the five corners in both ranges, and the trim of 1000 dies at
+# tt with each die's range 2 at its fused code (alnorm_ctrl + the model in Icarus, fixed seed).
+# Results: doc/model_records.md.
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_COEF    := $(patsubst %,build/model_rec/%.done,$(MODEL_CORNERS))
 .PHONY: model-coef model-codes model-yield

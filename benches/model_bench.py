@@ -692,8 +692,11 @@ def main():
 
 RECORD_TEMPS = sorted([-40 + 5 * k for k in range(34)] + [27])  # C, -40..125 in 5 C steps, and 27
 ZT_TARGET = 10e3                                          # Ohm, the trim's target
+DIV_RATIO = 0.25                                          # range 2's divider: a quarter of I reaches S
+ZT2_TARGET = DIV_RATIO * ZT_TARGET                        # Ohm, range 2 at range 1's code: 2.5 kOhm
 DIE_SIGMA = {"rhigh_pct": 25.0 / 3, "rsil_pct": 14.0 / 3, "vos_opamp_mv": 0.7, "vos_cmp_mv": 0.7}
-DIE_RE = re.compile(r"^die (\d+) (\d+) (-?\d+) (\S+) (\S+) (\S+)$")
+# benches/model/yield_tb.sv: die N CODE REF ZT ZT_MIN ZT_MAX ZT2 ZT2_MIN ZT2_MAX
+DIE_RE = re.compile(r"^die (\d+) (\d+) (-?\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def coef_path_of(base, corner):
@@ -728,29 +731,76 @@ def codes_summary(temps, zt, t_corner):
             "drift_min_pct": float(drift.min()), "code_10k": c10, "drift_10k_pct": float(drift[c10])}
 
 
+def codes2_summary(temps, zt2, zt1, t_corner):
+    """Figures of range 2's 256-code table zt2[code][temp] (Ohm) beside range 1's zt1 over the same
+    temps: the ends at the corner's temperature, the largest step and DNL anywhere, the non-monotonic
+    code steps, the drift of any code (p-p, % of Zt2 at 27 C); at range 1's code nearest 10 kOhm at
+    27 C: Zt2 at 27 C, its drift, and Zt2 / Zt1 at 27 C against the divider's 0.25 (%); at the code a
+    search at the corner's temperature fuses (offsets aside: the largest code whose Zt1 there is at
+    least 10 kOhm): Zt2 there and its error against 2.5 kOhm (%); and Zt2 / Zt1's extremes over every
+    code and temperature. A table whose codes all stay below 10 kOhm at the corner raises ValueError."""
+    r2 = codes_summary(temps, zt2, t_corner)
+    r1 = codes_summary(temps, zt1, t_corner)
+    z2, z1 = np.asarray(zt2, float), np.asarray(zt1, float)
+    i27, ic = temps.index(27), temps.index(t_corner)
+    c10 = r1["code_10k"]
+    reach = np.flatnonzero(z1[:, ic] >= ZT_TARGET)
+    if reach.size == 0:
+        raise ValueError(f"no code reaches {ZT_TARGET:g} Ohm at {t_corner} C: nothing for a search to fuse")
+    ct = int(reach.max())
+    ratio = z2 / z1
+    return {"zt2_0_ohm": r2["zt0_ohm"], "zt2_255_ohm": r2["zt255_ohm"],
+            "step2_max_pct": r2["step_max_pct"], "step2_max_code": r2["step_max_code"],
+            "step2_max_temp_c": r2["step_max_temp_c"], "step2_corner_pct": r2["step_corner_pct"],
+            "dnl2_max_lsb": r2["dnl_max_lsb"], "non_monotonic2": r2["non_monotonic"],
+            "drift2_max_pct": r2["drift_max_pct"], "drift2_max_code": r2["drift_max_code"],
+            "drift2_min_pct": r2["drift_min_pct"], "code_10k": c10,
+            "zt2_10k_ohm": float(z2[c10, i27]),
+            "drift2_10k_pct": float((z2[c10].max() - z2[c10].min()) / z2[c10, i27] * 100),
+            "ratio_10k": float(ratio[c10, i27]),
+            "ratio_10k_err_pct": float((ratio[c10, i27] / DIV_RATIO - 1) * 100),
+            "code_trim": ct, "zt2_trim_ohm": float(z2[ct, ic]),
+            "zt2_trim_err_pct": float((z2[ct, ic] / ZT2_TARGET - 1) * 100),
+            "ratio_min": float(ratio.min()), "ratio_max": float(ratio.max())}
+
+
 def record_codes(base, corners):
-    """All 256 codes from -40 to 125 C at each corner's fitted coefficients: a table a corner in
-    base/codes_CORNER.csv and the summary printed."""
+    """All 256 codes from -40 to 125 C at each corner's fitted coefficients, in range 1 and in range 2
+    (RANGE high, the divider ahead of S): a table a corner and range in base/codes_CORNER.csv and
+    base/codes2_CORNER.csv, range 1's summary printed a corner as it comes, then range 2's."""
+    second = []
     for corner in corners:
         coef_file = coef_path_of(base, corner)
         coef = read_coefficients(coef_file)
         t_corner = {"tt": 27, "slow_cold": -40, "slow_hot": 125, "fast_cold": -40, "fast_hot": 125}[corner]
         folder = os.path.join(base, f"codes_{corner}")
         os.makedirs(folder, exist_ok=True)
-        print(f"model codes: {corner}, 256 codes x {len(RECORD_TEMPS)} temperatures", file=sys.stderr, flush=True)
-        figs = run_model(folder, coef_file, [f"zt {c} {t}" for c in range(256) for t in RECORD_TEMPS],
+        print(f"model codes: {corner}, 256 codes x {len(RECORD_TEMPS)} temperatures, ranges 1 and 2",
+              file=sys.stderr, flush=True)
+        figs = run_model(folder, coef_file, [f"zt {c} {t}" for c in range(256) for t in RECORD_TEMPS]
+                         + [f"zt2 {c} {t}" for c in range(256) for t in RECORD_TEMPS],
                          t_corner, coef["tg_vdda_v"])
-        vals = figs.get("zt_point_ohm", [])
-        if len(vals) != 256 * len(RECORD_TEMPS):
-            raise RuntimeError(f"{corner}: expected {256 * len(RECORD_TEMPS)} chords, found {len(vals)}")
-        zt = np.array(vals).reshape(256, len(RECORD_TEMPS))
-        with open(os.path.join(base, f"codes_{corner}.csv"), "w") as f:
-            f.write("# generated by benches/model_bench.py codes: the model's normal-mode Zt (Ohm), "
-                    f"corner {corner}\ncode," + ",".join(f"t{t}" for t in RECORD_TEMPS) + "\n")
-            for c in range(256):
-                f.write(f"{c}," + ",".join(f"{v:.8g}" for v in zt[c]) + "\n")
-        summary = codes_summary(RECORD_TEMPS, zt, t_corner)
+        tables = {}
+        for key, name in (("zt_point_ohm", "codes"), ("zt2_point_ohm", "codes2")):
+            vals = figs.get(key, [])
+            if len(vals) != 256 * len(RECORD_TEMPS):
+                raise RuntimeError(f"{corner}: expected {256 * len(RECORD_TEMPS)} values of {key}, found {len(vals)}")
+            tables[name] = np.array(vals).reshape(256, len(RECORD_TEMPS))
+            rng = "range 2 (RANGE high)" if name == "codes2" else "range 1"
+            with open(os.path.join(base, f"{name}_{corner}.csv"), "w") as f:
+                f.write(f"# generated by benches/model_bench.py codes: the model's normal-mode Zt (Ohm) in {rng}, "
+                        f"corner {corner}\ncode," + ",".join(f"t{t}" for t in RECORD_TEMPS) + "\n")
+                for c in range(256):
+                    f.write(f"{c}," + ",".join(f"{v:.8g}" for v in tables[name][c]) + "\n")
+        summary = codes_summary(RECORD_TEMPS, tables["codes"], t_corner)
         print(f"corner = {corner}")
+        for name, value in summary.items():
+            print(f"{name} = {value:.6g}")
+        second.append((corner, codes2_summary(RECORD_TEMPS, tables["codes2"], tables["codes"], t_corner)))
+    print("range 2: the same codes and temperatures with RANGE high; the divider's ratio as the model draws "
+          "it from the corner's fit, with no mismatch between R_a and R_b")
+    for corner, summary in second:
+        print(f"corner2 = {corner}")
         for name, value in summary.items():
             print(f"{name} = {value:.6g}")
 
@@ -768,8 +818,9 @@ def draw_dies(n, seed, vos_opamp_v, vos_cmp_v):
 
 
 def parse_dies(text, n):
-    """The yield bench's lines: [(code, reference, zt, zt_min, zt_max)] for dies 0..n-1 in order;
-    a die missing, repeated or out of order, a garbled line or a wrong count raises ValueError."""
+    """The yield bench's lines: [(code, reference, zt, zt_min, zt_max, zt2, zt2_min, zt2_max)] for
+    dies 0..n-1 in order, range 1's chords then range 2's at the same code; a die missing, repeated or
+    out of order, a garbled line or a wrong count raises ValueError."""
     rows, count = [], None
     for line in text.splitlines():
         if line.startswith("die "):
@@ -779,7 +830,7 @@ def parse_dies(text, n):
             if int(m.group(1)) != len(rows):
                 raise ValueError(f"die {m.group(1)} where die {len(rows)} was due")
             try:
-                z = [float(m.group(i)) for i in (4, 5, 6)]
+                z = [float(m.group(i)) for i in range(4, 10)]
             except ValueError:
                 raise ValueError(f"a die line with no number: {line!r}") from None
             if not all(math.isfinite(v) and v > 0 for v in z):
@@ -792,14 +843,16 @@ def parse_dies(text, n):
     return rows
 
 
-def yield_summary(rows, limit_pct=1.5):
+def yield_summary(rows, limit_pct=1.5, target=ZT_TARGET):
     """Trim results, the code found at 27 C: the error at the die's operating temperature and the
-    worst over -40..125 C (% of 10 kOhm), the share within limit_pct of each, the worst die of each,
-    the failures and the searches that missed their reference code."""
+    worst over -40..125 C (% of target, 10 kOhm unless told), the share within limit_pct of each,
+    the worst die of each, the failures and the searches that missed their reference code."""
     if not rows:
         raise ValueError("no dies")
-    err = [100 * (z / ZT_TARGET - 1) for _, _, z, _, _ in rows]
-    span = [max(abs(100 * (lo / ZT_TARGET - 1)), abs(100 * (hi / ZT_TARGET - 1))) for *_, lo, hi in rows]
+    if not target > 0:
+        raise ValueError(f"the target {target!r} is not positive")
+    err = [100 * (z / target - 1) for _, _, z, _, _ in rows]
+    span = [max(abs(100 * (lo / target - 1)), abs(100 * (hi / target - 1))) for *_, lo, hi in rows]
     worst = max(range(len(rows)), key=lambda i: abs(err[i]))
     worst_span = max(range(len(rows)), key=lambda i: span[i])
     return {"dies": len(rows),
@@ -812,8 +865,43 @@ def yield_summary(rows, limit_pct=1.5):
             "reference_misses": [i for i, (c, r, *_) in enumerate(rows) if c != r]}
 
 
+def spread_summary(rows, target):
+    """The dies' Zt over -40..125 C against target (Ohm), from rows of (zt, zt_min, zt_max): each
+    die's drift p-p (% of target) at the median, the 95th percentile (linear between ranks) and the
+    largest, with the die; the lowest and the highest Zt of any die (% against target) and the median
+    die's (the medians of the dies' lowest and highest)."""
+    if not rows:
+        raise ValueError("no dies")
+    if not target > 0:
+        raise ValueError(f"the target {target!r} is not positive")
+    z = np.asarray(rows, float)
+    if z.ndim != 2 or z.shape[1] != 3 or not np.all(np.isfinite(z)) or not np.all(z > 0):
+        raise ValueError("each die needs three positive values: Zt, its lowest and its highest")
+    if np.any(z[:, 1] > z[:, 0]) or np.any(z[:, 0] > z[:, 2]):
+        raise ValueError("a die's Zt lies outside its own lowest and highest")
+    pp = (z[:, 2] - z[:, 1]) / target * 100.0
+    lo = (z[:, 1] / target - 1.0) * 100.0
+    hi = (z[:, 2] / target - 1.0) * 100.0
+    return {"drift_median_pct": float(np.median(pp)), "drift_p95_pct": float(np.percentile(pp, 95)),
+            "drift_max_pct": float(pp.max()), "drift_max_die": int(np.argmax(pp)),
+            "lowest_pct": float(lo.min()), "highest_pct": float(hi.max()),
+            "median_lowest_pct": float(np.median(lo)), "median_highest_pct": float(np.median(hi))}
+
+
+def print_summary(summary):
+    """A summary's figures, 'name = value' a line; a list as its length and its first 20 dies."""
+    for name, value in summary.items():
+        if isinstance(value, list):
+            print(f"{name} = {len(value)}" + (f" (dies {', '.join(map(str, value[:20]))}"
+                                               f"{' ...' if len(value) > 20 else ''})" if value else ""))
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def record_yield(base, corner, n=1000, seed=1):
-    """The trim of n dies at a corner's fitted coefficients (alnorm_ctrl + the model in Icarus)."""
+    """The trim of n dies at a corner's fitted coefficients (alnorm_ctrl + the model in Icarus), then
+    range 2 at each die's fused code: its Zt2 at the operating temperature and every 5 C against
+    2.5 kOhm. The model has no mismatch between the divider's R_a and R_b: the dies draw none."""
     coef_file = coef_path_of(base, corner)
     coef = read_coefficients(coef_file)
     folder = os.path.join(base, f"yield_{corner}")
@@ -825,20 +913,32 @@ def record_yield(base, corner, n=1000, seed=1):
     log = icarus(folder, "yield", [f"+coef={coef_file}", f"+dies={folder}/dies.txt",
                                    f"+vdda={coef['tg_vdda_v']}"])
     rows = parse_dies(log, n)
-    summary = yield_summary(rows)
+    summary = yield_summary([r[:5] for r in rows])
     print(f"corner = {corner}")
     print(f"seed = {seed}")
-    for name, value in summary.items():
-        if isinstance(value, list):
-            print(f"{name} = {len(value)}" + (f" (dies {', '.join(map(str, value[:20]))}"
-                                               f"{' ...' if len(value) > 20 else ''})" if value else ""))
-        else:
-            print(f"{name} = {value:.6g}")
+    print_summary(summary)
     for i in summary["failures"] + [i for i in summary["failures_over_temp"] if i not in summary["failures"]][:10]:
         d, r = dies[i], rows[i]
         print(f"die {i}: rhigh {100 * (d[0] - 1):+.2f} %, rsil {100 * (d[1] - 1):+.2f} %, "
               f"vos {d[2] * 1e3:+.3f} / {d[3] * 1e3:+.3f} mV, {d[4]:.1f} C: code {r[0]}, "
               f"Zt {r[2]:.1f} Ohm ({100 * (r[2] / ZT_TARGET - 1):+.3f} %), {r[3]:.1f}..{r[4]:.1f} Ohm over -40..125 C")
+
+    # range 2 at the same fused code: no search of its own, so no reference code
+    s2 = yield_summary([(r[0], r[1], *r[5:8]) for r in rows], target=ZT2_TARGET)
+    del s2["reference_misses"]
+    print(f"range 2: RANGE high at each die's fused code, against {ZT2_TARGET:g} Ohm; the divider's "
+          "ratio drawn ideal (no mismatch between R_a and R_b in the model)")
+    print_summary({f"r2_{name}": value for name, value in s2.items()})
+    print_summary({f"r2_{name}": value
+                   for name, value in spread_summary([r[5:8] for r in rows], ZT2_TARGET).items()})
+    ratio = [r[5] / r[2] for r in rows]                   # Zt2 / Zt1 at the operating temperature
+    print(f"r2_ratio_min = {min(ratio):.6g}")
+    print(f"r2_ratio_max = {max(ratio):.6g}")
+    for i in (s2["failures"] + [i for i in s2["failures_over_temp"] if i not in s2["failures"]])[:10]:
+        d, r = dies[i], rows[i]
+        print(f"die {i} range 2: rhigh {100 * (d[0] - 1):+.2f} %, rsil {100 * (d[1] - 1):+.2f} %, "
+              f"{d[4]:.1f} C: code {r[0]}, Zt2 {r[5]:.1f} Ohm ({100 * (r[5] / ZT2_TARGET - 1):+.3f} %), "
+              f"{r[6]:.1f}..{r[7]:.1f} Ohm over -40..125 C")
 
 
 if __name__ == "__main__":

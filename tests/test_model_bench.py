@@ -278,25 +278,106 @@ def test_codes_summary_rejects_bad_tables():
         mb.codes_summary(TEMPS, bad, 27)
 
 
+def test_codes2_summary_known_answer():
+    # range 1 as in test_codes_summary_known_answer, code 150 nearest 10 kOhm at 27 C; range 2 a
+    # quarter of it times (1 + 0.4 % (code / 255)), 0.25 to 0.251, with a flat drift of its own
+    z27 = 13000.0 - 20.0 * np.arange(256)
+    k = 1e-4 * (1 + np.arange(256) / 255.0)
+    z1 = code_table(z27, k)
+    scale = 0.25 * (1 + 0.004 * np.arange(256) / 255.0)
+    z2 = code_table(z27 * scale)                       # 1e-4/C: 1.65 % p-p at every code
+    s = mb.codes2_summary(TEMPS, z2, z1, 125)
+    assert s["zt2_0_ohm"] == pytest.approx(3250 * 1.0098) and s["zt2_255_ohm"] == pytest.approx(7900 * 0.251 * 1.0098)
+    assert s["drift2_max_pct"] == pytest.approx(1.65, rel=1e-6) and s["drift2_min_pct"] == pytest.approx(1.65, rel=1e-6)
+    assert s["non_monotonic2"] == 0 and s["dnl2_max_lsb"] < 0.02
+    assert s["code_10k"] == 150                         # from range 1's table, not range 2's
+    r = 0.25 * (1 + 0.004 * 150 / 255)
+    assert s["zt2_10k_ohm"] == pytest.approx(10000 * r, rel=1e-9)
+    # at 125 C range 1 rises by 0.98 % (1 + code / 255): code 157 is the last at 10 kOhm or more
+    # (9860 Ohm x (1 + 98 x 1.6157e-4) = 10016 Ohm; code 158: 9996 Ohm), read in range 2 at 125 C
+    ct = 157
+    assert s["code_trim"] == ct
+    rt = 0.25 * (1 + 0.004 * ct / 255)
+    assert s["zt2_trim_ohm"] == pytest.approx(z27[ct] * rt * 1.0098, rel=1e-9)
+    assert s["zt2_trim_err_pct"] == pytest.approx(100 * (z27[ct] * rt * 1.0098 / 2500 - 1), rel=1e-9)
+    assert s["drift2_10k_pct"] == pytest.approx(1.65, rel=1e-6)
+    assert s["ratio_10k"] == pytest.approx(r, rel=1e-9)
+    assert s["ratio_10k_err_pct"] == pytest.approx(100 * 0.004 * 150 / 255, rel=1e-9)   # +0.235 %, sign kept
+    # Zt2 / Zt1 also carries the drifts' difference (range 1 drifts 1e-4 to 2e-4 /C): lowest at code 255
+    # and 125 C, highest at code 255 and -40 C
+    assert s["ratio_min"] == pytest.approx(0.251 * (1 + 98e-4) / (1 + 196e-4), rel=1e-9)
+    assert s["ratio_max"] == pytest.approx(0.251 * (1 - 67e-4) / (1 - 134e-4), rel=1e-9)
+
+
+def test_codes2_summary_low_ratio_keeps_sign_and_corner_t():
+    z27 = 13000.0 - 20.0 * np.arange(256)
+    z1 = code_table(z27)
+    z2 = code_table(z27 * 0.24)                        # 4 % low everywhere
+    s = mb.codes2_summary(TEMPS, z2, z1, -40)
+    assert s["ratio_10k_err_pct"] == pytest.approx(-4.0) and s["ratio_min"] == pytest.approx(0.24)
+    # at -40 C range 1 falls by 0.67 %: code 146 (10080 x 0.9933 = 10012.5) is the last at 10 kOhm or more
+    assert s["code_trim"] == 146
+    assert s["zt2_trim_ohm"] == pytest.approx(10080 * 0.24 * 0.9933, rel=1e-9)
+    assert s["zt2_trim_err_pct"] == pytest.approx(100 * (10080 * 0.24 * 0.9933 / 2500 - 1), rel=1e-9)   # -3.8 %
+
+
+@pytest.mark.parametrize("big, small", [(30, 200), (200, 30)])
+def test_codes2_summary_worst_step_both_orders(big, small):
+    z27 = 13000.0 - 20.0 * np.arange(256)
+    z1 = code_table(z27)
+    z2 = z27 / 4
+    z2[big:] -= 25                                     # a 30 Ohm step into code `big`
+    z2[small:] -= 10                                   # a 15 Ohm step into code `small`
+    s = mb.codes2_summary(TEMPS, code_table(z2), z1, 27)
+    assert s["step2_max_code"] == big
+
+
+def test_codes2_summary_rejects_bad_tables():
+    z1 = code_table(13000.0 - 20.0 * np.arange(256))
+    z2 = z1 / 4
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, z2[:255], z1, 27)     # range 2: a code missing
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, z2, z1[:, :2], 27)    # range 1: a temperature missing
+    bad = z2.copy()
+    bad[40, 2] = np.nan
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, bad, z1, 27)
+    bad[40, 2] = 0.0
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, bad, z1, 27)
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, z2, z1, 85)           # the corner's temperature not in the table
+    with pytest.raises(ValueError):
+        mb.codes2_summary(TEMPS, z2, z1 * 0.7, 27)     # no code reaches 10 kOhm: nothing to fuse
+
+
 def test_parse_dies_reads_the_bench():
     with open(os.path.join(CASES, "model_yield_dies.log")) as f:
         rows = mb.parse_dies(f.read(), 3)
-    assert rows == [(163, 163, 10100.0, 10050.0, 10230.0), (158, 158, 9800.0, 9700.0, 9900.0),
-                    (170, 171, 10160.0, 10020.0, 10190.0)]
+    assert rows == [(163, 163, 10100.0, 10050.0, 10230.0, 2530.0, 2515.0, 2560.0),
+                    (158, 158, 9800.0, 9700.0, 9900.0, 2450.0, 2425.0, 2475.0),
+                    (170, 171, 10160.0, 10020.0, 10190.0, 2540.0, 2505.0, 2550.0)]
 
 
 def test_parse_dies_rejects_missing_garbled_and_wrong_counts():
     with open(os.path.join(CASES, "model_yield_dies_gap.log")) as f:
         with pytest.raises(ValueError):
             mb.parse_dies(f.read(), 2)                  # die 1 missing
-    good = "die 0 163 163 10100 10050 10230\ndies = 1\n"
+    good = "die 0 163 163 10100 10050 10230 2530 2515 2560\ndies = 1\n"
+    assert mb.parse_dies(good, 1)[0][5:] == (2530.0, 2515.0, 2560.0)
     with pytest.raises(ValueError):
         mb.parse_dies(good, 2)                          # fewer than asked
-    for bad in ("die 0 163 163 10100 10050\ndies = 1\n",           # a field missing
-                "die 0 163 163 10100 x 10230\ndies = 1\n",          # not a number
-                "die 0 163 163 nan 10050 10230\ndies = 1\n",        # not finite
-                "die 0 163 163 -10100 10050 10230\ndies = 1\n",     # not positive
-                "die 0 163 163 10100 10050 10230\n"):               # no count line
+    for bad in ("die 0 163 163 10100 10050 10230\ndies = 1\n",                  # range 2 missing
+                "die 0 163 163 10100 10050 10230 2530 2515\ndies = 1\n",        # a field missing
+                "die 0 163 163 10100 10050 10230 2530 2515 2560 7\ndies = 1\n", # a field too many
+                "die 0 163 163 10100 x 10230 2530 2515 2560\ndies = 1\n",       # not a number
+                "die 0 163 163 10100 10050 10230 2530 x 2560\ndies = 1\n",      # not a number in range 2
+                "die 0 163 163 nan 10050 10230 2530 2515 2560\ndies = 1\n",     # not finite
+                "die 0 163 163 10100 10050 10230 inf 2515 2560\ndies = 1\n",    # not finite in range 2
+                "die 0 163 163 -10100 10050 10230 2530 2515 2560\ndies = 1\n",  # not positive
+                "die 0 163 163 10100 10050 10230 2530 -2515 2560\ndies = 1\n",  # not positive in range 2
+                "die 0 163 163 10100 10050 10230 2530 2515 2560\n"):             # no count line
         with pytest.raises(ValueError):
             mb.parse_dies(bad, 1)
 
@@ -326,6 +407,60 @@ def test_yield_summary_worst_both_orders(order):
 def test_yield_summary_rejects_no_dies():
     with pytest.raises(ValueError):
         mb.yield_summary([])
+    with pytest.raises(ValueError):
+        mb.yield_summary([(160, 160, 2500.0, 2490.0, 2510.0)], target=0.0)
+
+
+def test_yield_summary_range2_target():
+    # range 2's chords of the case log against 2.5 kOhm: +1.2 %, -2.0 %, +1.6 %; worst over temperature
+    # die 0's 2560 (+2.4 %) against die 1's 2425 (-3.0 %) and die 2's 2505..2550 (+2.0 %)
+    rows = [(163, 163, 2530.0, 2515.0, 2560.0), (158, 158, 2450.0, 2425.0, 2475.0),
+            (170, 171, 2540.0, 2505.0, 2550.0)]
+    s = mb.yield_summary(rows, target=mb.ZT2_TARGET)
+    assert mb.ZT2_TARGET == pytest.approx(2500.0)
+    assert s["worst_err_pct"] == pytest.approx(-2.0) and s["worst_die"] == 1
+    assert s["within_pct"] == pytest.approx(100 / 3) and s["failures"] == [1, 2]
+    assert s["worst_over_temp_pct"] == pytest.approx(3.0) and s["worst_over_temp_die"] == 1
+    assert s["failures_over_temp"] == [0, 1, 2]
+    # the same rows against 10 kOhm would all be 75 % low: the target is not ignored
+    assert mb.yield_summary(rows)["worst_err_pct"] == pytest.approx(100 * (2450 / 1e4 - 1))
+
+
+def test_spread_summary_known_answer():
+    # drifts p-p of 2.5 kOhm: 1 %, 2 %, 4 %, 3 %, 5 % (die 4 the largest); median 3 %, 95th percentile
+    # 4 % + 0.8 (5 % - 4 %) = 4.8 %; lowest die 1 at -2 %, highest die 4 at +4 %; median of the lowest
+    # (-1.0, -2.0, -1.6, -1.2, -1.0) -1.2 %, of the highest (0.0, 0.0, 2.4, 1.8, 4.0) 1.8 %
+    rows = [(2480.0, 2475.0, 2500.0), (2490.0, 2450.0, 2500.0), (2520.0, 2460.0, 2560.0),
+            (2500.0, 2470.0, 2545.0), (2550.0, 2475.0, 2600.0)]
+    s = mb.spread_summary(rows, 2500.0)
+    assert s["drift_median_pct"] == pytest.approx(3.0) and s["drift_p95_pct"] == pytest.approx(4.8)
+    assert s["drift_max_pct"] == pytest.approx(5.0) and s["drift_max_die"] == 4
+    assert s["lowest_pct"] == pytest.approx(-2.0) and s["highest_pct"] == pytest.approx(4.0)
+    assert s["median_lowest_pct"] == pytest.approx(-1.2) and s["median_highest_pct"] == pytest.approx(1.8)
+    # against 10 kOhm the same spans are a quarter as large: the target scales them
+    assert mb.spread_summary(rows, 10e3)["drift_max_pct"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spread_summary_worst_both_orders(order):
+    dies = [(2500.0, 2400.0, 2600.0), (2500.0, 2450.0, 2520.0)]   # 8 % and 2.8 % p-p
+    s = mb.spread_summary([dies[i] for i in order], 2500.0)
+    assert s["drift_max_pct"] == pytest.approx(8.0) and s["drift_max_die"] == order.index(0)
+    assert s["lowest_pct"] == pytest.approx(-4.0) and s["highest_pct"] == pytest.approx(4.0)
+
+
+def test_spread_summary_rejects_garbled():
+    with pytest.raises(ValueError):
+        mb.spread_summary([], 2500.0)                                       # no dies
+    with pytest.raises(ValueError):
+        mb.spread_summary([(2500.0, 2450.0, 2520.0)], 0.0)                  # no target
+    for bad in ([(2500.0, 2450.0)],                                        # a value missing
+                [(2500.0, float("nan"), 2520.0)],                          # not finite
+                [(2500.0, -2450.0, 2520.0)],                               # not positive
+                [(2500.0, 2520.0, 2450.0)],                                # lowest and highest swapped
+                [(2600.0, 2450.0, 2520.0)]):                               # Zt above its highest
+        with pytest.raises(ValueError):
+            mb.spread_summary(bad, 2500.0)
 
 
 def test_draw_dies_fixed_seed():
