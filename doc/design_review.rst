@@ -2,7 +2,8 @@ Alnorm design review table
 ==========================
 
 Each finding of the design reviews of the plan (R1 to R11), of its second reading (S1, S2), of the
-first landing (V1 to V6) and of the revised plan (W1 to W5) has a row here: the failing case, its
+first landing (V1 to V6), of the revised plan (W1 to W5), of the specification built (X1 to
+X5) and of the plan for the modes (Y1 to Y5) has a row here: the failing case, its
 severity, the fix or the reason for none, and the test or run of this project that covers it.
 "CI" runs are ``signoff run`` on every configuration in signoff/ on a clean clone; "sim" runs are
 ``signoff sim signoff/alnorm.toml BENCH --corner C``. Each result names its run and says whether it
@@ -197,3 +198,87 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        nothing that signoff reports.
      - tests/test_rules.py (known answers on small layouts); rules.py on each drawn GDS.
      - 34 tests pass; opamp.gds: LU.b 12.0 um, no wide-line violation; matrix.gds: 7.35 um, none (rows ``lu_b`` and ``wide_space`` of signoff/matrix.toml and signoff/opamp.toml, CI of commit 85ea292).
+   * - X1
+     - Zt depends on VDDA, and no row or datasheet figure says how much.
+     - medium
+     - A bench at the fused code (benches/zt_supply.py): the search at VDDA 3.3 V, then Zt at 3.0,
+       3.3 and 3.6 V; row ``zt_supply`` (at most 0.3 %) at every corner; the datasheet counts it
+       in the error budget.
+     - ``zt_supply`` at five corners; tests/test_zt_supply.py.
+     - Sim, matrix and op-amp extracted, tree of commit ef1e491: 0.283 % at tt, 0.028 % fast_cold,
+       0.069 % fast_hot; missed at slow_cold (0.566 %) and slow_hot (0.570 %): the matrix's
+       switches' gate drive (doc/notes/zt-supply-gate-drive.md, three attempts), listed as
+       ``alnorm:spec:zt_supply``.
+   * - X2
+     - The photodiode capacitance for which the loop holds is not stated.
+     - medium
+     - The loop bench runs 0.5, 2 and 2.5 pF at both code ends in both ranges; row ``pm_cpd``
+       (at least 55 deg); the datasheet states 0.5 to 2.5 pF.
+     - ``loop`` at five corners.
+     - Sim, matrix and op-amp extracted: least pm_cpd 56.1 deg at fast_hot, 60.6 fast_cold,
+       68.1 slow_hot; at 3 pF fast_hot gave 53.5 deg, so the stated range stops at 2.5 pF.
+   * - X3
+     - Overload is not characterised.
+     - medium
+     - An overload bench (benches/overload.sp): ten times full scale for 1 us (1.5 mA, 6 mA),
+       then 10 uA; row ``overload_us`` (at most 1 us); the summing node's excursion and every
+       junction past its rail printed; the datasheet names them.
+     - ``overload`` at five corners; tests/test_measure.py (overload parser).
+     - Sim, matrix and op-amp extracted: 0.711 us at tt (range 1; range 2 0.093 us), 0.582 us
+       slow_cold, 0.633 us fast_hot; S 1.92 V (range 1) and 2.15 V (range 2) below VCM; the n+
+       of ITEST's switch, the matrix's bit-0 TG, the divider's TG nodes and range 2's capacitor
+       switch forward-bias (doc/notes/overload-junctions.md).
+   * - X4
+     - The curves' titles are cut off at both sides.
+     - low
+     - A short title; the run in small type under the axes, wrapped (doc/plots.py, ``frame``).
+     - Reading of doc/img/*.png as generated from the run named in the datasheet.
+     - Each title within its figure in the curves of the CI run named in the datasheet.
+   * - X5
+     - The matrix's layout script is a netlist-driven placer and router.
+     - low
+     - Kept: it is clean and re-draws the patched matrix for the model's fault. New blocks are to
+       be drawn by short scripts of explicit coordinates.
+     - Reading.
+     - layout/matrix.py kept; the blocks still to draw stand in signoff/pending
+       (``drawn_blocks``).
+   * - Y1
+     - Range 2's noise sum left out the op-amp's en, which the divider multiplies.
+     - high
+     - noise2's limit from the full sum, 60 nA; every term in the .noise split, the divider's
+       resistors and the VCM buffer among them (in2_*_na).
+     - ``noise`` at five corners, 125 C.
+     - Sim, matrix and op-amp extracted: with the first VCM buffer 65.9 nA at fast_hot (its en,
+       13 nV/rtHz, gave the largest term, 43 nA); with the buffer's sinks degenerated 56.3 nA at
+       fast_hot and fast_cold, 49.0 nA at tt, 43.7 nA at the slow corners
+       (doc/notes/vcmbuf-noise.md); at five corners in the CI run named in the datasheet.
+   * - Y2
+     - Range 2's verify misjudges parts by the op-amp's offset.
+     - high
+     - Range 2 verified for gross faults only (+-15 mV, +-6 %); mismatch samples in the verify
+       bench.
+     - The verify bench, both ranges, 20 samples.
+     - Not built: signoff/pending ``verify_errors`` (issue 13).
+   * - Y3
+     - Zt2's and drift2's budgets did not close.
+     - high
+     - TG_c is TG_a's device at a third of its width, in series with R_b at S, so the switches
+       scale with the ratio (ip/divider.spice).
+     - ``zt2_tt``, ``zt2_corners``, ``zt2_mc``, ``drift2_tt``, ``drift2_corners``.
+     - Sim, matrix and op-amp extracted: zt2 -0.068 % at tt, -0.715 % at slow_cold; the rows at
+       every corner and across mismatch in the CI run named in the datasheet.
+   * - Y4
+     - VCM returns three quarters of the photocurrent in range 2.
+     - high
+     - R_a returns to an on-chip VCM buffer (ip/vcmbuf.spice) powered in range 2; the op-amp's +
+       input stays on the VCM pin. The benches keep their 100 Ohm VCM source.
+     - ``zt2_tt`` with the bench's VCM source; ``idd2``; the planted fault ``vcmb_to_vcm`` (R_a to
+       the VCM pin) must fail ``zt2_tt``.
+     - Sim at tt: zt2 -0.068 %, idd2 1.84 mA; with the planted fault zt2 -2.40 % (the row fails).
+   * - Y5
+     - Power-down leaves the summing node free under light.
+     - high
+     - A switch of at most 0.5 kOhm from S to VCM in power-down; wake-up from dark and from
+       full-scale light in each range.
+     - The wake bench.
+     - Not built: signoff/pending ``power_down`` (issue 13).

@@ -4,7 +4,8 @@
     python3 doc/plots.py [build/signoff/alnorm/spec] "RUN DESCRIPTION"
 
 Writes, each generated here and saying so in its title, from the tables that the benches wrote:
-  doc/img/zt_vs_code.png    R(k) of every code at the five corners (range)
+  doc/img/zt_vs_code.png    R(k) of every code at the five corners (range); range 2 on the right
+                            axis at the divider ratio of the trim bench (trim)
   doc/img/zt_vs_freq.png    |Zt(f)| at codes 0 and 255 at the five corners, range 1 and range 2 (ac)
   doc/img/zt_vs_temp.png    Zt at the code found at 27 C, -40 to 125 C, per corner, both ranges (drift)
   doc/img/in_vs_freq.png    input-referred noise density at codes 0 and 255, 125 C (noise)
@@ -34,19 +35,50 @@ def frame(fig, title, run):
     fig.tight_layout(rect=(0, 0.06, 1, 1))
 
 
+def corner_values(spec, row):
+    """{corner: value} of a row's figures at the five corners from the run's values.csv (samples
+    and other temperatures left out); a corner without its figure fails."""
+    import csv
+    with open(os.path.join(spec, "values.csv")) as f:
+        got = {r["where"]: float(r["value"]) for r in csv.DictReader(f) if r["row"] == row}
+    missing = [c for c in CORNERS if c not in got]
+    if missing:
+        raise ValueError(f"row {row} has no figure at {', '.join(missing)}")
+    return {c: got[c] for c in CORNERS}
+
+
+def divider_ratio(zt_err, zt2_err):
+    """Zt2 / Zt at the found code from the trim bench's two errors in % (from 10 and 2.5 kOhm)."""
+    return 0.25 * (1 + zt2_err / 100) / (1 + zt_err / 100)
+
+
 def zt_vs_code(spec, run, out):
+    """Range 1's R(k) from the range bench; range 2 on the right axis as R(k) times the divider's
+    ratio Zt2 / Zt that the trim bench measured at its found code, corner by corner (the divider
+    sits ahead of the summing node, so its ratio does not depend on the code)."""
+    zt = corner_values(spec, "trim")
+    zt2 = corner_values(spec, "zt2_corners")
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ratios = []
     for c in CORNERS:
         w = measure.read_table(os.path.join(spec, "range", c, "range_wave.txt"))
         d, _, l, _, _, _, _ = measure.range_from_wave(w["time"], w["vout"], w["vg"])
         r = [(b - a) / 100e-6 / 1e3 for a, b in zip(d, l)]
         ax.plot(range(256), r, label=c, lw=1)
+        ratios.append(divider_ratio(zt[c], zt2[c]))
     ax.axhline(10, color="k", lw=0.6, ls="--")
     ax.set_xlabel("trim code")
-    ax.set_ylabel("Zt chord 0-100 uA (kOhm)")
+    ax.set_ylabel("range 1: Zt chord 0-100 uA (kOhm)")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    frame(fig, "Zt against trim code, range 1", run)
+    # the right axis reads range 2 at the mean ratio; each corner's ratio is within the spread noted
+    k = sum(ratios) / len(ratios)
+    lo, hi = ax.get_ylim()
+    right = ax.twinx()
+    right.set_ylim(lo * k, hi * k)
+    right.set_ylabel(f"range 2: x {k:.4f} (corners {min(ratios):.4f} to {max(ratios):.4f}) (kOhm)",
+                     fontsize=7)
+    frame(fig, "Zt against trim code, range 1 (left) and range 2 (right)", run)
     fig.savefig(out)
 
 

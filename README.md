@@ -8,7 +8,9 @@ matrix of temperature-compensated resistors (rhigh in series with rsil, split in
 of their temperature coefficients); in test mode the tester sinks 100 uA and drives a reference
 1.0 V above VCM, and the logic's binary search on a comparator finds the code to fuse. The matrix follows the mixed series-parallel
 equations of "Design and investigation of resistor matrix for active analog RC filters"
-(translated title), sections 1 and 2, with coefficients fitted from the kit's models.
+(translated title), sections 1 and 2, with coefficients fitted from the kit's models. A second
+range (RANGE = 1) divides the photocurrent by four ahead of the summing node: 2.5 kOhm at the same
+fused code, linear to 600 uA.
 
 ```
                         Cf (cmim, 0.9 pF)
@@ -22,8 +24,13 @@ equations of "Design and investigation of resistor matrix for active analog RC f
  (tester: 100 uA sink)            VCM -----+-------+           +-----^-----+
                  G7/G7B..G0/G0B (VDDA) <-- 8 x ls_up <-- D7..D0 (VDDD)  |
                                         TEST --> ls_up ------------------+--> TG of ITEST
+                                       RANGE --> ls_up --> RG/RGB: divider's TGs, buffer's enable
  logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST ? search register : TRIM_IN (combinational)
- bias: beta multiplier with start-up, 10 uA to the op-amp (IB1) and to the comparator (IB2)
+ bias: beta multiplier with start-up, 10 uA to the op-amp (IB1), the comparator (IB2), the buffer (IB3)
+
+ range 2 (RANGE = 1): IIN --[R_a 1 kOhm]--[TG_a]-- VCMB (vcmbuf, unity gain from VCM, on in range 2)
+                      IIN --[R_b 3 kOhm]--[TG_c]-- S: a quarter of the photocurrent, 2.5 kOhm, to 600 uA
+ range 1: IIN --[TG_b]-- S (ip/divider.spice holds R_a, R_b and the three TGs)
 ```
 
 ## First two commands
@@ -111,12 +118,12 @@ The drawn blocks (KLayout on IHP's PCells; 227.7 x 217.7 um and 113.9 x 70.5 um)
 
 | path | what |
 |---|---|
-| `ip/` | one block a file, hand-written SPICE: `opamp`, `matrix`, `bias`, `comparator`, `ls_up`, `ls_dn`, and the top `alnorm_tia` (never drawn) |
+| `ip/` | one block a file, hand-written SPICE: `opamp`, `matrix`, `bias`, `comparator`, `ls_up`, `ls_dn`, range 2's `divider` and `vcmbuf`, and the top `alnorm_tia` (never drawn) |
 | `layout/matrix.py`, `layout/opamp.py` | the drawn blocks, one KLayout script a block on IHP's PCells (`make layout`, GDS in build/gds/) |
 | `layout/merge.py` | the merged extracted netlists the TIA's benches simulate: Magic's fingers back into one device each (`make extracted`) |
 | `layout/rules.py` | two kit rules measured by the project's own script on each GDS: LU.b and the wide-line spacing |
 | `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; normal mode combinational |
-| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `matrix_mc`, `ac`, `loop`, `noise`, `startup`, `supply`, `model`, `logic`, `flow`); `benches/measure.py` holds the decks' measurements |
+| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `matrix_mc`, `ac`, `loop`, `noise`, `startup`, `supply`, `zt_supply`, `overload`, `model`, `logic`, `flow`); range 2 runs in trim, drift, ac, loop, noise, supply and overload; `benches/measure.py` holds the decks' measurements |
 | `benches/blocks/` | each block's own design benches: `make block BENCH=opamp_ol CORNER=tt` |
 | `benches/cosim/ctrl_fuse.sv` | the logic with the bench-side fuse model, for ngspice's d_cosim |
 | `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients, R_L's sizing, mismatch draws (`make model`) |
