@@ -15,6 +15,7 @@ The matrix and the op-amp run as their extracted netlists inside the top ($SIGNO
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -75,14 +76,32 @@ def spiceinit(folder):
         f.write("\n".join(lines) + "\n")
 
 
+# the logic's compiled image in a d_cosim model line; ngspice lowercases a .model line's strings,
+# so the deck names a copy in the run folder (lowercase, relative), never the project's own path
+COSIM_ARG = re.compile(r'sim_args=\["\$ROOT/build/cosim/([a-z0-9_]+\.vvp)"\]')
+COSIM_LOCAL = re.compile(r'sim_args=\["\./([a-z0-9_]+\.vvp)"\]')
+
+
 def deck(title, header, body, temp):
     """A deck: title, the corner's header at temperature temp, the leaf blocks, the body with
-    its project paths made absolute."""
+    its project paths made absolute, and the logic's image named as a copy in the run folder
+    (run() makes the copy)."""
     head = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
+    body = COSIM_ARG.sub(r'sim_args=["./\1"]', body)
     body = body.replace(".include ip/", f".include {ROOT}/ip/")
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
     body = body.replace("$ROOT/", f"{ROOT}/")
     return f"{title}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}"
+
+
+def copy_cosim(folder, text):
+    """Copies each logic image that the deck names (./NAME.vvp) from build/cosim into folder;
+    FileNotFoundError when one is not built (make cosim)."""
+    for name in sorted(set(COSIM_LOCAL.findall(text))):
+        src = os.path.join(ROOT, "build", "cosim", name)
+        if not os.path.isfile(src):
+            raise FileNotFoundError(f"{src} is not built: run make cosim")
+        shutil.copyfile(src, os.path.join(folder, name))
 
 
 def body_of(path):
@@ -100,8 +119,17 @@ def range1_trim(body):
     return new
 
 
+def run_failed(returncode, log):
+    """True when an ngspice batch run failed: its exit code, an error line, an aborted or
+    interrupted analysis, or d_cosim's Icarus unable to open the logic's image (ngspice then goes on
+    with the logic's outputs at 0)."""
+    return returncode != 0 or bool(
+        re.search(r"(?im)^\s*error|simulation interrupted|aborted|unable to open", log))
+
+
 def run(folder, name, text):
     path = os.path.join(folder, name + ".sp")
+    copy_cosim(folder, text)
     with open(path, "w") as f:
         f.write(text)
     res = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
@@ -109,7 +137,7 @@ def run(folder, name, text):
     log = res.stdout + res.stderr
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(log)
-    if res.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted", log):
+    if run_failed(res.returncode, log):
         raise RuntimeError(f"ngspice failed in {name}: see {path[:-3]}.log")
     return figures(log)
 

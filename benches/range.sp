@@ -33,10 +33,12 @@ IPB IIN 0 PULSE(0 50u {2*tcode/3} 50n 50n {tcode/3 - 50n} {tcode})
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT IIN VCM VDDA
+save VOUT xdut.s VCM VDDA
 tran 5n 230.4u 0 8n
 let vout = v(VOUT)
-let vg = v(IIN) - v(VCM)
+* vg: the summing node S (the op-amp's - input) from VCM; IIN reaches S through the divider's
+* TG_b in range 1, whose drop (about 10 mV at 100 uA) is not the op-amp's
+let vg = v(xdut.s) - v(VCM)
 let vdda_v = v(VDDA)
 wrdata range_wave.txt vout vg vdda_v
 .endc

@@ -64,3 +64,41 @@ def test_range1_trim_cuts_the_transient_at_52us():
 def test_range1_trim_on_the_trim_deck():
     body = drift.range1_trim(drift.body_of("benches/trim.sp"))
     assert "tran 5n 52u 0 20n" in body and "66u" not in body
+
+
+# --- the logic's image in the decks that the command benches build (drift, trim_vref, zt_supply)
+
+COSIM_LINE = '.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_fuse.vvp"]\n'
+
+
+def test_deck_names_the_image_in_the_run_folder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    text = drift.deck("t", ".temp 27\n", COSIM_LINE + ".include ip/alnorm_tia.spice\n", 85)
+    assert 'sim_args=["./ctrl_fuse.vvp"]' in text
+    assert "$ROOT" not in text and "build/cosim" not in text
+    assert ".temp 85" in text and f".include {drift.ROOT}/ip/alnorm_tia.spice" in text
+
+
+def test_copy_cosim_copies_the_named_image(tmp_path, monkeypatch):
+    root = tmp_path / "Proj"                      # upper case in the path, as a checkout may have
+    (root / "build" / "cosim").mkdir(parents=True)
+    (root / "build" / "cosim" / "ctrl_fuse.vvp").write_text("image")
+    monkeypatch.setattr(drift, "ROOT", str(root))
+    run = tmp_path / "run"
+    run.mkdir()
+    drift.copy_cosim(str(run), 'x sim_args=["./ctrl_fuse.vvp"]\n')
+    assert (run / "ctrl_fuse.vvp").read_text() == "image"
+
+
+def test_copy_cosim_missing_image_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="make cosim"):
+        drift.copy_cosim(str(tmp_path), 'x sim_args=["./ctrl_fuse.vvp"]\n')
+
+
+def test_run_failed_reads_the_log():
+    assert not drift.run_failed(0, "Note: Simulation executed from .control section\n")
+    assert drift.run_failed(1, "")
+    assert drift.run_failed(0, "/tmp/a/ctrl_fuse.vvp: Unable to open input file.\n")
+    assert drift.run_failed(0, "Error: no such vector v(x)\n")
+    assert drift.run_failed(0, "tran simulation(s) aborted\n")
