@@ -42,19 +42,22 @@ CPD IIN 0 2p
 * next stage
 CL VOUT 0 1p
 
-* tester's clock, TEST and the logic's reset, VDDD level, 5 ns edges through 100 Ohm
+* tester's clock, TEST and the logic's reset, VDDD level, 5 ns edges through 100 Ohm and 10 fF of
+* route each (doc/notes/trim-timestep-at-test-edge.md)
 VCLKF clk_free 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 BCLK clk_src 0 V = (time < 35u || time > 46u) ? v(clk_free) : 0
 RCLK clk_src clk 100
 CCLK clk 0 10f
 VTST test_src 0 PWL(0 0 1u 0 1.005u {vddd} 35u {vddd} 35.005u 0)
 RTE test_src TEST 100
+CTE TEST 0 10f
 VRST rst_src 0 PWL(0 0 0.3u 0 0.305u {vddd} 36u {vddd} 36.005u 0 46u 0 46.005u {vddd})
 RRS rst_src rst_n 100
 CRS rst_n 0 10f
-* RANGE from the receiver's logic, VDDD level, 5 ns edges through 100 Ohm
+* RANGE from the receiver's logic, VDDD level, 5 ns edges through 100 Ohm and 10 fF of route
 VRNG range_src 0 PWL(0 0 54u 0 54.005u {vddd} 63u {vddd} 63.005u 0)
 RRG range_src RANGE 100
+CRG RANGE 0 10f
 
 * the IP
 XDUT IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia

@@ -54,4 +54,10 @@ CW_S S VSS 20f
 CW_VCMB VCMB VSS 20f
 CW_VOUT VOUT VSS 40f
 CW_ITS ITS VSS 5f
+* the test and range level shifters' outputs run to the test switch and the comparator, and to the
+* divider's TGs and the buffer's enable: about 50 um of metal each (doc/notes/trim-timestep-at-test-edge.md)
+CW_TEN TEN VSS 5f
+CW_TENB TENB VSS 5f
+CW_RG RG VSS 5f
+CW_RGB RGB VSS 5f
 .ends alnorm_tia

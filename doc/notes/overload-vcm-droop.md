@@ -16,7 +16,17 @@ photodiode node through XMPK (a few kOhm), TG_a and R_a. About 270 uA for 1 us t
 VCM (100 Ohm, 10 nF, the datasheet's recommendation) 27 mV down, and it recovered with the
 source's own 1 us time constant; S follows VCM, and VOUT follows S.
 
-**Fix.** XMPK only has to hold VCMB against leakage: 0.5u/20u in place of 1u/0.45u (hundreds of
-kOhm). In a copy of the fast_cold run folder, range 1 only (ngspice on the run's deck, probes on
-VCM, S and VOUT): VCM moves 1.2 mV in place of 27 mV, and VOUT is within 0.6 mV of its settled
-value 0.2 us after the light falls.
+**Fix.** VCMB only has to be held against leakage. First a long, weak switch (XMPK 0.5u/20u in
+place of 1u/0.45u): in a copy of the fast_cold run folder, range 1 only (ngspice on the run's
+deck, probes on VCM, S and VOUT), VCM moved 1.2 mV in place of 27 mV and VOUT was within 0.6 mV of
+its settled value 0.2 us after the light fell. But in CI (commit 3f63ac9) the trim bench then
+stopped on 'timestep too small' at fast_cold (11.5 us, in the search) and in two mismatch samples:
+with the switch that weak VCMB was all but free in range 1 (doc/notes/vcmb-floating.md). The strong
+switch again ran there; so did the strong switch with 50 kOhm in series and 2 fF on the node
+between them, and a plain resistor.
+
+Taken: no switch, 100 kOhm of rhigh from IN to OUT, always there (ip/vcmbuf.spice, XRPK). Off, it
+holds VCMB at VCM and lets at most 15 uA through in an overload; on, the buffer holds OUT at IN and
+the resistor carries 0.6 nA of offset. In copies of the CI run folders: the fast_cold search ran,
+and the overload at fast_cold with 50 kOhm in series with the switch left VCM 2.1 mV low and VOUT
+within 1.3 mV 0.2 us after the light fell.

@@ -24,3 +24,6 @@ f1, f2) were held by nothing but leakage, and the input pair's gate capacitance 
 **Fix.** Three minimum NMOS switches on ENB park tail, f1 and f2 at VSS while the buffer is off; the
 pair is then off with its gates at 1.0 V above its source. The same search, cut from the failed
 run, ran to its end with them.
+
+Later (doc/notes/overload-vcm-droop.md): the switch fed a range 1 overload from the VCM pin; it is
+now a plain 100 kOhm rhigh from IN to OUT, which holds VCMB as the switch did.
