@@ -225,7 +225,7 @@ def current_shift_pct(v_dark, v_lit, v_half, codes=range(0, 101)):
     return worst
 
 
-TCODE = 0.9e-6        # the code period of benches/range.sp (.param tcode)
+TCODE = 1.2e-6        # the code period of benches/range.sp (.param tcode)
 T_BEFORE = 10e-9      # each VOUT is taken this long before the end of its phase
 SETTLE_DT = 60e-9     # and compared with its value this much earlier
 SETTLE_V = 100e-6     # within this: settled (a residual of some 15 uV, 0.0015 % of R, for the 30 ns tail seen)

@@ -22,8 +22,9 @@ Alnorm range: transimpedance at every code, 0, 50 and 100 uA, with the virtual-g
 * where the search should land, and r_50_100_max_pct, the largest |R(k) at 100 uA / R(k) at
 * 50 uA - 1| over codes 0..100 (a code near clipping shows there first).
 .include benches/lib/normal_env.spice
-* the code period: the same 0.9 us as TCODE in benches/measure.py
-.param tcode = 0.9u
+* the code period: the same 1.2 us as TCODE in benches/measure.py; 0.9 us left a large step at
+* slow_hot 105 uV from settled (doc/notes/range-settle-slow-hot.md)
+.param tcode = 1.2u
 
 .include benches/lib/counter.spice
 * photocurrent drawn out of IIN: 50 uA from T/3 and 50 uA more from 2T/3 in every code period
@@ -34,7 +35,7 @@ IPB IIN 0 PULSE(0 50u {2*tcode/3} 50n 50n {tcode/3 - 50n} {tcode})
 set wr_singlescale
 set wr_vecnames
 save VOUT xdut.s VCM VDDA
-tran 5n 230.4u 0 8n
+tran 5n 307.2u 0 8n
 let vout = v(VOUT)
 * vg: the summing node S (the op-amp's - input) from VCM; IIN reaches S through the divider's
 * TG_b in range 1, whose drop (about 10 mV at 100 uA) is not the op-amp's

@@ -48,3 +48,7 @@ RD0 d0_src D0 1k
 .nodeset v(xdut.xlst.outi)={vdd*test_mode} v(xdut.xlst.outbi)={vdd*(1-test_mode)}
 .nodeset v(xdut.rg)={vdd*range_mode} v(xdut.rgb)={vdd*(1-range_mode)}
 .nodeset v(xdut.xlsr.outi)={vdd*range_mode} v(xdut.xlsr.outbi)={vdd*(1-range_mode)}
+* and the analog nodes at VCM (the summing node, the photodiode node, VCMB held by the VCM buffer's
+* 100 kOhm in range 1) with VOUT dark: the drift bench's operating point at 60 C once failed every
+* stepping without them (doc/notes/trim-timestep-rshunt.md)
+.nodeset v(xdut.s)=1 v(IIN)=1 v(xdut.vcmb)=1 v(VOUT)=1
