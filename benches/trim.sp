@@ -13,6 +13,11 @@ Alnorm trim: the whole TIA finds its own code in test mode, then Zt in normal mo
 * at 63 us, back to range 1 at 100 uA (65.5-66 us).
 * The matrix and the op-amp run as their extracted netlists inside the top (signoff/alnorm.toml).
 .include ip/alnorm_tia.spice
+* 1 TOhm from every node to ground (1 pA at 1 V, as a simulator's gmin): the search's edges stopped
+* runs on 'timestep too small' at whichever node the last added fF made stiffest
+* (doc/notes/trim-timestep-rshunt.md). Here only: the startup bench needs the bias's zero-current
+* state exactly, and 1 pA on every node lets a bias without its start-up leave it.
+.option rshunt=1e12
 
 * supplies from the corner, 1 Ohm and 100 nF of decoupling each
 VSA vdda_src 0 {vdd}
