@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN, END = "<!-- electrical: begin -->", "<!-- electrical: end -->"
 TIA = "TIA, matrix and op-amp extracted"
 SOURCE = {"trim": TIA, "drift": TIA, "trim_vref": TIA, "range": TIA, "ac": TIA, "loop": TIA,
-          "noise": TIA, "startup": TIA, "supply": TIA,
+          "noise": TIA, "startup": TIA, "supply": TIA, "zt_supply": TIA, "overload": TIA,
           "matrix_mc": "matrix extracted, alone",
           "model": "model fitted from the blocks (matrix and op-amp extracted)",
           "logic": "logic RTL and model, Icarus",
@@ -67,6 +67,12 @@ def limit(spec):
     return ", ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
 
 
+def missed(spec, got):
+    """' - missed at W, ...' naming where a value lies outside the row's limits, or ''."""
+    out = sorted({w for w, x in got if ("max" in spec and x > spec["max"]) or ("min" in spec and x < spec["min"])})
+    return f" - missed at {', '.join(out)}" if out else ""
+
+
 def table(specs, vals):
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Run at | From |",
              "|---|---|---|---|---|---|---|---|"]
@@ -86,7 +92,7 @@ def table(specs, vals):
             at += " (" + ", ".join(extra) + ")"
         lines.append(f"| {spec.get('about', name)} | {fmt(min(xs))} | "
                      f"{fmt(typ[0]) if len(typ) == 1 else ''} | {fmt(max(xs))} | {spec.get('unit', '')} | "
-                     f"{limit(spec)} | {at} | {SOURCE[bench]} |")
+                     f"{limit(spec)}{missed(spec, got)} | {at} | {SOURCE[bench]} |")
     return lines
 
 

@@ -176,7 +176,7 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - The project's own merged extracted netlist (layout/merge.py: Magic's fingers back into one
        device each, every capacitor kept), signed off by ``extracted = path``.
      - One range sample timed on both netlists; CI's time in the README.
-     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), 17 min 34 s with the model's fault added (commit 4c7c553) and 16 min 17 s at commit bb58a18, within the aim (doc/notes/ci-time.md).
+     - A range run at tt, four runs sharing the machine: 5.0 min on the schematic, 13.4 min with Magic's op-amp, 5.3 min merged, 6.9 min with the merged op-amp and matrix. CI took 35 min 13 s (commit 85ea292); with step_mc on the matrix alone (``matrix_mc``, a DC sweep of every code) it took 20 min 32 s (commit 6333d84), 17 min 34 s with the model's fault added (commit 4c7c553) 16 min 17 s at commit bb58a18, and 20 min 25 s at commit 347e753 with range 2's benches, within the aim (doc/notes/ci-time.md).
    * - W3
      - R_L at 60 to 100 kOhm erodes step_mc and the rsil budget; budgets() miscounted rsil.
      - medium
@@ -205,18 +205,19 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        3.3 and 3.6 V; row ``zt_supply`` (at most 0.3 %) at every corner; the datasheet counts it
        in the error budget.
      - ``zt_supply`` at five corners; tests/test_zt_supply.py.
-     - Sim, matrix and op-amp extracted, tree of commit ef1e491: 0.283 % at tt, 0.028 % fast_cold,
+     - CI of commit 347e753, matrix and op-amp extracted: 0.283 % at tt, 0.028 % fast_cold,
        0.069 % fast_hot; missed at slow_cold (0.566 %) and slow_hot (0.570 %): the matrix's
        switches' gate drive (doc/notes/zt-supply-gate-drive.md, three attempts), listed as
-       ``alnorm:spec:zt_supply``.
+       ``alnorm:spec:zt_supply``; in the datasheet's error budget.
    * - X2
      - The photodiode capacitance for which the loop holds is not stated.
      - medium
      - The loop bench runs 0.5, 2 and 2.5 pF at both code ends in both ranges; row ``pm_cpd``
        (at least 55 deg); the datasheet states 0.5 to 2.5 pF.
      - ``loop`` at five corners.
-     - Sim, matrix and op-amp extracted: least pm_cpd 56.1 deg at fast_hot, 60.6 fast_cold,
-       68.1 slow_hot; at 3 pF fast_hot gave 53.5 deg, so the stated range stops at 2.5 pF.
+     - CI of commit 347e753, matrix and op-amp extracted: least pm_cpd 56.1 deg at fast_hot,
+       60.6 fast_cold, 64.9 tt, 68.1 slow_hot, 72.1 slow_cold; at 3 pF a sim at fast_hot gave
+       53.5 deg, so the stated range stops at 2.5 pF.
    * - X3
      - Overload is not characterised.
      - medium
@@ -224,16 +225,19 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        then 10 uA; row ``overload_us`` (at most 1 us); the summing node's excursion and every
        junction past its rail printed; the datasheet names them.
      - ``overload`` at five corners; tests/test_measure.py (overload parser).
-     - Sim, matrix and op-amp extracted: 0.711 us at tt (range 1; range 2 0.093 us), 0.582 us
-       slow_cold, 0.633 us fast_hot; S 1.92 V (range 1) and 2.15 V (range 2) below VCM; the n+
-       of ITEST's switch, the matrix's bit-0 TG, the divider's TG nodes and range 2's capacitor
-       switch forward-bias (doc/notes/overload-junctions.md).
+     - CI of commit 347e753, matrix and op-amp extracted: 0.105 to 0.155 us at the five corners
+       (tt: range 1 0.113 us, range 2 0.125 us); S 1.94 V (range 1) and 2.15 V (range 2) below
+       VCM; the n+ of ITEST's switch, the matrix's bit-0 TG, the divider's TG nodes and range 2's
+       capacitor switch forward-bias (doc/notes/overload-junctions.md). Range 1 first took up to
+       1.08 us (fast_cold): the VCM pin fed the overload through the VCM buffer's park switch,
+       now a 100 kOhm hold (doc/notes/overload-vcm-droop.md).
    * - X4
      - The curves' titles are cut off at both sides.
      - low
      - A short title; the run in small type under the axes, wrapped (doc/plots.py, ``frame``).
      - Reading of doc/img/*.png as generated from the run named in the datasheet.
-     - Each title within its figure in the curves of the CI run named in the datasheet.
+     - Read in doc/img/*.png from the CI of commit 347e753: each title and its provenance lines
+       within the figure, clear of the axes.
    * - X5
      - The matrix's layout script is a netlist-driven placer and router.
      - low
@@ -248,10 +252,9 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - noise2's limit from the full sum, 60 nA; every term in the .noise split, the divider's
        resistors and the VCM buffer among them (in2_*_na).
      - ``noise`` at five corners, 125 C.
-     - Sim, matrix and op-amp extracted: with the first VCM buffer 65.9 nA at fast_hot (its en,
-       13 nV/rtHz, gave the largest term, 43 nA); with the buffer's sinks degenerated 56.3 nA at
-       fast_hot and fast_cold, 49.0 nA at tt, 43.7 nA at the slow corners
-       (doc/notes/vcmbuf-noise.md); at five corners in the CI run named in the datasheet.
+     - With the first VCM buffer 65.9 nA at fast_hot (sim; its en, 13 nV/rtHz, gave the largest
+       term, 43 nA). With the buffer's sinks degenerated (doc/notes/vcmbuf-noise.md), CI of commit
+       347e753: 56.2 nA at fast_hot and fast_cold, 49.0 nA at tt, 43.6 nA at the slow corners.
    * - Y2
      - Range 2's verify misjudges parts by the op-amp's offset.
      - high
@@ -265,8 +268,9 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - TG_c is TG_a's device at a third of its width, in series with R_b at S, so the switches
        scale with the ratio (ip/divider.spice).
      - ``zt2_tt``, ``zt2_corners``, ``zt2_mc``, ``drift2_tt``, ``drift2_corners``.
-     - Sim, matrix and op-amp extracted: zt2 -0.068 % at tt, -0.715 % at slow_cold; the rows at
-       every corner and across mismatch in the CI run named in the datasheet.
+     - CI of commit 347e753, matrix and op-amp extracted: zt2 -0.072 % at tt, -0.717 % to
+       +0.115 % at the corners, -0.353 to +0.320 % over 20 samples; drift2 1.09 % at tt, 1.66 and
+       2.95 % at slow_cold and fast_hot.
    * - Y4
      - VCM returns three quarters of the photocurrent in range 2.
      - high
@@ -274,7 +278,8 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
        input stays on the VCM pin. The benches keep their 100 Ohm VCM source.
      - ``zt2_tt`` with the bench's VCM source; ``idd2``; the planted fault ``vcmb_to_vcm`` (R_a to
        the VCM pin) must fail ``zt2_tt``.
-     - Sim at tt: zt2 -0.068 %, idd2 1.84 mA; with the planted fault zt2 -2.40 % (the row fails).
+     - CI of commit 347e753: zt2 -0.072 % at tt, idd2 1.85 mA; the planted fault fails zt2_tt
+       (faults 4 of 4); in a sim at tt with the fault, zt2 -2.40 %.
    * - Y5
      - Power-down leaves the summing node free under light.
      - high

@@ -49,3 +49,22 @@ def test_splice_needs_both_markers():
     assert "old" not in out and "Run: the run" in out and out.endswith("tail\n")
     with pytest.raises(ValueError):
         datasheet.splice("no markers\n", ["| a |"], "r")
+
+
+def test_a_missed_row_says_where(tmp_path):
+    spec = [{"name": "zt_supply", "figure": "zt_supply.shift_pct", "max": 0.3, "unit": "%",
+             "about": "Zt shift with VDDA"},
+            {"name": "pm", "figure": "loop.pm_deg", "min": 55, "unit": "deg", "about": "Phase margin"}]
+    write_csv(tmp_path / "v.csv", [("zt_supply", "tt", "0.28"), ("zt_supply", "slow_hot", "0.57"),
+                                   ("zt_supply", "slow_cold", "0.566"), ("pm", "tt", "60"),
+                                   ("pm", "fast_hot", "54.9")])
+    lines = datasheet.table(spec, datasheet.values(tmp_path / "v.csv"))
+    assert "<= 0.3 - missed at slow_cold, slow_hot |" in lines[2]
+    assert ">= 55 - missed at fast_hot |" in lines[3]
+
+
+def test_a_met_row_says_nothing_more(tmp_path):
+    write_csv(tmp_path / "v.csv", [("trim", "tt", "1.5"), ("trim", "slow_cold", "-1.5"),
+                                   ("step_mc", "tt sample 1", "0.4")])
+    lines = datasheet.table(SPECS, datasheet.values(tmp_path / "v.csv"))
+    assert "missed" not in "".join(lines)

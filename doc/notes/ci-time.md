@@ -47,3 +47,8 @@ runs.
 With matrix_mc in place of range_mc, and the model, logic and flow benches added, `.ci/run` on a
 clean clone took 20 min 32 s (commit 6333d84), within the 30-minute aim. No row was dropped or
 shortened.
+
+## Range 2
+With range 2 in the trim, drift, ac, loop, noise, supply and overload benches, the zt_supply and
+overload benches added, and the range bench's code period at 1.2 us
+(doc/notes/range-settle-slow-hot.md), `.ci/run` on a clean clone took 20 min 25 s (commit 347e753).
