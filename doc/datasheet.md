@@ -279,7 +279,8 @@ has risen, it stays high until rst_n falls: pulse rst_n low before you search th
   range 1 (the benches drive it from 100 Ohm). The buffer's offset moves VOUT, not Zt2: the chord
   cancels it. Its output resistance rises to tens of Ohm at 1 MHz (signoff/pending
   `vcmbuf_rout`), which adds to R_a there: Zt2 peaks a little before its pole (ac bench,
-  1.8 dB of peaking in range 2 at tt, sim, 2026-12-24).
+  1.8 dB of peaking in range 2 at tt at code 255, 0.1 dB at code 0, in the run named in the
+  electrical table).
 - Range change: RANGE is a static choice of your receiver, or changed on the fly: VOUT is within
   1 % of its new value within 2 us after RANGE changes, both ways, at 100 uA (row range_switch;
   0.48 us at tt, 0.64 us at slow_cold, in the run named in the electrical table). The buffer starts
@@ -288,15 +289,16 @@ has risen, it stays high until rst_n falls: pulse rst_n low before you search th
 - Overload: after ten times full scale for 1 us (1.5 mA in range 1, 6 mA in range 2), VOUT is
   within 10 mV of its settled value within 1 us of the light falling (row overload_us, every
   corner). During the overload VOUT stops at its upper limit and the photodiode node is pulled
-  below VSS (IIN about 2.0 V below VCM in range 1 and 2.5 V in range 2 at tt): these n+ junctions
+  below VSS (IIN about 2.0 V below VCM in range 1 and 2.5 V in range 2 at tt, overload bench in the
+  run named in the electrical table): these n+ junctions
   to the substrate forward-bias and clamp it - ITEST's test switch (and so the ITEST pad), the
   matrix's bit-0 switch node, the divider's TG_a and TG_c nodes and range 2's capacitor switch;
   in range 1 the parked buffer's output gate rises about 0.3 V above VDDA (its p+ to the n-well).
   Place a substrate contact ring around the IP's input side to collect what they inject
   (doc/notes/overload-junctions.md gives each node's excursion).
 - Supply and the error budget: a part trimmed at one VDDA and run at another moves its Zt (row
-  zt_supply: trimmed at 3.3 V, run at 3.0 and 3.6 V). At tt the shift is 0.28 %, at the fast
-  corners below 0.07 %, but at the slow corners 0.57 %, above the row's 0.3 % (signoff/pending,
+  zt_supply: trimmed at 3.3 V, run at 3.0 and 3.6 V; the run named in the electrical table). At tt
+  the shift is 0.28 %, at the fast corners below 0.07 %, but at the slow corners 0.57 %, above the row's 0.3 % (signoff/pending,
   doc/notes/zt-supply-gate-drive.md): the matrix's switches lose gate drive at 3.0 V. Budget at
   tt from the runs named in the electrical table: trim error + drift peak to peak + supply shift
   = 0.13 + 1.07 + 0.28 = 1.48 %, inside 1.5 %, with nothing left; trim at the VDDA the part will
@@ -306,10 +308,11 @@ has risen, it stays high until rst_n falls: pulse rst_n low before you search th
 - Start-up: the bias has a start-up injector that leaves the zero-current state on any supply ramp
   (startup bench, every corner, ramps from 0 V with every node at 0); the IP needs no enable.
 - VREF in the field: the comparator is off when TEST = 0; VREF may stay driven.
-- The top's 0 V probes: ip/alnorm_tia.spice holds three 0 V sources, VPRB (between the op-amp's
+- The 0 V probes: ip/alnorm_tia.spice holds three 0 V sources, VPRB (between the op-amp's
   output and VOUT, the loop bench's injection point) and VIB1, VIB2 (on the two bias lines, read
-  by the startup bench). In your netlist for LVS or a top-level simulation, short each of them
-  (a wire).
+  by the startup bench), and ip/vcmbuf.spice one, VPRB (between the buffer's output and its sense
+  line, the injection point of its block bench's loop gain). In your netlist for LVS or a top-level
+  simulation, short each of them (a wire).
 - At ss with low resistors at -40 C, a crossing outside the five corners, the matrix's MSB carry
   (code 127 to 128) steps by about one LSB the wrong way (schematic, `make crossings`; signoff/pending
   `matrix_msb_dnl`): the search there still landed within budget (+0.08 %).

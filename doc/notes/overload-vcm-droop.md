@@ -30,3 +30,5 @@ holds VCMB at VCM and lets at most 15 uA through in an overload; on, the buffer 
 the resistor carries 0.6 nA of offset. In copies of the CI run folders: the fast_cold search ran,
 and the overload at fast_cold with 50 kOhm in series with the switch left VCM 2.1 mV low and VOUT
 within 1.3 mV 0.2 us after the light fell.
+In CI of commit 347e753, with the 100 kOhm hold: overload_us 0.105 to 0.155 us at the five corners
+(fast_cold 0.107 us), both ranges.
