@@ -36,6 +36,8 @@ RTST ITEST 0 1G
 RTE VDDD TEST 100
 * range 1 (RANGE low): the VCM buffer off, as at power-up
 RRG 0 RANGE 100
+* power-down low, as the receiver holds it at power-up (the start-up must work with PD low)
+RPD 0 PD 100
 CPD IIN 0 2p
 CL VOUT 0 1p
 * code 128 from the logic (VDDD level through 1 kOhm)
@@ -47,7 +49,7 @@ RD3 0 D3 1k
 RD2 0 D2 1k
 RD1 0 D1 1k
 RD0 0 D0 1k
-XDUT IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
+XDUT IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
 * zero-current state of the beta multiplier (used by the forced case; all 0 V in the ramps)
 * the start-up injector's leftover current once the bias runs, read from a replica in the

@@ -63,16 +63,22 @@ CRS rst_n 0 10f
 VRNG range_src 0 PWL(0 0 54u 0 54.005u {vddd} 63u {vddd} 63.005u 0)
 RRG range_src RANGE 100
 CRG RANGE 0 10f
+* power-down low: the TIA runs
+VPD PD 0 0
 
 * the IP
-XDUT IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
+XDUT IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia
 
 * the logic: RTL in d_cosim; one threshold at VDDD/2 into it, 0.5 ns bridge edges (a standard
 * cell's output at 1.2 V into a route), 1 kOhm of driver resistance and 20 fF of route to the
 * level shifters on each code line
-AIN [clk rst_n TEST CMP] [dclk drst dtest dcmp] adcb
+* READ low (no read mode here) and the fuse read as blown (misread7, misread0 low)
+VREAD READ 0 0
+VMR7 mr7 0 0
+VMR0 mr0 0 0
+AIN [clk rst_n TEST READ CMP mr7 mr0] [dclk drst dtest dread dcmp dmr7 dmr0] adcb
 .model adcb adc_bridge in_low={vddd/2} in_high={vddd/2}
-ALOG [dclk drst dtest dcmp] [ddone do7 do6 do5 do4 do3 do2 do1 do0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
+ALOG [dclk drst dtest dread dcmp dmr7 dmr0] [ddone do7 do6 do5 do4 do3 do2 do1 do0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_fuse.vvp"]
 AOUT [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [q7 q6 q5 q4 q3 q2 q1 q0] dacb
 AMON [ddone do7 do6 do5 do4 do3 do2 do1 do0] [done co7 co6 co5 co4 co3 co2 co1 co0] dacb

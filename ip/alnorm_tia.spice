@@ -1,8 +1,10 @@
 * alnorm_tia: Alnorm trimmable photodiode TIA, top level
-.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
+* PD (VDDD level) powers the TIA down: every current stops, S and VOUT are held at VCM (the light
+* still flowing returns through the S switch), and range 2's blocks are held off whatever RANGE is.
+.subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
 
 * bias: 10 uA to the op-amp (IB1), the comparator (IB2) and the VCM buffer (IB3)
-XBIAS IB1S IB2S IB3 VDDA VSS bias
+XBIAS IB1S IB2S IB3 PDH PDHB VDDA VSS bias
 * Current probes on the two bias lines: 0 V sources, each a wire, read by the startup bench.
 * An integrator's netlist shorts them.
 VIB1 IB1S IB1 0
@@ -30,7 +32,25 @@ XLS2 D2 G2 G2B VDDA VDDD VSS ls_up
 XLS1 D1 G1 G1B VDDA VDDD VSS ls_up
 XLS0 D0 G0 G0B VDDA VDDD VSS ls_up
 XLST TEST TEN TENB VDDA VDDD VSS ls_up
-XLSR RANGE RG RGB VDDA VDDD VSS ls_up
+XLSR RANGE RGL RGLB VDDA VDDD VSS ls_up
+XLSP PD PDH PDHB VDDA VDDD VSS ls_up
+
+* power-down
+* range 2 only while powered: RGB = RGL nand PDHB, RG its inverse. The divider then joins IIN to S
+* in power-down (TG_b closed), so full-scale light of either range returns through the S switch and
+* IIN stays above VSS (design review Y5). Sized as ls_up's output stage: RG and RGB drive the
+* divider's TGs (about 110 um of gate)
+XMRN1 RGB RGL rgn VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMRN2 rgn PDHB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMRP1 RGB RGL VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
+XMRP2 RGB PDHB VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
+XMRIP RG RGB VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
+XMRIN RG RGB VSS VSS sg13_hv_nmos w=4u l=0.45u
+* S to VCM: at most 0.5 kOhm with the light of range 2's full scale (600 uA) through it; nmos only,
+* S sits near VCM (1.0 V), where a pmos would add little. Off, it sees S - VCM of a few mV at most.
+XMPS S PDH VCM VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* VOUT to VCM: the op-amp's output stage is off, so VOUT is parked here as well as through the matrix
+XMPO VOUT PDH VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * range 2: the photodiode node IIN divided by four ahead of S; R_a returns to the VCM buffer,
 * which runs in range 2 only; the op-amp's + input stays on the VCM pin
@@ -60,4 +80,6 @@ CW_TEN TEN VSS 5f
 CW_TENB TENB VSS 5f
 CW_RG RG VSS 5f
 CW_RGB RGB VSS 5f
+CW_PDH PDH VSS 5f
+CW_PDHB PDHB VSS 5f
 .ends alnorm_tia

@@ -11,6 +11,12 @@
 // code to be read and fused. Three clocks a bit: the trial is set at edge E0, cmp_meta samples the
 // settled comparator at E1, cmp_sync holds it at E2, and E3 decides bit k and sets the trial of bit
 // k-1. 8 + 24 clocks, 32 us at the 1 MHz tester clock.
+//
+// Read mode (test_en = 1 and read_en = 1): the fused code (trim_in) drives the matrix and code_out,
+// so the tester reads back what it blew and verifies the part on the comparator (enabled by TEST at
+// the analog top). No search runs: read_en high, like test_en low, holds the search at its start
+// (done and the search register kept), so entering read mode mid-search leaves done low, and
+// leaving it starts a whole fresh search with code_out known throughout.
 `timescale 1ns / 1ps
 module alnorm_ctrl #(
     parameter int WAIT_CYCLES = 8
@@ -18,10 +24,11 @@ module alnorm_ctrl #(
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
     input  logic       test_en,   // tester's TEST, synchronous to clk while testing
+    input  logic       read_en,   // tester's READ, with test_en: fused code on matrix and code_out
     input  logic       cmp,       // comparator via ls_dn, asynchronous to clk
     input  logic [7:0] trim_in,   // fused code, static in the field
     output logic [7:0] code,      // D7..D0 to the level shifters and the matrix
-    output logic [7:0] code_out,  // the search result, for the tester to read and fuse
+    output logic [7:0] code_out,  // the search result to fuse; in read mode, the fused code
     output logic       done
 );
   typedef enum logic [1:0] {IDLE, SETTLE, SYNC, DECIDE} state_t;
@@ -31,6 +38,9 @@ module alnorm_ctrl #(
   logic [2:0] bit_k;
   logic [7:0] sar;
   logic       cmp_meta, cmp_sync;
+  logic       search_en;  // test mode, not read mode: the search may run
+
+  assign search_en = test_en && !read_en;
 
   // Two-flop synchroniser: the search never reads cmp_meta.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -50,8 +60,8 @@ module alnorm_ctrl #(
       bit_k    <= 3'd7;
       sar      <= '0;
       done     <= 1'b0;
-    end else if (!test_en) begin
-      // leaving test mode ends a search; the result stays readable on code_out
+    end else if (!search_en) begin
+      // leaving test mode, or entering read mode, ends a search; the result stays on code_out
       state    <= IDLE;
       wait_cnt <= '0;
       bit_k    <= 3'd7;
@@ -86,6 +96,7 @@ module alnorm_ctrl #(
     end
   end
 
-  assign code_out = sar;
-  assign code     = test_en ? sar : trim_in;  // combinational in normal mode
+  // gates only from trim_in to code: combinational in normal and in read mode
+  assign code_out = (test_en && read_en) ? trim_in : sar;
+  assign code     = search_en ? sar : trim_in;
 endmodule

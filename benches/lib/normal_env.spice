@@ -31,9 +31,11 @@ RTE test_src TEST 100
 .param range_mode = 0
 VRNG range_src 0 {vddd*range_mode}
 RRG range_src RANGE 100
+* power-down low: the TIA runs
+RPD 0 PD 100
 * photodiode capacitance: 2 pF unless a bench sets cpd (the loop bench's range of photodiodes)
 .param cpd = 2p
 CPD IIN 0 {cpd}
 CL VOUT 0 1p
 
-XDUT IIN ITEST VOUT VCM VREF TEST RANGE D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia cf_w={cf_w}
+XDUT IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD 0 alnorm_tia cf_w={cf_w}

@@ -9,7 +9,7 @@
 // Prints "ctrl_tb: N passed, M failed".
 `timescale 1ns / 1ps
 module ctrl_tb;
-  logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0, cmp = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0, read_en = 1'b0, cmp = 1'b0;
   logic [7:0] trim_in = 8'h00;
   logic [7:0] code, code_out;
   logic done;
