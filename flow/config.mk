@@ -25,7 +25,7 @@ export CORNERS = slow fast
 # extraction's
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan: synthesis gives 129 cells (22 flip-flops, 2170 um2); they take 40 % of the core, and
+# Floorplan: synthesis gives 147 cells (22 flip-flops, 2324 um2); they take 40 % of the core, and
 # the platform's margin round it keeps its power ring.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -36,8 +36,8 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # The tester's synchronous inputs: it drives rst_n (deasserted synchronously; asserted at any
-# time) and test_en between 0 and 200 ns (a fifth of the period) after its clock edge.
-set tester_in [get_ports {rst_n test_en}]
+# time), test_en and read_en between 0 and 200 ns (a fifth of the period) after its clock edge.
+set tester_in [get_ports {rst_n test_en read_en}]
 set_input_delay {*}$outside -max 200.0 $tester_in
 set_input_delay {*}$outside -min 0.0 $tester_in
 
@@ -61,8 +61,12 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 
 # trim_in: the fused code, static in the field, where no clock runs; its only paths go through
-# the code mux to code. They keep a 20 ns bound from the port (tighter than code's 500 ns),
-# with no hold check.
+# the muxes to code (normal and read mode) and to code_out (read mode). They keep a 20 ns bound
+# from the port (tighter than code's 500 ns), with no hold check.
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports {trim_in[*]}]
+# OpenSTA takes an endpoint's output delay off a max delay's bound: to code_out, whose strobe is
+# 200 ns before the clock, the same 20 ns from port to port is 200 + 20
+set_max_delay 220.0 -ignore_clock_latency -from [get_ports {trim_in[*]}] \
+  -to [get_ports {code_out[*]}]
 # trim_in is static (the fuse): no hold check (bounded above)
 set_false_path -hold -from [get_ports {trim_in[*]}]
