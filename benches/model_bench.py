@@ -500,10 +500,10 @@ def write_coefficients(path, coef, corner):
 # ---------------------------------------------------------------------------------------------
 # the model in Icarus, the transistors in normal mode, the figures
 
-def icarus(folder, bench, plusargs):
-    """Compile the model, alnorm_ctrl and benches/model/BENCH_tb.sv into folder and run it with the
-    plusargs: its log, also in folder/BENCH.log. The bench bounds itself by clock counts. A compile
-    error, a non-zero exit or a fatal or error line raises RuntimeError."""
+def compile_bench(folder, bench):
+    """Compile the model, alnorm_ctrl and benches/model/BENCH_tb.sv into folder/BENCH.vvp; its path.
+    A compile error, or an input port left floating (Icarus's 'dangling input port' warning: a
+    port added to the logic or the model and not tied in the harness), raises RuntimeError."""
     vvp = os.path.join(folder, f"{bench}.vvp")
     src = [os.path.join(ROOT, p) for p in ("model/alnorm_tia.sv", "rtl/alnorm_ctrl.sv",
                                            f"benches/model/{bench}_tb.sv")]
@@ -511,6 +511,18 @@ def icarus(folder, bench, plusargs):
                           "-o", vvp] + src, capture_output=True, text=True)
     if res.returncode != 0:
         raise RuntimeError(f"iverilog failed: {res.stderr.strip()}")
+    dangling = [line for line in (res.stdout + res.stderr).splitlines() if "dangling input port" in line]
+    if dangling:
+        raise RuntimeError("an input left floating: " + "; ".join(dangling))
+    return vvp
+
+
+def icarus(folder, bench, plusargs):
+    """Compile the model, alnorm_ctrl and benches/model/BENCH_tb.sv into folder (compile_bench) and
+    run it with the plusargs: its log, also in folder/BENCH.log. The bench bounds itself by clock
+    counts. A compile error, a floating input, a non-zero exit or a fatal or error line raises
+    RuntimeError."""
+    vvp = compile_bench(folder, bench)
     res = subprocess.run(["vvp", "-n", vvp] + plusargs, capture_output=True, text=True)
     log = res.stdout + res.stderr
     with open(os.path.join(folder, f"{bench}.log"), "w") as f:

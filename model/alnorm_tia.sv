@@ -8,7 +8,9 @@
 //   R(code, T) = R_FIX + R_L || R_chain,  R_chain = sum_k (bit k ? R_Nk || (R_Pk + R_TGk) : R_Nk)
 //   R_X(T) = s_h R_Xh (1 + a_h dT + b_h dT^2) + s_s R_Xs (1 + a_s dT + b_s dT^2),  dT = T - 27 C
 //   R_TGk = 1 / (Wn_k gn(V_k - (VDDA - VDDA_fit), T) + Wp_k gp(V_k, T)),  V_k its node voltage
-//   CMP = 1 while VOUT > VREF + Vos_cmp, t_cmp after the crossing; 0 while TEST is low
+//   CMP = 1 while VOUT > VREF + Vos_cmp, t_cmp after the crossing; 0 while TEST is low or PD high
+//   PD high: VOUT parked at VCM at once (the top's switches); PD low: VOUT leaves VCM through the pole
+//   Read mode needs no port of its own: the comparator is on with TEST, the code is what the logic drives
 `timescale 1ns / 1ps
 module alnorm_tia_model (
   input  real        iin_a,   // current drawn out of IIN (photodiode, or the tester's sink through ITEST in test mode), A; VOUT rises with it
@@ -19,8 +21,9 @@ module alnorm_tia_model (
   input  logic [7:0] code,    // D7..D0 (bit set = TG on = lower resistance)
   input  logic       test,    // TEST: comparator enabled
   input  logic       range,   // RANGE: 0 range 1 (10 kOhm), 1 range 2 (the divider: 2.5 kOhm)
+  input  logic       pd,      // PD: 1 powered down (VOUT at VCM, comparator off); 0, x or z on
   output real        vout_v,  // VOUT, V
-  output logic       cmp      // CMP at VDDD: 1 while VOUT > VREF + comparator offset; 0 when test = 0 (unpowered)
+  output logic       cmp      // CMP at VDDD: 1 while VOUT > VREF + comparator offset; 0 when test = 0 or pd = 1 (unpowered)
 );
   localparam int NV = 16;                       // TG node voltages 1.0, 1.1 .. 2.5 V
   localparam int NT = 5;                        // TG table temperatures
@@ -77,11 +80,16 @@ module alnorm_tia_model (
   real vout_headroom_v = 0.0196;    // output ceiling below VDDA, sourcing 150 uA
 
   // range 2's divider (ip/divider.spice): R_a's and R_b's rhigh and rsil parts at 27 C (Ohm, heads
-  // included) on the matrix's material laws; TG_a's and TG_c's effective widths (um) on its TG tables
-  real rhigh_ra = 0.0, rsil_ra = 0.0;
-  real rhigh_rb = 0.0, rsil_rb = 0.0;
-  real wn_tga = 0.0, wp_tga = 0.0;
-  real wn_tgc = 0.0, wp_tgc = 0.0;
+  // included) on the matrix's material laws; TG_a's and TG_c's effective widths (um) on its TG tables.
+  // Defaults: benches/model_bench.py's fit_divider on benches/model/div_fit.sp run at tt (27 C, mos_tt,
+  // res_typ, VDDA 3.3 V; the divider schematic), with the laws and TG tables above: the legs' parts
+  // from their unit nodes (R_a 1000.1, R_b 3000.3 Ohm; k = 0.2500 at 27 C, parts within 3.6 ppm of
+  // the laws), each nmos width least-squares on the gn table at its mid-drop node (TG conductance
+  // within 0.22 %), each pmos at its drawn width (3 x 1 um, 1 um: off near VCM)
+  real rhigh_ra = 581.7403, rsil_ra = 418.3742;
+  real rhigh_rb = 1745.221, rsil_rb = 1255.123;
+  real wn_tga = 54.05772, wp_tga = 3.0;
+  real wn_tgc = 18.01924, wp_tgc = 1.0;
 
   // ---------------------------------------------------------------------------------------------
   // matrix
@@ -263,12 +271,19 @@ module alnorm_tia_model (
     cmp = 1'b0;
   end
 
-  // The pole is Zt1 Cf in both ranges: the divider scales the signal, not the feedback.
-  always @(iin_a or vcm_v or temp_c or vdda_v or code or range or res_scale_rhigh or res_scale_rsil
-           or vos_opamp_v or loads) begin
-    target_v = vout_at(code, iin_a);
+  // The pole is Zt1 Cf in both ranges: the divider scales the signal, not the feedback. Powered
+  // down, VOUT stands at VCM at once; waking, it leaves VCM through the same pole.
+  always @(iin_a or vcm_v or temp_c or vdda_v or code or range or pd or res_scale_rhigh
+           or res_scale_rsil or vos_opamp_v or loads) begin
     tau_ns = zt_at(code, 0.0) / k_div * cf_f * 1e9;
-    settled = 1'b0;
+    if (pd === 1'b1) begin
+      target_v = vcm_v;
+      vout_v = vcm_v;
+      settled = 1'b1;
+    end else begin
+      target_v = vout_at(code, iin_a);
+      settled = 1'b0;
+    end
   end
 
   // Step the pole at a quarter of tau until settled, then rest.
@@ -282,7 +297,8 @@ module alnorm_tia_model (
     end
   end
 
-  always @(vout_v or vref_v or vos_cmp_v or test) cmp_now = (test === 1'b1) && (vout_v > vref_v + vos_cmp_v);
+  always @(vout_v or vref_v or vos_cmp_v or test or pd)
+    cmp_now = (test === 1'b1) && (pd !== 1'b1) && (vout_v > vref_v + vos_cmp_v);
   always @(cmp_now) cmp <= #(t_cmp_s * 1e9) cmp_now;
 
   // ---------------------------------------------------------------------------------------------

@@ -1,13 +1,14 @@
 """Short tests of the model bench's measurements (benches/model_bench.py): known answers from a network
 solved by hand, both orders where it picks a worst, and garbled or missing input that must fail."""
 import os
+import shutil
 
 import numpy as np
 import pytest
 
 from project import load
 
-HERE = os.path.dirname(__file__)
+HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 mb = load("benches/model_bench.py")
 
@@ -672,3 +673,25 @@ def test_normal_body_range_mode():
     for bad in (2, "1", -1):
         with pytest.raises(ValueError):
             mb.normal_body([162], 27, bad)
+
+
+# ---------------------------------------------------------------------------------------------
+# the model's Icarus benches: every input of the logic and the model tied in the harness
+
+@pytest.mark.parametrize("bench", ["search", "yield"])
+def test_model_benches_compile_with_every_input_tied(tmp_path, bench):
+    assert os.path.isfile(mb.compile_bench(str(tmp_path), bench))
+
+
+def test_compile_bench_rejects_a_floating_input(tmp_path, monkeypatch):
+    # a copy whose harness leaves the model's PD floating, as a new port left untied would be
+    root = tmp_path / "copy"
+    for sub in ("model", "rtl", os.path.join("benches", "model")):
+        shutil.copytree(os.path.join(os.path.dirname(HERE), sub), root / sub)
+    harness = root / "benches" / "model" / "tia_harness.svh"
+    text = harness.read_text()
+    assert ".pd(1'b0), " in text
+    harness.write_text(text.replace(".pd(1'b0), ", ""))
+    monkeypatch.setattr(mb, "ROOT", str(root))
+    with pytest.raises(RuntimeError, match="floating"):
+        mb.compile_bench(str(tmp_path), "search")

@@ -1,6 +1,7 @@
 """The real-number SystemVerilog model (model/alnorm_tia.sv) in Icarus against model/matrix.py's
 equations for the same element values, its chord against its own equation, and its coefficient
 loader against garbled, incomplete and missing files."""
+import math
 import os
 import subprocess
 import sys
@@ -153,3 +154,56 @@ def test_load_fails(vvp, tmp_path, case):
     assert res.returncode != 0
     assert "FATAL" in res.stdout + res.stderr
     assert not values(res, "r_ohm")
+
+
+# ---------------------------------------------------------------------------------------------
+# power-down and range 2 on the model's own defaults (tests/cases/model_pd_tb.sv, no +coef)
+
+@pytest.fixture(scope="module")
+def pd_vvp(tmp_path_factory):
+    out = str(tmp_path_factory.mktemp("model_pd") / "model_pd_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", out, os.path.join(ROOT, "model", "alnorm_tia.sv"),
+                    os.path.join(CASES, "model_pd_tb.sv")], check=True)
+    return out
+
+
+def pd_figures(pd_vvp, *args):
+    res = subprocess.run(["vvp", "-n", pd_vvp, *args], capture_output=True, text=True, timeout=120)
+    assert res.returncode == 0, res.stdout + res.stderr
+    out = {}
+    for line in res.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            assert name not in out, line
+            out[name] = float(value)
+    return out
+
+
+def test_power_down_parks_vout_and_wakes_through_the_pole(pd_vvp):
+    f = pd_figures(pd_vvp)
+    # parked at VCM exactly (no offset), the comparator off although VREF is 0.5 V above VCM
+    assert f["pd_vout_v"] == pytest.approx(1.0, abs=1e-12) and f["pd_cmp"] == 0
+    # the pole is Zt1 Cf (Cf 0.8969 pF by default), Zt1 taken dark: 0.23 % under the chord at 100 uA,
+    # whose chain nodes sit higher and its TGs weaker; about 9 ns
+    assert f["tau_ns"] == pytest.approx(f["zt1_ohm"] * 0.8969e-12 * 1e9, rel=5e-3)
+    # one tau after PD falls, 1 - 1/e of the way from VCM (2 tau would be 0.865, tau / 2 0.393)
+    assert f["wake_frac"] == pytest.approx(1.0 - math.exp(-1.0), abs=1e-6)
+    # awake: VCM + Vos + I Zt1 (the default offset -9.9 uV), VOUT above VREF, the comparator on
+    assert f["on_vout_v"] == pytest.approx(1.0 - 0.0099e-3 + 100e-6 * f["zt1_ohm"], abs=1e-7)
+    assert f["on_cmp"] == 1
+    # PD again: parked at once, the comparator off after its delay
+    assert f["park_vout_v"] == pytest.approx(1.0, abs=1e-12) and f["park_cmp"] == 0
+
+
+def test_power_down_unknown_runs_as_powered(pd_vvp):
+    f = pd_figures(pd_vvp, "+pd_x")
+    assert f["on_vout_v"] > 1.9 and f["on_cmp"] == 1
+
+
+def test_divider_defaults_give_a_quarter(pd_vvp):
+    # the defaults fitted at tt: R_a' / (R_a' + R_b') = 0.25 (R_a and R_b swapped would give 0.75)
+    f = pd_figures(pd_vvp)
+    assert f["k_div"] == pytest.approx(0.25, rel=1e-3)
+    # code 163 at 27 C: Zt2 / Zt1 = 0.24944 in doc/model_records.md (tt, from the fitted file)
+    assert f["zt2_ohm"] / f["zt1_ohm"] == pytest.approx(0.24944, abs=2e-4)
+    assert f["zt2_ohm"] == pytest.approx(2492, rel=2e-3)

@@ -11,10 +11,12 @@
   logic done, cmp;
   real vout;
 
-  alnorm_ctrl ctrl (.clk(clk), .rst_n(rst_n), .test_en(test), .cmp(cmp), .trim_in(trim_in),
-                    .code(code), .code_out(code_out), .done(done));
+  // no read mode and no power-down here: the search and the chords only
+  alnorm_ctrl ctrl (.clk(clk), .rst_n(rst_n), .test_en(test), .read_en(1'b0), .cmp(cmp),
+                    .trim_in(trim_in), .code(code), .code_out(code_out), .done(done));
   alnorm_tia_model tia (.iin_a(iin), .vcm_v(vcm), .vref_v(vref), .temp_c(temp), .vdda_v(vdda),
-                        .code(code), .test(test), .range(range), .vout_v(vout), .cmp(cmp));
+                        .code(code), .test(test), .range(range), .pd(1'b0), .vout_v(vout),
+                        .cmp(cmp));
 
   // tester's clock, 1 MHz
   always #500 clk = ~clk;

@@ -11,7 +11,8 @@ module model_r_tb;
   logic cmp;
   logic range = 1'b0;
   alnorm_tia_model tia (.iin_a(0.0), .vcm_v(1.0), .vref_v(2.0), .temp_c(temp), .vdda_v(3.3),
-                        .code(8'd0), .test(1'b0), .range(range), .vout_v(vout), .cmp(cmp));
+                        .code(8'd0), .test(1'b0), .range(range), .pd(1'b0), .vout_v(vout),
+                        .cmp(cmp));
 
   initial begin
     string coef_path, points_path, line;
