@@ -21,3 +21,17 @@ def case(name):
     """The text of tests/cases/NAME."""
     with open(os.path.join(CASES, name)) as f:
         return f.read()
+
+
+def patched_copy(dest, patch, folders=("rtl", "model", "benches", "tests")):
+    """A copy of the project's folders in dest (a pathlib.Path) with tests/faults/PATCH applied;
+    the copy's root. A patch that does not apply raises subprocess.CalledProcessError."""
+    import shutil
+    import subprocess
+    for sub in folders:
+        shutil.copytree(os.path.join(ROOT, sub), dest / sub,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i",
+                    os.path.join(ROOT, "tests", "faults", patch)],
+                   cwd=dest, check=True, capture_output=True, text=True)
+    return dest

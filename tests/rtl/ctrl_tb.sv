@@ -5,7 +5,10 @@
 //  - cmp toggling right at the sampling edge never lets an unknown into code (R5);
 //  - normal mode: clk never toggles, rst_n low or high, trim_in = 0xA5 gives code = 0xA5 with no
 //    unknown bit (R4);
-//  - after reset every output is known (no x or z).
+//  - after reset every output is known (no x or z);
+//  - read mode (test_en and read_en high): code and code_out follow trim_in through gates, with
+//    the clock static and rst_n low or high, and with the clock running no search starts;
+//  - read_en alone (test_en low) changes nothing: code = trim_in, done and code_out held.
 // Prints "ctrl_tb: N passed, M failed".
 `timescale 1ns / 1ps
 module ctrl_tb;
@@ -72,6 +75,31 @@ module ctrl_tb;
     check(code === 8'hA5, "normal mode, rst_n high, clock static: code = trim_in");
     trim_in = 8'h3C; #10;
     check(code === 8'h3C, "normal mode follows trim_in with no clock");
+    // read mode with a static clock, rst_n low then high: both words are trim_in, done low
+    test_en = 1'b1; read_en = 1'b1; trim_in = 8'h96;
+    rst_n = 1'b0; #100;
+    check(code === 8'h96 && code_out === 8'h96 && done === 1'b0,
+          "read mode, rst_n low, clock static: code = code_out = trim_in");
+    rst_n = 1'b1; #100;
+    check(code === 8'h96 && code_out === 8'h96 && done === 1'b0,
+          "read mode, rst_n high, clock static: code = code_out = trim_in");
+    trim_in = 8'h69; #10;
+    check(code === 8'h69 && code_out === 8'h69, "read mode follows trim_in with no clock");
+    // read mode with the clock running for longer than a search: no search starts
+    clk_on = 1'b1; #40000;
+    check(code === 8'h69 && code_out === 8'h69 && done === 1'b0,
+          "read mode, clock running: no search, both words on trim_in");
+    clk_on = 1'b0; test_en = 1'b0; read_en = 1'b0; #1000;
+    // READ alone in normal mode, after a search: code stays trim_in, done and code_out held
+    search(163, 0);
+    trim_in = 8'h3C; #10;
+    read_en = 1'b1; #10;
+    check(code === 8'h3C && code_out === 8'd162 && done === 1'b1,
+          "read_en alone, clock static: code = trim_in, the result held");
+    clk_on = 1'b1; #10000;
+    check(code === 8'h3C && code_out === 8'd162 && done === 1'b1,
+          "read_en alone, clock running: code = trim_in, the result held");
+    clk_on = 1'b0; read_en = 1'b0;
     $display("ctrl_tb: %0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
