@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""logic: alnorm_ctrl's self-checking bench around the TIA model, and its reset test, in Icarus.
+"""logic: alnorm_ctrl's self-checking bench around the TIA model, its reset test and read mode
+(read-back, the tester's verify in both ranges, read mode mid-search), in Icarus.
 
 Compiles rtl/alnorm_ctrl.sv, model/alnorm_tia.sv and benches/logic/logic_tb.sv into $SIGNOFF_DIR
 (build/logic when run by hand), runs it and prints its figures as `name = number`, each once, with
 every listed miss. Exits non-zero on a missing tool or source, a compile error, a crash, or a log
-without the bench's closing lines.
+without the bench's closing lines, or an input port of the logic or the model left floating.
 """
 import os
 import re
@@ -16,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/alnorm_ctrl.sv", "model/alnorm_tia.sv", "benches/logic/logic_tb.sv"]
 FIGURES = ["checks", "searches", "saturated", "offset_moves", "fault_cases", "reset_cases",
            "reset_checks", "search_clocks_max", "model_rises", "rise_cases", "margin_min_uv",
-           "failures", "reset_unknowns"]
+           "readback_checks", "verify_cases", "read_cases", "failures", "reset_unknowns"]
 COUNTS = {"failures": "logic_tb: miss ", "reset_unknowns": "logic_tb: reset unknown "}
 CLOSING = "logic_tb: end"
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(.*)$")
@@ -58,6 +59,8 @@ def parse(text):
             raise ValueError(f"{name} = {figures[name]:g} but {listed} lines list a case")
     if figures["checks"] <= 0 or figures["searches"] <= 0 or figures["reset_checks"] <= 0:
         raise ValueError("the bench ran no checks")
+    if figures["readback_checks"] <= 0 or figures["verify_cases"] <= 0 or figures["read_cases"] <= 0:
+        raise ValueError("the bench ran no read-mode checks")
     return figures
 
 
@@ -82,6 +85,10 @@ def build_and_run(folder):
                          capture_output=True, text=True)
     if res.returncode != 0:
         raise RuntimeError("compile failed:\n" + res.stdout + res.stderr)
+    # a port of the logic or the model left untied floats: the bench would run on x or z
+    dangling = [line for line in (res.stdout + res.stderr).splitlines() if "dangling input port" in line]
+    if dangling:
+        raise RuntimeError("an input left floating:\n" + "\n".join(dangling))
     print("logic: running the bench", flush=True)
     lines = []
     with subprocess.Popen(["vvp", "-n", vvp], cwd=ROOT, stdout=subprocess.PIPE,

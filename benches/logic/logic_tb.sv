@@ -1,4 +1,6 @@
-// logic_tb: alnorm_ctrl around the TIA model, with the tester's faults and the reset test
+// logic_tb: alnorm_ctrl around the TIA model, with the tester's faults and the reset test, and read
+// mode: read-back of the fused word, the tester's verify in both ranges, read mode entered and left
+// mid-search
 `timescale 1ns / 1ps
 module logic_tb;
   localparam real I_TEST = 100e-6;
@@ -9,12 +11,19 @@ module logic_tb;
   localparam int CLOCK_LIMIT = 64;
   localparam int STOP_CLOCKS = 200;
   localparam longint WATCHDOG_CLOCKS = 100_000;
+  // verify in read mode: VREF at VCM + the range's target -/+ 15 mV (1.0 V: +-1.5 %; 0.25 V: +-6 %)
+  localparam real VERIFY_TARGET1_V = 1.0;
+  localparam real VERIFY_TARGET2_V = 0.25;
+  localparam real VERIFY_HALF_V = 15e-3;
+  localparam int VERIFY_CLOCKS = 3;  // the pole (10 ns) and the comparator (80 ns) settle in one
 
   typedef enum {CMP_MODEL, CMP_LOW, CMP_HIGH, CMP_UNKNOWN} cmp_source_t;
 
   logic clk = 1'b0;
   logic rst_n;
   logic test_en = 1'b0;
+  logic read_en = 1'b0;
+  logic range = 1'b0;
   logic [7:0] trim_in = 8'hA5;
   logic [7:0] code, code_out;
   logic done;
@@ -25,12 +34,13 @@ module logic_tb;
   real vout_v;
 
   alnorm_ctrl dut (
-      .clk(clk), .rst_n(rst_n), .test_en(test_en), .cmp(cmp), .trim_in(trim_in),
-      .code(code), .code_out(code_out), .done(done));
+      .clk(clk), .rst_n(rst_n), .test_en(test_en), .read_en(read_en), .cmp(cmp),
+      .trim_in(trim_in), .code(code), .code_out(code_out), .done(done));
 
+  // the logic has no PD: the model stays powered
   alnorm_tia_model tia (
       .iin_a(iin_a), .vcm_v(vcm_v), .vref_v(vref_v), .temp_c(temp_c), .vdda_v(vdda_v),
-      .code(code), .test(test_en), .range(1'b0), .vout_v(vout_v), .cmp(cmp_model));
+      .code(code), .test(test_en), .range(range), .pd(1'b0), .vout_v(vout_v), .cmp(cmp_model));
 
   // comparator as the logic sees it: the model's, or a tester fault
   assign cmp = cmp_source == CMP_MODEL ? cmp_model :
@@ -57,6 +67,7 @@ module logic_tb;
   int reset_checks = 0, reset_unknowns = 0;
   int searches = 0, saturated = 0, offset_moves = 0;
   int fault_cases = 0, reset_cases = 0;
+  int readback_checks = 0, verify_cases = 0, read_cases = 0;
   int search_clocks_max = 0;
   int nonmonotonic = 0;
   real margin_min_uv = 1.0e9;
@@ -202,6 +213,8 @@ module logic_tb;
   task automatic start_die();
     cmp_source = CMP_MODEL;
     test_en = 1'b0;
+    read_en = 1'b0;
+    range = 1'b0;
     clk_run = 1'b1;
     @(negedge clk) rst_n = 1'b0;
     @(negedge clk) rst_n = 1'b1;
@@ -507,20 +520,24 @@ module logic_tb;
     reset_phase = 1'b0;
   endtask
 
-  // Reset with the clock stopped (low or high) or running, TEST low or high, cmp 0, 1 or
-  // unknown (the comparator before its enable time). Outputs sampled every 100 ns with rst_n
-  // low and after it rises; then cmp comes from the model and a search must give the reference.
-  task automatic reset_case(int clock_mode, bit test, cmp_source_t source);
+  // Reset with the clock stopped (low or high) or running, TEST low or high, READ low or high, cmp
+  // 0, 1 or unknown (the comparator before its enable time). Outputs sampled every 100 ns with
+  // rst_n low and after it rises; then cmp comes from the model and a search must give the
+  // reference. In read mode (TEST and READ high) the fused word stands on code and code_out through
+  // the reset and no search runs until READ falls; READ alone (TEST low) changes nothing.
+  task automatic reset_case(int clock_mode, bit test, cmp_source_t source, bit read);
     string clock_name;
     int expected;
     clock_name = clock_mode == 0 ? "clock_low" : clock_mode == 1 ? "clock_high" : "clock_running";
-    case_name = $sformatf("reset_%s_test%0d_cmp%s", clock_name, test,
-                          source == CMP_LOW ? "0" : source == CMP_HIGH ? "1" : "x");
+    case_name = $sformatf("reset_%s_test%0d_cmp%s%s", clock_name, test,
+                          source == CMP_LOW ? "0" : source == CMP_HIGH ? "1" : "x",
+                          read ? "_read1" : "");
     reset_cases++;
     reset_phase = 1'b1;
     set_die(10, -10, 1, -1, 27, VDDA);
     expected = reference();
     test_en = test;
+    read_en = read;
     cmp_source = source;
     case (clock_mode)
       0: begin clk_run = 1'b1; @(negedge clk) clk_run = 1'b0; end
@@ -529,15 +546,37 @@ module logic_tb;
     endcase
     #137 rst_n = 1'b0;
     repeat (30) #100 reset_sample("rst_n low");
-    check(done === 1'b0 && code_out === 8'd0, "reset clears done and code_out");
-    check(code === (test ? 8'd0 : trim_in), "code in reset: sar or trim_in");
+    if (test && read) begin
+      check(done === 1'b0, "reset clears done");
+      check(code === trim_in && code_out === trim_in, "read mode in reset: trim_in on both words");
+    end else begin
+      check(done === 1'b0 && code_out === 8'd0, "reset clears done and code_out");
+      check(code === (test ? 8'd0 : trim_in), "code in reset: sar or trim_in");
+    end
     #37 rst_n = 1'b1;
     repeat (30) #100 reset_sample("after rst_n rises");
     cmp_source = CMP_MODEL;
     clk_run = 1'b1;
     repeat (3) #100 reset_sample("comparator settled");
+    if (read) begin
+      repeat (search_clocks() + 2) @(posedge clk);
+      #1 check(done === 1'b0, "no search while READ is high");
+      check(code === trim_in, "READ high after reset: code follows trim_in");
+      check(code_out === (test ? trim_in : 8'd0), "READ high after reset: code_out");
+    end
     if (!test) begin
+      if (read) @(negedge clk) read_en = 1'b0;
       search_and_check(expected, 1'b1);
+    end else if (read) begin
+      int clocks;
+      bit early;
+      // leaving read mode starts the whole search
+      @(negedge clk) read_en = 1'b0;
+      run_to_done(clocks, early);
+      check(done === 1'b1 && clocks == search_clocks(),
+            $sformatf("whole search after READ falls, %0d clocks", clocks));
+      check(code_out === 8'(expected), $sformatf("code_out %0d, reference %0d", code_out,
+                                                  expected));
     end else begin
       int clocks;
       bit early;
@@ -549,6 +588,7 @@ module logic_tb;
     end
     read_and_fuse();
     test_en = 1'b0;
+    read_en = 1'b0;
     reset_phase = 1'b0;
   endtask
 
@@ -571,13 +611,227 @@ module logic_tb;
   // Reset test: each clock state, TEST level and cmp level.
   task automatic reset_cases_all();
     cmp_source_t sources[3] = '{CMP_LOW, CMP_HIGH, CMP_UNKNOWN};
-    for (int clock_mode = 0; clock_mode < 3; clock_mode++)
-      for (int test = 0; test < 2; test++)
-        foreach (sources[s]) reset_case(clock_mode, test[0], sources[s]);
+    for (int read = 0; read < 2; read++)
+      for (int clock_mode = 0; clock_mode < 3; clock_mode++)
+        for (int test = 0; test < 2; test++)
+          foreach (sources[s]) reset_case(clock_mode, test[0], sources[s], read[0]);
     reset_mid_search_case(5);
     reset_mid_search_case(20);
     reset_mid_search_case(search_clocks() + 2);
     $display("logic_tb: reset test done, %0d cases, %0d samples", reset_cases, reset_checks);
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // read mode
+
+  function automatic real target_v(bit rng);
+    return rng ? VERIFY_TARGET2_V : VERIFY_TARGET1_V;
+  endfunction
+
+  // Both words against the fused word, bit by bit: each bit one read-back check.
+  task automatic readback_word(logic [7:0] fused, string when);
+    for (int k = 0; k < 8; k++) begin
+      readback_checks += 2;
+      check(code[k] === fused[k], $sformatf("%s: code bit %0d reads %b, trim_in %b", when, k,
+                                            code[k], fused[k]));
+      check(code_out[k] === fused[k], $sformatf("%s: code_out bit %0d reads %b, trim_in %b", when,
+                                                k, code_out[k], fused[k]));
+    end
+  endtask
+
+  // Read-back: walking ones, then walking zeros on trim_in in read mode, each word read at once
+  // and again after a clock edge (no search moves it); every bit of both words seen at 0 and at 1.
+  task automatic readback_case();
+    logic [7:0] pattern;
+    bit seen[4][8];  // {code, code_out} x {0, 1}, each bit
+    case_name = "readback_walking";
+    read_cases++;
+    foreach (seen[w, k]) seen[w][k] = 1'b0;
+    set_die(0, 0, 0, 0, 27, VDDA);
+    start_die();
+    @(negedge clk) begin
+      read_en = 1'b1;
+      test_en = 1'b1;
+    end
+    for (int walk = 0; walk < 2; walk++)
+      for (int b = 0; b < 8; b++) begin
+        pattern = walk ? ~(8'd1 << b) : 8'd1 << b;
+        @(negedge clk) trim_in = pattern;
+        #1 readback_word(pattern, $sformatf("walking %0ds, bit %0d", 1 - walk, b));
+        @(posedge clk);
+        #1 readback_word(pattern, $sformatf("walking %0ds, bit %0d, a clock on", 1 - walk, b));
+        check(done === 1'b0, "no search in read mode");
+        for (int k = 0; k < 8; k++) begin
+          if (code[k] === 1'b0 || code[k] === 1'b1) seen[code[k]][k] = 1'b1;
+          if (code_out[k] === 1'b0 || code_out[k] === 1'b1) seen[2 + code_out[k]][k] = 1'b1;
+        end
+      end
+    foreach (seen[w, k])
+      check(seen[w][k], $sformatf("%s bit %0d never read %0d", w < 2 ? "code" : "code_out", k,
+                                  w % 2));
+    @(negedge clk) begin
+      read_en = 1'b0;
+      test_en = 1'b0;
+    end
+    trim_in = 8'hA5;
+  endtask
+
+  // The tester's verify of the part as it stands in read mode: VREF at the lower then the upper
+  // level of the range, CMP read VERIFY_CLOCKS clocks after each. Pass: CMP 1 at the lower level
+  // and 0 at the upper. The model's static VOUT at the code must give the same two decisions.
+  task automatic verify(bit rng, output bit pass);
+    bit cmp_lo, cmp_hi;
+    real v;
+    range = rng;
+    #1 v = tia.vout_at(code, I_TEST);
+    vref_v = vcm_v + target_v(rng) - VERIFY_HALF_V;
+    repeat (VERIFY_CLOCKS) @(posedge clk);
+    #1 cmp_lo = cmp_model === 1'b1;
+    check(cmp_model === (v > vref_v + tia.vos_cmp_v ? 1'b1 : 1'b0),
+          $sformatf("range %0d, lower level: CMP %b, VOUT - VCM %.6f V", rng + 1, cmp_model,
+                    v - vcm_v));
+    vref_v = vcm_v + target_v(rng) + VERIFY_HALF_V;
+    repeat (VERIFY_CLOCKS) @(posedge clk);
+    #1 cmp_hi = cmp_model === 1'b1;
+    check(cmp_model === (v > vref_v + tia.vos_cmp_v ? 1'b1 : 1'b0),
+          $sformatf("range %0d, upper level: CMP %b, VOUT - VCM %.6f V", rng + 1, cmp_model,
+                    v - vcm_v));
+    pass = cmp_lo && !cmp_hi;
+    vref_v = VREF;
+    range = 1'b0;
+  endtask
+
+  // One verify of the word on trim_in, in read mode, in range rng: pass or fail as expected.
+  task automatic verify_word(logic [7:0] word, bit rng, bit expect_pass, string what);
+    bit pass;
+    verify_cases++;
+    trim_in = word;
+    #1 check(code === word && code_out === word, $sformatf("%s: read mode drives %b", what, word));
+    verify(rng, pass);
+    check(pass == expect_pass, $sformatf("%s, code %0d, range %0d: %s, %s expected", what, word,
+                                         rng + 1, pass ? "passes" : "fails",
+                                         expect_pass ? "pass" : "fail"));
+  endtask
+
+  // A code whose VOUT - VCM at the test current lies between lo and hi volts from the range's
+  // target (the present die, in the range the model stands in); -1 if none.
+  function automatic int code_off_target(real lo, real hi);
+    real d;
+    for (int c = 0; c < 256; c++) begin
+      d = tia.vout_at(c, I_TEST) - vcm_v - target_v(range);
+      if (d > lo && d < hi) return c;
+    end
+    return -1;
+  endfunction
+
+  // Verify after the search: the part searched and fused, then in read mode in both ranges the
+  // fused code passes, bit 7 flipped fails, bit 0 flipped passes; codes 18 to 30 mV off the target
+  // either way fail and 6 to 12 mV off pass (the window is 15 mV).
+  task automatic verify_case(string name);
+    logic [7:0] fused;
+    int c;
+    real offs[4][2] = '{'{18e-3, 30e-3}, '{-30e-3, -18e-3}, '{6e-3, 12e-3}, '{-12e-3, -6e-3}};
+    case_name = name;
+    start_die();
+    search_and_check(reference(), 1'b1);
+    fused = code_out;
+    read_and_fuse();
+    @(negedge clk) begin
+      read_en = 1'b1;
+      test_en = 1'b1;
+    end
+    for (int rng = 0; rng < 2; rng++) begin
+      verify_word(fused, rng[0], 1'b1, "fused code");
+      verify_word(fused ^ 8'h80, rng[0], 1'b0, "bit 7 flipped");
+      verify_word(fused ^ 8'h01, rng[0], 1'b1, "bit 0 flipped");
+      foreach (offs[o]) begin
+        range = rng[0];
+        #1 c = code_off_target(offs[o][0], offs[o][1]);
+        check(c >= 0, $sformatf("range %0d: a code %.0f to %.0f mV off the target", rng + 1,
+                                offs[o][0] * 1e3, offs[o][1] * 1e3));
+        if (c >= 0)
+          verify_word(8'(c), rng[0], o >= 2, $sformatf("%.0f to %.0f mV off", offs[o][0] * 1e3,
+                                                       offs[o][1] * 1e3));
+      end
+    end
+    trim_in = fused;
+    @(negedge clk) begin
+      read_en = 1'b0;
+      test_en = 1'b0;
+    end
+    #1 check(code === fused, "normal mode after verify: code follows the fused trim_in");
+  endtask
+
+  task automatic verify_cases_all();
+    set_die(0, 0, 0, 0, 27, VDDA);
+    verify_case("verify_typical");
+    set_die(20, 10, 1, -1, 27, VDDA);
+    verify_case("verify_rhigh+20_rsil+10");
+    set_die(-20, -10, -1, 1, 27, VDDA);
+    verify_case("verify_rhigh-20_rsil-10");
+    $display("logic_tb: verify done, %0d decisions", verify_cases);
+  endtask
+
+  // READ raised after `after` clocks of a search: done low, code_out known (the fused word), the
+  // search held at its start; READ falling starts a whole fresh search.
+  task automatic read_mid_search_case(int after);
+    int expected, clocks;
+    bit early;
+    case_name = $sformatf("read_enter_after%0d", after);
+    read_cases++;
+    set_die(0, 0, 0, 0, 27, VDDA);
+    expected = reference();
+    start_die();
+    trim_in = 8'h5A;
+    @(negedge clk) test_en = 1'b1;
+    repeat (after) @(posedge clk);
+    @(negedge clk) read_en = 1'b1;
+    repeat (5) begin
+      @(posedge clk);
+      #1 check(done === 1'b0, "done low in read mode");
+      check(!unknown8(code_out), "code_out known in read mode");
+      check(code === trim_in && code_out === trim_in, "read mode: both words follow trim_in");
+    end
+    @(negedge clk) read_en = 1'b0;
+    run_to_done(clocks, early);
+    check(done === 1'b1, $sformatf("done within %0d clocks", CLOCK_LIMIT));
+    check(clocks == search_clocks(), $sformatf("search of %0d clocks after READ falls, %0d expected",
+                                               clocks, search_clocks()));
+    check(code_out === 8'(expected), $sformatf("code_out %0d, reference %0d", code_out, expected));
+    read_and_fuse();
+  endtask
+
+  // After done: read mode shows the fuse (a misread too), leaving it shows the search's result
+  // again, with no new search without a reset.
+  task automatic read_after_done_case();
+    logic [7:0] found;
+    case_name = "read_after_done";
+    read_cases++;
+    set_die(0, 0, 0, 0, 27, VDDA);
+    start_die();
+    search_and_check(reference(), 1'b1);
+    found = code_out;
+    @(negedge clk) begin
+      trim_in = found ^ 8'h80;
+      read_en = 1'b1;
+    end
+    #1 check(code === trim_in && code_out === trim_in, "read mode shows a misread fuse");
+    @(negedge clk) read_en = 1'b0;
+    #1 check(done === 1'b1 && code_out === found && code === found,
+             "the search's result back after read mode");
+    repeat (search_clocks() + 4) @(posedge clk);
+    #1 check(done === 1'b1 && code_out === found, "no new search without a reset");
+    read_and_fuse();
+  endtask
+
+  task automatic read_cases_all();
+    int enters[6] = '{1, 8, 11, 19, 26, search_clocks() - 1};
+    readback_case();
+    foreach (enters[e]) read_mid_search_case(enters[e]);
+    read_after_done_case();
+    verify_cases_all();
+    $display("logic_tb: read mode done, %0d cases, %0d read-back checks", read_cases,
+             readback_checks);
   endtask
 
   // Tester faults.
@@ -601,6 +855,7 @@ module logic_tb;
     power_up_case();
     reset_cases_all();
     fault_cases_all();
+    read_cases_all();
     offset_move_cases();
     spread_cases();
     offset_cases();
@@ -619,6 +874,9 @@ module logic_tb;
     $display("model_rises = %0d", nonmonotonic);
     $display("rise_cases = %0d", rise_cases);
     $display("margin_min_uv = %.3f", margin_min_uv);
+    $display("readback_checks = %0d", readback_checks);
+    $display("verify_cases = %0d", verify_cases);
+    $display("read_cases = %0d", read_cases);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("logic_tb: end");
