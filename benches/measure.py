@@ -6,6 +6,7 @@
     python3 benches/measure.py matrix_mc  the matrix's steps over every code, DC (benches/matrix_mc.sp)
     python3 benches/measure.py loop       loop gain by double injection, phase margin (benches/loop.sp)
     python3 benches/measure.py trim       the code found, and Zt after the search (benches/trim.sp)
+    python3 benches/measure.py verify     read-back and window verify in read mode (benches/verify.sp)
     python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
     python3 benches/measure.py noise      the integrated input noise split into its parts (benches/noise.sp)
     python3 benches/measure.py overload   recovery from ten times full scale, input excursions (benches/overload.sp)
@@ -589,6 +590,121 @@ def trim(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# verify: the tester's read-back and window verify in read mode, after the search (benches/verify.sp)
+
+# the timeline of benches/verify.sp (s)
+T_FUSED = 32.9e-6            # CODE_OUT read here: after DONE (32.5 us), before READ (33 us)
+VERIFY_WINDOW = 0.2e-6       # each VREF level read over 0.2 us ...
+VERIFY_GUARD = 20e-9         # ... ending 20 ns before the level ends (clear of the next edges)
+VERIFY_I = 100e-6            # the tester's sink
+VERIFY_STEP = 15e-3          # VREF at VCM + the level's centre -/+ 15 mV
+# each range: the centre of VREF - VCM, Zt's target and its window (relative)
+VERIFY_RANGE = {1: (1.0, 10e3, 0.015), 2: (0.25, 2.5e3, 0.06)}
+VREF_TOL = 5e-3              # VREF within this of its level, or the deck and this table differ
+# each case: name, range, the misread (bits flipped in what the fuse reads), the end of its lower
+# and of its upper VREF level
+VERIFY_CASES = [("fused", 1, 0x00, 33.8e-6, 34.6e-6),
+                ("fused", 2, 0x00, 36.6e-6, 37.4e-6),
+                ("flip7", 2, 0x80, 39.9e-6, 40.7e-6),
+                ("flip7", 1, 0x80, 42.7e-6, 43.5e-6),
+                ("flip0", 1, 0x01, 46.0e-6, 46.8e-6),
+                ("flip0", 2, 0x01, 48.8e-6, 49.6e-6)]
+
+
+def logic_level(v, vddd, what="level"):
+    """0 or 1 of a VDDD logic level against VDDD / 2; within MARGIN * VDDD of it raises (undecided)."""
+    if abs(v - vddd / 2) < MARGIN * vddd:
+        raise ValueError(f"{what} is undecided: {v:.3g} V at VDDD {vddd:.3g} V")
+    return int(v > vddd / 2)
+
+
+def verify_verdict(cmp_lo, cmp_hi):
+    """The tester's verdict on one case: pass (True) when CMP is 1 with VREF at the window's lower
+    edge and 0 at its upper edge (VOUT between them)."""
+    return cmp_lo == 1 and cmp_hi == 0
+
+
+def zt_in_window(zt, rng):
+    """(inside, error in %): Zt against its range's target and window (VERIFY_RANGE)."""
+    if rng not in VERIFY_RANGE:
+        raise ValueError(f"range {rng!r}: 1 or 2")
+    _, target, tol = VERIFY_RANGE[rng]
+    err = zt / target - 1
+    return abs(err) <= tol, err * 100
+
+
+def verify_figures(tab, path="verify_wave.txt"):
+    """The verify bench's figures. In each VREF level's window (its last VERIFY_WINDOW, less
+    VERIFY_GUARD at its end): CMP at the window's
+    middle (undecided raises) against the truth VOUT > VREF (each averaged over the window), and
+    CODE_OUT and D7..D0 there against the fused code with the case's misread applied. Each case's
+    verdict (CMP 1 at the lower level and 0 at the upper) against whether its Zt = (VOUT - VCM) /
+    100 uA in its upper window lies in its range's window. The pins (TEST, READ, RANGE, the misreads)
+    and VREF's level are checked in every window, so a deck whose timeline differs fails."""
+    t = column(tab, "time", path)
+    vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
+    done = column(tab, "v(done)", path)
+    try:
+        t_done = rise_time(t, done, vddd / 2)
+    except ValueError:
+        raise ValueError("DONE never rose: the search did not finish") from None
+    if t_done > T_FUSED or done[0] > vddd / 2:
+        raise ValueError(f"DONE rose at {t_done * 1e6:.3g} us, not within the search")
+    if t[-1] < VERIFY_CASES[-1][4] - 1e-12:
+        raise ValueError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before the last window")
+    co = [column(tab, f"v(co{k})", path) for k in range(8)]
+    dd = [column(tab, f"v(d{k})", path) for k in range(8)]
+    fused = decode([value_at(t, c, T_FUSED) for c in co], vddd)
+    vout, vref, vcm = (column(tab, f"v({n})", path) for n in ("vout", "vref", "vcm"))
+    cmp_ = column(tab, "v(cmp)", path)
+    pins = {n: column(tab, f"v({n})", path) for n in ("test", "read", "range", "mr7", "mr0")}
+
+    wrong_dec = wrong_ver = readback = decisions = 0
+    margin = math.inf
+    settle = 0.0
+    figs = []
+    for name, rng, flip, end_lo, end_hi in VERIFY_CASES:
+        centre = VERIFY_RANGE[rng][0]
+        want = {"test": 1, "read": 1, "range": rng - 1, "mr7": int(bool(flip & 0x80)),
+                "mr0": int(bool(flip & 0x01))}
+        cmps, vouts = [], []
+        for sign, end in ((-1, end_lo), (+1, end_hi)):
+            w1 = end - VERIFY_GUARD
+            w0, mid = w1 - VERIFY_WINDOW, w1 - VERIFY_WINDOW / 2
+            at = f"{name} range {rng} at {mid * 1e6:.4g} us"
+            for pin, level in want.items():
+                if logic_level(value_at(t, pins[pin], mid), vddd, f"{pin.upper()} ({at})") != level:
+                    raise ValueError(f"{pin.upper()} is not {level} ({at}): the deck's timeline differs")
+            v_out, v_ref, v_cm = (average(t, y, w0, w1) for y in (vout, vref, vcm))
+            if abs(v_ref - v_cm - (centre + sign * VERIFY_STEP)) > VREF_TOL:
+                raise ValueError(f"VREF is VCM {v_ref - v_cm:+.4f} V ({at}), not "
+                                 f"{centre + sign * VERIFY_STEP:+.4f} V: the deck's timeline differs")
+            c = logic_level(value_at(t, cmp_, mid), vddd, f"CMP ({at})")
+            decisions += 1
+            wrong_dec += c != int(v_out > v_ref)
+            margin = min(margin, abs(v_out - v_ref))
+            want_code = fused ^ flip
+            readback += decode([value_at(t, y, mid) for y in co], vddd) != want_code
+            readback += decode([value_at(t, y, mid) for y in dd], vddd) != want_code
+            cmps.append(c)
+            vouts.append(v_out)
+        settle = max(settle, abs(vouts[1] - vouts[0]))
+        zt = (vouts[1] - v_cm) / VERIFY_I
+        inside, err = zt_in_window(zt, rng)
+        passed = verify_verdict(*cmps)
+        wrong_ver += passed != inside
+        figs += [(f"{name}_r{rng}_zt_err_pct", err), (f"{name}_r{rng}_pass", int(passed))]
+    return [("fused_code", fused), ("verify_errors", wrong_dec + wrong_ver),
+            ("wrong_decisions", wrong_dec), ("wrong_verdicts", wrong_ver), ("decisions", decisions),
+            ("readback_errors", readback), ("margin_mv", margin * 1e3),
+            ("vout_settle_mv", settle * 1e3)] + figs
+
+
+def verify(folder):
+    return verify_figures(read_table(os.path.join(folder, "verify_wave.txt")))
+
+
+# ---------------------------------------------------------------------------------------------
 # noise: the integrated input-referred noise split into the matrix, the op-amp's input pair,
 # the rest of the op-amp, the bias and everything else
 
@@ -825,7 +941,7 @@ def overload_bench(folder):
 
 # ---------------------------------------------------------------------------------------------
 
-BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench, "overload": overload_bench}
+BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "verify": verify, "noise": noise_bench, "ac": ac_bench, "overload": overload_bench}
 
 
 def main(argv):

@@ -956,3 +956,207 @@ def test_overload_fails_on_short_run_or_missing_column():
                       for i, x in enumerate(tab["time"])]                # never settles: rings to the end
     with pytest.raises(ValueError):
         measure.overload_figures(tab, 1)
+
+
+# --- verify ------------------------------------------------------------------------------------
+
+# each case's Zt (Ohm) in the synthetic run: range 1 fused +0.5 % (VOUT - VCM 1.005 V: 10 mV from the
+# upper level, the smallest margin), bit 7 misread +28 % in range 1 and -28 % in range 2
+VERIFY_ZT = {("fused", 1): 10.05e3, ("fused", 2): 2.51e3, ("flip7", 2): 1.8e3,
+             ("flip7", 1): 12.8e3, ("flip0", 1): 10.03e3, ("flip0", 2): 2.512e3}
+
+
+def verify_table(code=157, zt=None, cmp_wrong=(), co_flip=None, d_flip=None, vcm=1.0, vddd=1.2,
+                 t_end=49.6e-6, lo_shift=None):
+    """A synthetic verify run on a 10 ns grid: DONE at 32.5 us with `code`, READ from 33 us, each
+    case's VOUT = VCM + 100 uA * Zt from the end of the case before, VREF at the deck's levels, and an
+    ideal comparator (CMP = VOUT > VREF) except in the levels listed in cmp_wrong, (case index,
+    0 lower or 1 upper), where it is inverted from 0.1 us into the level to its end. co_flip and
+    d_flip: {case index: mask} to show on CODE_OUT or D in place of the case's misread. lo_shift:
+    (case index, volts) added to VOUT in that case's lower level only."""
+    zt = dict(VERIFY_ZT if zt is None else zt)
+    n = int(round(t_end / 10e-9)) + 1
+    t = [i * 10e-9 for i in range(n)]
+    cases = measure.VERIFY_CASES
+    starts = [33e-6] + [c[4] for c in cases[:-1]]
+    tab = {"time": t, "v(vddd)": [vddd] * n, "v(vcm)": [vcm] * n}
+    cols = {k: [] for k in ("vout", "vref", "cmp", "test", "read", "range", "mr7", "mr0", "done")}
+    codes, dcodes = [], []
+    for x in t:
+        i = next((j for j, c in enumerate(cases) if starts[j] <= x < c[4] + 1e-15), None)
+        if i is None:                                   # the search: VREF at VCM + 1.0 V
+            vo, vr, rng, flip = vcm + 1.0, vcm + 1.0, 1, 0
+            c = 1
+            level = None
+        else:
+            name, rng, flip, end_lo, end_hi = cases[i]
+            level = 0 if x < end_lo else 1
+            centre = measure.VERIFY_RANGE[rng][0]
+            vr = vcm + centre + (2 * level - 1) * measure.VERIFY_STEP
+            vo = vcm + 100e-6 * zt[(name, rng)]
+            if lo_shift and lo_shift[0] == i and level == 0:
+                vo += lo_shift[1]
+            c = int(vo > vr)
+            lstart = starts[i] if level == 0 else end_lo
+            if (i, level) in cmp_wrong and x >= lstart + 0.1e-6:
+                c = 1 - c
+        cols["vout"].append(vo)
+        cols["vref"].append(vr)
+        cols["cmp"].append(vddd * c)
+        cols["test"].append(vddd if x > 1.005e-6 else 0.0)
+        cols["read"].append(vddd if x > 33.005e-6 else 0.0)
+        cols["range"].append(vddd * (rng - 1))
+        cols["mr7"].append(vddd * bool(flip & 0x80))
+        cols["mr0"].append(vddd * bool(flip & 0x01))
+        cols["done"].append(vddd if x >= 32.5e-6 else 0.0)
+        shown = code ^ flip
+        if i is not None and co_flip and i in co_flip:
+            shown_co = code ^ co_flip[i]
+        else:
+            shown_co = shown
+        if i is not None and d_flip and i in d_flip:
+            shown_d = code ^ d_flip[i]
+        else:
+            shown_d = shown
+        codes.append(shown_co if x >= 32.5e-6 else 0)
+        dcodes.append(shown_d)
+    for k, col in cols.items():
+        tab[f"v({k})"] = col
+    for k in range(8):
+        tab[f"v(co{k})"] = [vddd * ((c >> k) & 1) for c in codes]
+        tab[f"v(d{k})"] = [vddd * ((c >> k) & 1) for c in dcodes]
+    return tab
+
+
+def test_verify_known_answer():
+    f = dict(measure.verify_figures(verify_table()))
+    assert f["fused_code"] == 157
+    assert (f["verify_errors"], f["wrong_decisions"], f["wrong_verdicts"]) == (0, 0, 0)
+    assert f["decisions"] == 12 and f["readback_errors"] == 0
+    assert f["margin_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert f["vout_settle_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert f["fused_r1_zt_err_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert f["fused_r2_zt_err_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert f["flip7_r1_zt_err_pct"] == pytest.approx(28.0, abs=1e-6)
+    assert f["flip7_r2_zt_err_pct"] == pytest.approx(-28.0, abs=1e-6)
+    assert f["flip0_r1_zt_err_pct"] == pytest.approx(0.3, abs=1e-6)
+    assert (f["fused_r1_pass"], f["flip7_r1_pass"], f["flip7_r2_pass"], f["flip0_r2_pass"]) == (1, 0, 0, 1)
+
+
+def test_verify_bit_order_of_the_fused_code():
+    assert dict(measure.verify_figures(verify_table(code=1)))["fused_code"] == 1
+    assert dict(measure.verify_figures(verify_table(code=128)))["fused_code"] == 128
+
+
+def test_verify_smallest_margin_in_both_orders():
+    # 1.5 mV and 4 mV from a level in the first and in the last case, each way round
+    a = dict(VERIFY_ZT)
+    a[("fused", 1)], a[("flip0", 2)] = 10.19e3, 2.365e3      # 4 mV above the upper, 1.5 mV above the lower
+    b = dict(VERIFY_ZT)
+    b[("fused", 1)], b[("flip0", 2)] = 10.135e3, 2.31e3      # 1.5 mV below the upper, 4 mV below the lower
+    fa = dict(measure.verify_figures(verify_table(zt=a)))
+    fb = dict(measure.verify_figures(verify_table(zt=b)))
+    assert fa["margin_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert fb["margin_mv"] == pytest.approx(1.5, abs=1e-6)
+    # and their verdicts: out of the window is a fail (no error), in it a pass
+    assert (fa["fused_r1_pass"], fa["flip0_r2_pass"]) == (0, 1)
+    assert (fb["fused_r1_pass"], fb["flip0_r2_pass"]) == (1, 0)
+    assert fa["verify_errors"] == fb["verify_errors"] == 0
+
+
+def test_verify_wrong_decision_and_verdict():
+    # the fused code's upper range 1 level decided 1: one wrong decision, and its verdict (fail) is
+    # wrong for a Zt inside the window
+    f = dict(measure.verify_figures(verify_table(cmp_wrong=[(0, 1)])))
+    assert (f["wrong_decisions"], f["wrong_verdicts"], f["verify_errors"]) == (1, 1, 2)
+    # the lower level of bit 7's range 2 case decided 1 (VOUT 0.18 V is below 0.235 V): a wrong
+    # decision, and a wrong pass of a part 28 % off
+    f = dict(measure.verify_figures(verify_table(cmp_wrong=[(2, 0), (2, 1)])))
+    assert (f["wrong_decisions"], f["wrong_verdicts"]) == (2, 0)   # (0, 1): still a fail
+    f = dict(measure.verify_figures(verify_table(cmp_wrong=[(2, 0)])))
+    assert (f["wrong_decisions"], f["wrong_verdicts"], f["flip7_r2_pass"]) == (1, 1, 1)
+
+
+def test_verify_reads_cmp_in_the_window_not_before():
+    # CMP wrong for the first 0.1 us of a level only: right in the window, no error
+    tab = verify_table()
+    t = tab["time"]
+    tab["v(cmp)"] = [1.2 - c if 33.8e-6 <= x < 33.9e-6 else c for x, c in zip(t, tab["v(cmp)"])]
+    assert dict(measure.verify_figures(tab))["verify_errors"] == 0
+    # wrong in the last 0.15 us of the same level: read there (its window 34.38-34.58 us)
+    tab = verify_table()
+    tab["v(cmp)"] = [1.2 - c if 34.45e-6 <= x <= 34.6e-6 else c for x, c in zip(t, tab["v(cmp)"])]
+    assert dict(measure.verify_figures(tab))["wrong_decisions"] == 1
+
+
+def test_zt_in_window_edges_and_ranges():
+    assert measure.zt_in_window(10.149e3, 1) == (True, pytest.approx(1.49))
+    assert measure.zt_in_window(10.151e3, 1)[0] is False
+    assert measure.zt_in_window(9.851e3, 1)[0] is True
+    assert measure.zt_in_window(9.849e3, 1) == (False, pytest.approx(-1.51))
+    assert measure.zt_in_window(2.649e3, 2) == (True, pytest.approx(5.96))
+    assert measure.zt_in_window(2.351e3, 2)[0] is True
+    assert measure.zt_in_window(2.349e3, 2)[0] is False
+    assert measure.zt_in_window(10.2e3, 2)[0] is False        # range 1's Zt against range 2's target
+    with pytest.raises(ValueError):
+        measure.zt_in_window(10e3, 3)
+
+
+def test_verify_verdict_order():
+    assert measure.verify_verdict(1, 0) is True
+    assert measure.verify_verdict(0, 1) is False               # the edges swapped
+    assert measure.verify_verdict(1, 1) is False
+    assert measure.verify_verdict(0, 0) is False
+
+
+def test_verify_readback_errors():
+    # bit 0 misread shown on CODE_OUT as the fused code (misread not seen): two levels of one case
+    f = dict(measure.verify_figures(verify_table(co_flip={4: 0x00})))
+    assert f["readback_errors"] == 2 and f["verify_errors"] == 0
+    # bit 7's misread seen on D as bit 0's (bit order): two levels of each of two cases
+    f = dict(measure.verify_figures(verify_table(d_flip={2: 0x01, 3: 0x01})))
+    assert f["readback_errors"] == 4
+    # both words wrong in the fused case
+    f = dict(measure.verify_figures(verify_table(co_flip={0: 0x02}, d_flip={0: 0x02})))
+    assert f["readback_errors"] == 4
+
+
+def test_verify_settle_in_both_orders():
+    up = dict(measure.verify_figures(verify_table(lo_shift=(1, 3e-3))))
+    dn = dict(measure.verify_figures(verify_table(lo_shift=(4, -2e-3))))
+    assert up["vout_settle_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert dn["vout_settle_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_verify_fails_on_missing_or_garbled_input(tmp_path):
+    tab = verify_table()
+    del tab["v(cmp)"]
+    with pytest.raises(ValueError):
+        measure.verify_figures(tab)
+    tab = verify_table()
+    tab["v(cmp)"] = [0.6 if 36.4e-6 < x < 36.6e-6 else c for x, c in zip(tab["time"], tab["v(cmp)"])]
+    with pytest.raises(ValueError, match="undecided"):              # CMP at VDDD / 2 in a window
+        measure.verify_figures(tab)
+    tab = verify_table()
+    tab["v(done)"] = [0.0] * len(tab["time"])
+    with pytest.raises(ValueError, match="DONE"):
+        measure.verify_figures(tab)
+    with pytest.raises(ValueError, match="ends"):
+        measure.verify_figures(verify_table(t_end=48e-6))
+    tab = verify_table()
+    tab["v(range)"] = [0.0] * len(tab["time"])                     # range 2 never entered
+    with pytest.raises(ValueError, match="RANGE"):
+        measure.verify_figures(tab)
+    tab = verify_table()
+    tab["v(vref)"] = [v + (0.75 if 46.8e-6 <= x else 0) for x, v in zip(tab["time"], tab["v(vref)"])]
+    with pytest.raises(ValueError, match="VREF"):                   # range 1's level in range 2
+        measure.verify_figures(tab)
+    tab = verify_table()
+    tab["v(co5)"] = [0.6] * len(tab["time"])
+    with pytest.raises(ValueError):
+        measure.verify_figures(tab)
+    with pytest.raises(ValueError):
+        measure.verify(str(tmp_path))                               # no table
+    (tmp_path / "verify_wave.txt").write_text("time v(vout)\n0 1.0\n1e-6 abc\n")
+    with pytest.raises(ValueError):
+        measure.verify(str(tmp_path))
