@@ -593,7 +593,8 @@ def trim(folder):
 # verify: the tester's read-back and window verify in read mode, after the search (benches/verify.sp)
 
 # the timeline of benches/verify.sp (s)
-T_FUSED = 32.9e-6            # CODE_OUT read here: after DONE (32.5 us), before READ (33 us)
+T_FUSED = 32.6e-6            # CODE_OUT read here: after DONE (32.5 us), before READ ...
+T_READ_ON = 32.7e-6          # ... rises here
 VERIFY_WINDOW = 0.2e-6       # each VREF level read over 0.2 us ...
 VERIFY_GUARD = 20e-9         # ... ending 20 ns before the level ends (clear of the next edges)
 VERIFY_I = 100e-6            # the tester's sink
@@ -603,12 +604,12 @@ VERIFY_RANGE = {1: (1.0, 10e3, 0.015), 2: (0.25, 2.5e3, 0.06)}
 VREF_TOL = 5e-3              # VREF within this of its level, or the deck and this table differ
 # each case: name, range, the misread (bits flipped in what the fuse reads), the end of its lower
 # and of its upper VREF level
-VERIFY_CASES = [("fused", 1, 0x00, 33.8e-6, 34.6e-6),
-                ("fused", 2, 0x00, 36.6e-6, 37.4e-6),
-                ("flip7", 2, 0x80, 39.9e-6, 40.7e-6),
-                ("flip7", 1, 0x80, 42.7e-6, 43.5e-6),
-                ("flip0", 1, 0x01, 46.0e-6, 46.8e-6),
-                ("flip0", 2, 0x01, 48.8e-6, 49.6e-6)]
+VERIFY_CASES = [("fused", 1, 0x00, 33.2e-6, 33.7e-6),
+                ("fused", 2, 0x00, 35.7e-6, 36.2e-6),
+                ("flip7", 2, 0x80, 37.2e-6, 37.7e-6),
+                ("flip7", 1, 0x80, 39.2e-6, 39.7e-6),
+                ("flip0", 1, 0x01, 40.7e-6, 41.2e-6),
+                ("flip0", 2, 0x01, 43.2e-6, 43.7e-6)]
 
 
 def logic_level(v, vddd, what="level"):

@@ -967,18 +967,19 @@ VERIFY_ZT = {("fused", 1): 10.05e3, ("fused", 2): 2.51e3, ("flip7", 2): 1.8e3,
 
 
 def verify_table(code=157, zt=None, cmp_wrong=(), co_flip=None, d_flip=None, vcm=1.0, vddd=1.2,
-                 t_end=49.6e-6, lo_shift=None):
-    """A synthetic verify run on a 10 ns grid: DONE at 32.5 us with `code`, READ from 33 us, each
+                 t_end=None, lo_shift=None, t_done=32.5e-6):
+    """A synthetic verify run on a 10 ns grid: DONE at 32.5 us with `code`, READ from 32.7 us, each
     case's VOUT = VCM + 100 uA * Zt from the end of the case before, VREF at the deck's levels, and an
     ideal comparator (CMP = VOUT > VREF) except in the levels listed in cmp_wrong, (case index,
     0 lower or 1 upper), where it is inverted from 0.1 us into the level to its end. co_flip and
     d_flip: {case index: mask} to show on CODE_OUT or D in place of the case's misread. lo_shift:
     (case index, volts) added to VOUT in that case's lower level only."""
     zt = dict(VERIFY_ZT if zt is None else zt)
+    t_end = measure.VERIFY_CASES[-1][4] if t_end is None else t_end
     n = int(round(t_end / 10e-9)) + 1
     t = [i * 10e-9 for i in range(n)]
     cases = measure.VERIFY_CASES
-    starts = [33e-6] + [c[4] for c in cases[:-1]]
+    starts = [measure.T_READ_ON] + [c[4] for c in cases[:-1]]
     tab = {"time": t, "v(vddd)": [vddd] * n, "v(vcm)": [vcm] * n}
     cols = {k: [] for k in ("vout", "vref", "cmp", "test", "read", "range", "mr7", "mr0", "done")}
     codes, dcodes = [], []
@@ -1004,11 +1005,11 @@ def verify_table(code=157, zt=None, cmp_wrong=(), co_flip=None, d_flip=None, vcm
         cols["vref"].append(vr)
         cols["cmp"].append(vddd * c)
         cols["test"].append(vddd if x > 1.005e-6 else 0.0)
-        cols["read"].append(vddd if x > 33.005e-6 else 0.0)
+        cols["read"].append(vddd if x > measure.T_READ_ON + 5e-9 else 0.0)
         cols["range"].append(vddd * (rng - 1))
         cols["mr7"].append(vddd * bool(flip & 0x80))
         cols["mr0"].append(vddd * bool(flip & 0x01))
-        cols["done"].append(vddd if x >= 32.5e-6 else 0.0)
+        cols["done"].append(vddd if x >= t_done else 0.0)
         shown = code ^ flip
         if i is not None and co_flip and i in co_flip:
             shown_co = code ^ co_flip[i]
@@ -1078,14 +1079,15 @@ def test_verify_wrong_decision_and_verdict():
 
 
 def test_verify_reads_cmp_in_the_window_not_before():
-    # CMP wrong for the first 0.1 us of a level only: right in the window, no error
+    # CMP wrong for the first 0.1 us of a level only (fused code, range 1, upper level 33.2-33.7
+    # us): right in the window, no error
     tab = verify_table()
     t = tab["time"]
-    tab["v(cmp)"] = [1.2 - c if 33.8e-6 <= x < 33.9e-6 else c for x, c in zip(t, tab["v(cmp)"])]
+    tab["v(cmp)"] = [1.2 - c if 33.2e-6 <= x < 33.3e-6 else c for x, c in zip(t, tab["v(cmp)"])]
     assert dict(measure.verify_figures(tab))["verify_errors"] == 0
-    # wrong in the last 0.15 us of the same level: read there (its window 34.38-34.58 us)
+    # wrong in the last 0.15 us of the same level: read there (its window 33.48-33.68 us)
     tab = verify_table()
-    tab["v(cmp)"] = [1.2 - c if 34.45e-6 <= x <= 34.6e-6 else c for x, c in zip(t, tab["v(cmp)"])]
+    tab["v(cmp)"] = [1.2 - c if 33.55e-6 <= x <= 33.7e-6 else c for x, c in zip(t, tab["v(cmp)"])]
     assert dict(measure.verify_figures(tab))["wrong_decisions"] == 1
 
 
@@ -1134,21 +1136,23 @@ def test_verify_fails_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(ValueError):
         measure.verify_figures(tab)
     tab = verify_table()
-    tab["v(cmp)"] = [0.6 if 36.4e-6 < x < 36.6e-6 else c for x, c in zip(tab["time"], tab["v(cmp)"])]
+    tab["v(cmp)"] = [0.6 if 35.5e-6 < x < 35.7e-6 else c for x, c in zip(tab["time"], tab["v(cmp)"])]
     with pytest.raises(ValueError, match="undecided"):              # CMP at VDDD / 2 in a window
         measure.verify_figures(tab)
     tab = verify_table()
     tab["v(done)"] = [0.0] * len(tab["time"])
     with pytest.raises(ValueError, match="DONE"):
         measure.verify_figures(tab)
+    with pytest.raises(ValueError, match="DONE"):                   # DONE after CODE_OUT was read
+        measure.verify_figures(verify_table(t_done=32.65e-6))
     with pytest.raises(ValueError, match="ends"):
-        measure.verify_figures(verify_table(t_end=48e-6))
+        measure.verify_figures(verify_table(t_end=43e-6))
     tab = verify_table()
     tab["v(range)"] = [0.0] * len(tab["time"])                     # range 2 never entered
     with pytest.raises(ValueError, match="RANGE"):
         measure.verify_figures(tab)
     tab = verify_table()
-    tab["v(vref)"] = [v + (0.75 if 46.8e-6 <= x else 0) for x, v in zip(tab["time"], tab["v(vref)"])]
+    tab["v(vref)"] = [v + (0.75 if 41.2e-6 <= x else 0) for x, v in zip(tab["time"], tab["v(vref)"])]
     with pytest.raises(ValueError, match="VREF"):                   # range 1's level in range 2
         measure.verify_figures(tab)
     tab = verify_table()
