@@ -973,7 +973,7 @@ def verify_table(code=157, zt=None, cmp_wrong=(), co_flip=None, d_flip=None, vcm
     ideal comparator (CMP = VOUT > VREF) except in the levels listed in cmp_wrong, (case index,
     0 lower or 1 upper), where it is inverted from 0.1 us into the level to its end. co_flip and
     d_flip: {case index: mask} to show on CODE_OUT or D in place of the case's misread. lo_shift:
-    (case index, volts) added to VOUT in that case's lower level only."""
+    {case index: volts} added to VOUT in that case's lower level only."""
     zt = dict(VERIFY_ZT if zt is None else zt)
     t_end = measure.VERIFY_CASES[-1][4] if t_end is None else t_end
     n = int(round(t_end / 10e-9)) + 1
@@ -995,8 +995,8 @@ def verify_table(code=157, zt=None, cmp_wrong=(), co_flip=None, d_flip=None, vcm
             centre = measure.VERIFY_RANGE[rng][0]
             vr = vcm + centre + (2 * level - 1) * measure.VERIFY_STEP
             vo = vcm + 100e-6 * zt[(name, rng)]
-            if lo_shift and lo_shift[0] == i and level == 0:
-                vo += lo_shift[1]
+            if lo_shift and i in lo_shift and level == 0:
+                vo += lo_shift[i]
             c = int(vo > vr)
             lstart = starts[i] if level == 0 else end_lo
             if (i, level) in cmp_wrong and x >= lstart + 0.1e-6:
@@ -1124,10 +1124,14 @@ def test_verify_readback_errors():
 
 
 def test_verify_settle_in_both_orders():
-    up = dict(measure.verify_figures(verify_table(lo_shift=(1, 3e-3))))
-    dn = dict(measure.verify_figures(verify_table(lo_shift=(4, -2e-3))))
-    assert up["vout_settle_mv"] == pytest.approx(3.0, abs=1e-6)
-    assert dn["vout_settle_mv"] == pytest.approx(2.0, abs=1e-6)
+    # VOUT in a case's lower window 3 mV above and in another's 2 mV below its upper window: the
+    # larger move, whichever case holds it
+    a = dict(measure.verify_figures(verify_table(lo_shift={1: 3e-3, 4: -2e-3})))
+    b = dict(measure.verify_figures(verify_table(lo_shift={1: -2e-3, 4: 3e-3})))
+    assert a["vout_settle_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert b["vout_settle_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert dict(measure.verify_figures(verify_table(lo_shift={4: -2e-3})))["vout_settle_mv"] == \
+        pytest.approx(2.0, abs=1e-6)
 
 
 def test_verify_fails_on_missing_or_garbled_input(tmp_path):
