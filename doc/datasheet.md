@@ -47,8 +47,9 @@ Features:
  (tester: 100 uA sink)            VCM -----+-------+           +-----^-----+
                  G7/G7B..G0/G0B (VDDA) <-- 8 x ls_up <-- D7..D0 (VDDD)  |
                                         TEST --> ls_up ------------------+--> TG of ITEST
-                                       RANGE --> ls_up --> RG/RGB: divider's TGs, buffer's enable
- logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST ? search register : TRIM_IN (combinational)
+                                       RANGE --> ls_up --> and not PD --> RG/RGB: divider's TGs, buffer's enable
+                                          PD --> ls_up --> bias off, S and VOUT to VCM, range 2 off
+ logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST and not READ ? search register : TRIM_IN (combinational)
  bias: beta multiplier with start-up, 10 uA to the op-amp (IB1), the comparator (IB2), the buffer (IB3)
 
  The divider between the photodiode node (IIN) and the summing node S (the op-amp's - input):
@@ -82,6 +83,7 @@ Analog top `alnorm_tia`, in its port order:
 | VREF | in | VDDA | comparator reference: your tester drives VCM + 1.0 V in test mode; hold it at VCM + 1.0 V or leave it driven in the field (the comparator is off) |
 | TEST | in | VDDD | 1: test mode (comparator on, ITEST switch closed, D from the search); 0: normal mode |
 | RANGE | in | VDDD | 0: range 1, 10 kOhm, to 150 uA; 1: range 2, 2.5 kOhm, to 600 uA (divider and VCM buffer on). Static, or changed with VOUT settled again within 2 us. Hold 0 in test mode: the search runs in range 1 |
+| PD | in | VDDD | 1: power-down: every current stops, the start-up is held off, range 2's blocks are off whatever RANGE is, and S and VOUT are held at VCM by switches (the light still flowing returns through S's switch to the VCM pin); 0: running. Hold 0 in test mode |
 | D7..D0 | in | VDDD | the code, from alnorm_ctrl's `code` |
 | CMP | out | VDDD | the comparator's decision, to alnorm_ctrl's `cmp`; 0 in normal mode |
 | VDDA | supply | | 3.0 to 3.6 V |
@@ -95,10 +97,11 @@ Logic `alnorm_ctrl`:
 | clk | in | the tester's clock, 1 MHz, in test mode only; may stop in the field |
 | rst_n | in | asynchronous reset, active low; clears the search and `done`; normal mode ignores it |
 | test_en | in | TEST, synchronous to clk while testing |
+| read_en | in | READ, synchronous to clk while testing: with test_en, read mode (trim_in on code and code_out, the comparator on, no search); ignored in normal mode |
 | cmp | in | CMP, asynchronous: two flops synchronise it |
 | trim_in[7:0] | in | the fused code |
-| code[7:0] | out | to D7..D0: the search register in test mode, trim_in in normal mode (gates only) |
-| code_out[7:0] | out | the search result, for your tester to read and fuse |
+| code[7:0] | out | to D7..D0: the search register in test mode, trim_in in normal and read mode (gates only) |
+| code_out[7:0] | out | the search result, for your tester to read and fuse; in read mode, trim_in (read-back) |
 | done | out | 1 when the search has finished and code_out is valid |
 
 ## Operating conditions
@@ -232,7 +235,7 @@ Tester settings:
   dV / 1 V, so hold it within 1 mV for a 0.1 % share of the budget.
 - A current sink of 100 uA on ITEST (up to 20 pF of probe and pad), accurate to 0.1 % for a
   0.1 % share of the budget; the photodiode dark (or the die unlit).
-- A 1 MHz clock on clk; rst_n and test_en at VDDD levels, synchronous to clk.
+- A 1 MHz clock on clk; rst_n, test_en and read_en at VDDD levels, synchronous to clk.
 
 Steps and timing (clock periods T = 1 us):
 1. Power up, rst_n low, TEST low. Raise rst_n.
@@ -247,9 +250,36 @@ Steps and timing (clock periods T = 1 us):
    check done = 1.
 5. Reject the die if code_out is 0 or 255 (a saturated search: the resistors lie outside the trim
    range, or cmp is stuck), or if done never rises within 40 clocks.
-6. Blow the fuses with code_out. Drop TEST and switch the sink off; the clock may stop.
-7. In the field trim_in holds the fused code, and code = trim_in through gates: no clock and no
+6. Blow the fuses with code_out. Keep TEST high and the sink on.
+7. Read-back: raise READ (read_en). The fused code (trim_in) now drives the matrix and code_out,
+   through gates, and no search runs. Read code_out and compare it with what you blew: a blown bit
+   that reads open, or an open fuse that reads blown, shows here, whichever bit it is.
+8. Verify in range 1 (RANGE = 0, the sink on, TEST and READ high): set VREF to VCM + 1.0 V - 15 mV
+   and read CMP, then VCM + 1.0 V + 15 mV and read CMP. CMP = 1 at the lower level and 0 at the
+   upper shows the fused part within +-1.5 % of 10 kOhm. Read CMP 1 us after READ rises (the code
+   change), 2 us after RANGE rises, 1.5 us after it falls and 0.5 us after a VREF step: the verify
+   bench's levels, cut from its settling to 0.2 mV at the slowest corner (VOUT 1.64 us after RANGE
+   rises at slow_cold, 0.46 us after a code change; CMP within 70 ns of a 15 mV step;
+   doc/notes/verify-timeline.md, schematic with matrix and op-amp extracted).
+9. Verify in range 2 (RANGE = 1): VREF at VCM + 0.25 V - 15 mV and + 15 mV, CMP = 1 then 0: Zt2
+   within +-6 % of 2.5 kOhm. This is a check for gross faults only (an open or shorted R_a, R_b or
+   divider switch moves Zt2 by 25 % or more): in range 2 the op-amp's offset is 3.5 times larger
+   against a quarter of the signal, about 1 % of it, so a +-1.5 % window would reject good parts
+   (design review Y2). The comparator decides there at 1.25 V of common mode.
+10. Drop READ and TEST, switch the sink off, and set RANGE as the field needs; the clock may stop.
+11. In the field trim_in holds the fused code, and code = trim_in through gates: no clock and no
    reset act on it (the trim_clock row shows no shift with the clock running or stopped).
+
+What a failing part looks like in read-back and verify (the logic bench runs each on the model; the
+verify bench on transistors, see "Verification"):
+
+| Fault | code_out in read mode | CMP at the lower, upper level |
+|---|---|---|
+| a good part | the code you blew | 1, 0 in both ranges |
+| bit 7 reads 0 where it was blown to 1 (or the whole code off by the MSB) | bit 7 differs | 1, 1: the resistance a quarter too high |
+| bit 7 reads 1 where it was left 0 | bit 7 differs | 0, 0: too low |
+| bit 0 reads wrong | bit 0 differs | 1, 0: one step (at most 0.4 %) stays inside the window; only read-back finds it |
+| range 2's divider open or shorted (the plan's analysis: Zt2 moves 25 % or more; not simulated) | the code you blew | range 1: 1, 0; range 2: 1, 1 or 0, 0 |
 
 What a faulty or aborted search shows (the logic bench runs each case, see "Verification"):
 
@@ -262,8 +292,10 @@ What a faulty or aborted search shows (the logic bench runs each case, see "Veri
 | cmp stuck at 0 | 1 | 0: reject |
 | TEST dropped mid-search | 0 | the partial register, known (no unknown bit); never fuse without done |
 | clock stopped mid-search | 0 | the partial register, known; never fuse without done |
+| READ raised mid-search | 0 | trim_in while READ is high; the partial register, known, after it falls |
 
-Raising TEST again after a dropped TEST starts a fresh search (8 waiting clocks, then 24). Once done
+Raising TEST again after a dropped TEST, or dropping READ after a READ raised mid-search, starts a
+fresh search (8 waiting clocks, then 24). Once done
 has risen, it stays high until rst_n falls: pulse rst_n low before you search the same die again.
 
 ## Application notes
