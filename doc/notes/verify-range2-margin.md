@@ -8,11 +8,13 @@ matrix and op-amp extracted, the other blocks schematic, 1235 s on one core for 
 VCM + 0.265 V); at the five corners without mismatch it is 11.8 mV or more.
 
 **Cause.** Range 1's search trims the op-amp's and the comparator's offsets into the code at
-VCM + 1.0 V, so range 1's Zt carries none of them. Range 2 at the same code carries the op-amp's
-offset, untrimmed, with range 2's larger noise gain (the plan's 3.5 times). The plan put it at about
-1 % of range 2's 0.25 V; the samples give a sigma of 1.78 % (4.4 mV).
+VCM + 1.0 V, so range 1's Zt carries none of them. Range 2 at the same code carries them untrimmed:
+by the circuit's equations the op-amp's offset with range 2's noise gain (1 + R / 4 kOhm, 3.5) and
+the VCM buffer's offset through R_a and R_b (R / 4 kOhm, 2.5); the samples do not split the two.
+The plan put the op-amp's share at about 1 % of range 2's 0.25 V; the samples give a sigma of
+1.78 % (4.4 mV) for the whole.
 
-**Now.** Range 2's window (+-6 %) holds in all 20 samples, with 1.1 sigma of room beside the worst one.
-The comparator's own offset eats into the 4.9 mV; it decided right in every sample. Nothing is
-changed on the circuit (ip/ is not the bench's to change); if the gross check must hold further out,
-the window (not the specification's) or range 2's offset is the place to look.
+**Now.** Range 2's window (+-6 %) holds in all 20 samples, with 1.1 sigma of room beside the worst
+one. The comparator's own offset eats into the 4.9 mV; it decided right in every sample. The
+circuit is unchanged. If the gross check must hold further out (a larger sample count), range 2's
+untrimmed offset is the place to look: the window is the plan's.
