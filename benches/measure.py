@@ -9,6 +9,7 @@
     python3 benches/measure.py ac         -3 dB bandwidth and peaking of Zt(f) (benches/ac.sp)
     python3 benches/measure.py noise      the integrated input noise split into its parts (benches/noise.sp)
     python3 benches/measure.py overload   recovery from ten times full scale, input excursions (benches/overload.sp)
+    python3 benches/measure.py wake       power-down current, the S switch, wake-up time (benches/wake.sp)
 
 Each reads its tables from $SIGNOFF_DIR (the run's folder) and prints 'name = number' lines. A
 missing table, a garbled line or a figure that can't be decided raises, so the script exits
@@ -824,8 +825,122 @@ def overload_bench(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# wake: power-down current, the S switch under light, and the wake-up after PD falls (benches/wake.sp)
 
-BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench, "overload": overload_bench}
+WAKE_PD = ((0.0, 3e-6), (23e-6, 43e-6))   # PD high: from the operating point, then from running
+WAKE_END = 63e-6            # the run's end; PD low from each fall to the next rise or the end
+WAKE_EDGE_TOL = 50e-9       # PD's edges seen on the pin within this of the timeline
+WAKE_GUARD = 20e-9          # a window read up to this before the edge that ends it
+IDD_SPAN = 5e-6             # idd: averaged over the last 5 us of a power-down (all of 1-3 us in the first)
+IDD_FROM = 1e-6             # ... and not before 1 us
+SETTLED_SPAN = 1e-6         # VOUT's settled value: its average over the last 1 us of an awake window
+WAKE_BAND = 0.01            # woken: VOUT within 1 % of its settled value, and staying there
+WAKE_MIN_LIGHT_A = 1e-6     # a case with less light is dark: no switch resistance from it
+WAKE_R_SPAN = (7e3, 15e3)   # a running TIA: VOUT - VCM = light x Zt with Zt in this span (a quarter in range 2)
+
+
+def pd_edges(t, pd, vddd):
+    """Times at which PD crosses VDDD / 2 (interpolated), with +1 rising and -1 falling; PD must
+    start high. ValueError when it starts low."""
+    if pd[0] < vddd / 2:
+        raise ValueError("PD starts low: a wake case starts in power-down")
+    edges = []
+    for i in range(1, len(t)):
+        a, b = pd[i - 1] - vddd / 2, pd[i] - vddd / 2
+        if (a < 0) != (b < 0):
+            edges.append((t[i - 1] + a * (t[i] - t[i - 1]) / (a - b), 1 if b >= 0 else -1))
+    return edges
+
+
+def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
+    """One case of benches/wake.sp (range rng = 1 or 2, lit or dark). Figures, each tagged r{rng}{d|l}:
+    idd_pd_ua, the largest of VDDA's plus VDDD's current averaged late in each power-down (uA);
+    wake_us, the longer of the two wake-ups: from PD's fall on the pin until VOUT stays within 1 % of
+    its settled value (the average of the awake window's last 1 us), or the whole window (a failing
+    figure) when VOUT is not settled there, or not where a running TIA holds it (S within
+    VG_TOL_V of VCM, VOUT - VCM within VOUT_DARK_TOL_V dark, within light x WAKE_R_SPAN lit);
+    s_min_pd_v, iin_min_pd_v, the lowest S and IIN in power-down, s_min_wake_v and iin_min_wake_v
+    while awake; lit: pd_switch_ohm, (VCM - S) / light averaged late in the second power-down."""
+    t = column(tab, "time", path)
+    if any(t[i] < t[i - 1] for i in range(1, len(t))):
+        raise ValueError(f"{path}: time goes back")
+    if t[0] > 0 or t[-1] < WAKE_END * (1 - 1e-9):
+        raise ValueError(f"{path}: the run covers {t[0] * 1e6:.4g}..{t[-1] * 1e6:.4g} us, not "
+                         f"0..{WAKE_END * 1e6:.4g} us")
+    vout, vcm, s = column(tab, "v(vout)", path), column(tab, "v(vcm)", path), column(tab, "v(xdut.s)", path)
+    iin, pd = column(tab, "v(iin)", path), column(tab, "v(pd)", path)
+    vddd = column(tab, "v(vddd)", path)[0]
+    idd = [a + d for a, d in zip(column(tab, "idda", path), column(tab, "iddd", path))]
+    light = column(tab, "@ipd[current]", path)
+    if vddd <= 0.5:
+        raise ValueError(f"{path}: VDDD {vddd:.3g} V")
+    edges = pd_edges(t, pd, vddd)
+    want = [(WAKE_PD[0][1], -1), (WAKE_PD[1][0], 1), (WAKE_PD[1][1], -1)]
+    if len(edges) != len(want) or any(e[1] != w[1] or abs(e[0] - w[0]) > WAKE_EDGE_TOL
+                                      for e, w in zip(edges, want)):
+        raise ValueError(f"{path}: PD's edges at {[(round(e[0] * 1e6, 4), e[1]) for e in edges]} "
+                         f"(us, +1 rising), not the timeline's {[(w[0] * 1e6, w[1]) for w in want]}")
+    # the windows from the edges seen on the pin, each ending WAKE_GUARD before the edge that ends it
+    fall1, rise, fall2 = (e[0] for e in edges)
+    pd_win = ((0.0, fall1 - WAKE_GUARD), (rise, fall2 - WAKE_GUARD))
+    awake_win = ((fall1, rise - WAKE_GUARD), (fall2, WAKE_END))
+    tag = f"r{rng}{'l' if lit else 'd'}"
+    idd_pd = max(average(t, idd, max(IDD_FROM, b - IDD_SPAN), b) for _, b in pd_win)
+    in_pd = [i for i, x in enumerate(t) if any(a <= x <= b for a, b in pd_win)]
+    awake = [i for i, x in enumerate(t) if any(a < x <= b for a, b in awake_win)]
+    figs = [(f"idd_pd_{tag}_ua", idd_pd * 1e6)]
+    wakes = []
+    for t0, end in awake_win:
+        t1 = end - SETTLED_SPAN
+        settled = average(t, vout, t1, end)
+        band = WAKE_BAND * abs(settled)
+        i_light = average(t, light, t1, end)
+        rise_v = settled - average(t, vcm, t1, end)
+        share = 0.25 if rng == 2 else 1.0
+        alive = abs(average(t, s, t1, end) - average(t, vcm, t1, end)) <= VG_TOL_V and (
+            WAKE_R_SPAN[0] * share < rise_v / i_light < WAKE_R_SPAN[1] * share if lit and i_light > 0
+            else not lit and abs(rise_v) <= VOUT_DARK_TOL_V)
+        if not alive or peak_to_peak(t, vout, t1, end) > band:
+            wakes.append(end - t0)
+            continue
+        try:
+            wakes.append(settle_time(t, vout, t0, t1, settled, band))
+        except ValueError:
+            wakes.append(end - t0)
+    figs.append((f"wake_{tag}_us", max(wakes) * 1e6))
+    figs += [(f"s_min_pd_{tag}_v", min(s[i] for i in in_pd)), (f"iin_min_pd_{tag}_v", min(iin[i] for i in in_pd)),
+             (f"s_min_wake_{tag}_v", min(s[i] for i in awake)), (f"iin_min_wake_{tag}_v", min(iin[i] for i in awake))]
+    if lit:
+        a, b = pd_win[1][1] - IDD_SPAN, pd_win[1][1]
+        i_light = average(t, light, a, b)
+        if i_light < WAKE_MIN_LIGHT_A:
+            raise ValueError(f"{path}: a lit case with {i_light * 1e6:.3g} uA of light")
+        figs.append((f"pd_switch_{tag}_ohm", (average(t, vcm, a, b) - average(t, s, a, b)) / i_light))
+    return figs
+
+
+def wake_bench(folder):
+    """The four cases wake_r{0,1}_l{0,1}.txt (range_mode, lit), then the worst of each figure over
+    them: idd_pd_ua and wake_us the largest, pd_switch_ohm the largest of the lit cases, and the
+    lowest S and IIN in power-down (s_min_pd_v, iin_min_pd_v) and while waking."""
+    figs, worst = [], {}
+    pick = {"idd_pd": max, "wake": max, "pd_switch": max, "s_min_pd": min, "iin_min_pd": min,
+            "s_min_wake": min, "iin_min_wake": min}
+    for rm in (0, 1):
+        for lit in (0, 1):
+            path = os.path.join(folder, f"wake_r{rm}_l{lit}.txt")
+            for name, value in wake_figures(read_table(path), rm + 1, lit, path):
+                figs.append((name, value))
+                worst.setdefault(name.rsplit("_", 2)[0], []).append(value)
+    if set(worst) != set(pick):
+        raise ValueError(f"the cases gave {sorted(worst)}, not {sorted(pick)}")
+    unit = {"idd_pd": "ua", "wake": "us", "pd_switch": "ohm"}
+    return figs + [(f"{k}_{unit.get(k, 'v')}", pick[k](v)) for k, v in worst.items()]
+
+
+# ---------------------------------------------------------------------------------------------
+
+BENCHES = {"startup": startup, "range": range_bench, "matrix_mc": matrix_mc_bench, "loop": loop_bench, "trim": trim, "noise": noise_bench, "ac": ac_bench, "overload": overload_bench, "wake": wake_bench}
 
 
 def main(argv):
