@@ -860,7 +860,8 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
     figure) when VOUT is not settled there, or not where a running TIA holds it (S within
     VG_TOL_V of VCM, VOUT - VCM within VOUT_DARK_TOL_V dark, within light x WAKE_R_SPAN lit);
     s_min_pd_v, iin_min_pd_v, the lowest S and IIN in power-down, s_min_wake_v and iin_min_wake_v
-    while awake; lit: pd_switch_ohm, (VCM - S) / light averaged late in the second power-down."""
+    while awake; lit: pd_switch_ohm, (VCM - S) / light averaged late in the second power-down; dark:
+    ivcm_pd_ua, the current the VCM pin feeds the IP, averaged as idd_pd (lit, the light is in it)."""
     t = column(tab, "time", path)
     if any(t[i] < t[i - 1] for i in range(1, len(t))):
         raise ValueError(f"{path}: time goes back")
@@ -872,6 +873,7 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
     vddd = column(tab, "v(vddd)", path)[0]
     idd = [a + d for a, d in zip(column(tab, "idda", path), column(tab, "iddd", path))]
     light = column(tab, "@ipd[current]", path)
+    ivcm = column(tab, "ivcm", path)
     if vddd <= 0.5:
         raise ValueError(f"{path}: VDDD {vddd:.3g} V")
     edges = pd_edges(t, pd, vddd)
@@ -889,6 +891,8 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
     in_pd = [i for i, x in enumerate(t) if any(a <= x <= b for a, b in pd_win)]
     awake = [i for i, x in enumerate(t) if any(a < x <= b for a, b in awake_win)]
     figs = [(f"idd_pd_{tag}_ua", idd_pd * 1e6)]
+    if not lit:
+        figs.append((f"ivcm_pd_{tag}_ua", max(average(t, ivcm, max(IDD_FROM, b - IDD_SPAN), b) for _, b in pd_win) * 1e6))
     wakes = []
     for t0, end in awake_win:
         t1 = end - SETTLED_SPAN
@@ -922,9 +926,10 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
 def wake_bench(folder):
     """The four cases wake_r{0,1}_l{0,1}.txt (range_mode, lit), then the worst of each figure over
     them: idd_pd_ua and wake_us the largest, pd_switch_ohm the largest of the lit cases, and the
-    lowest S and IIN in power-down (s_min_pd_v, iin_min_pd_v) and while waking."""
+    lowest S and IIN in power-down (s_min_pd_v, iin_min_pd_v) and while waking; ivcm_pd_ua the largest
+    of the dark cases."""
     figs, worst = [], {}
-    pick = {"idd_pd": max, "wake": max, "pd_switch": max, "s_min_pd": min, "iin_min_pd": min,
+    pick = {"idd_pd": max, "ivcm_pd": max, "wake": max, "pd_switch": max, "s_min_pd": min, "iin_min_pd": min,
             "s_min_wake": min, "iin_min_wake": min}
     for rm in (0, 1):
         for lit in (0, 1):
@@ -934,7 +939,7 @@ def wake_bench(folder):
                 worst.setdefault(name.rsplit("_", 2)[0], []).append(value)
     if set(worst) != set(pick):
         raise ValueError(f"the cases gave {sorted(worst)}, not {sorted(pick)}")
-    unit = {"idd_pd": "ua", "wake": "us", "pd_switch": "ohm"}
+    unit = {"idd_pd": "ua", "ivcm_pd": "ua", "wake": "us", "pd_switch": "ohm"}
     return figs + [(f"{k}_{unit.get(k, 'v')}", pick[k](v)) for k, v in worst.items()]
 
 

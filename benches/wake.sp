@@ -12,8 +12,9 @@ Alnorm wake: power-down current, the S switch under light, and the wake-up after
 * wake` reads: idd_pd_ua (VDDA plus VDDD, read at the IP's pins behind the decoupling, averaged over
 * the last 5 us of the 20 us power-down and over the first one's 1-3 us), wake_us (from PD's fall
 * until VOUT stays within 1 % of its settled value, VOUT averaged over the last 1 us of the awake
-* window), pd_switch_ohm ((VCM - S) / light, late in the power-down, lit cases), and the lowest S and
-* IIN in power-down and while waking.
+* window), pd_switch_ohm ((VCM - S) / light, late in the power-down, lit cases), the lowest S and
+* IIN in power-down and while waking, and ivcm_pd_ua, the current that the VCM pin feeds the IP late
+* in a dark power-down (the VCM reference is outside idd_pd).
 * The matrix and the op-amp run as their extracted netlists inside the top (signoff/alnorm.toml).
 .include ip/alnorm_tia.spice
 .param range_mode = 0
@@ -66,7 +67,7 @@ XDUT IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD
 .control
 set wr_singlescale
 set wr_vecnames
-save VOUT VCM PD VDDD IIN xdut.s vamA#branch vamD#branch @ipd[current]
+save VOUT VCM PD VDDD IIN xdut.s vamA#branch vamD#branch vcms#branch @ipd[current]
 foreach r 0 1
   foreach l 0 1
     alterparam range_mode = $r
@@ -75,8 +76,9 @@ foreach r 0 1
     tran 5n 63u 0 10n
     let idda = i(vama)
     let iddd = i(vamd)
+    let ivcm = -i(vcms)
     set tab = wake_r{$r}_l{$l}.txt
-    wrdata $tab v(VOUT) v(VCM) v(PD) v(VDDD) v(IIN) v(xdut.s) idda iddd @ipd[current]
+    wrdata $tab v(VOUT) v(VCM) v(PD) v(VDDD) v(IIN) v(xdut.s) idda iddd ivcm @ipd[current]
   end
 end
 .endc

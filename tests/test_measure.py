@@ -961,18 +961,20 @@ def test_overload_fails_on_short_run_or_missing_column():
 # --- wake: power-down current, the S switch, the wake-up (benches/wake.sp) ----------------------
 
 WAKE_COLUMNS = ["time", "v(vout)", "v(vcm)", "v(pd)", "v(vddd)", "v(iin)", "v(xdut.s)", "idda", "iddd",
-                "@ipd[current]"]
+                "ivcm", "@ipd[current]"]
 
 
 def wake_table(rng=1, lit=False, taus=(1e-6, 1e-6), idd_pd=(0.2e-6, 0.3e-6), r_sw=100.0, zt=10e3,
-               pd=None, t_end=63e-6, vout_end=None, s_end=1.0):
+               pd=None, t_end=63e-6, vout_end=None, s_end=1.0, ivcm_pd=(0.5e-6, 2e-6)):
     """One case of benches/wake.sp, 10 ns steps. PD (VDDD 1.2 V) high to 3 us and from 23 to 43 us
     (steps between two samples, so each edge is seen 5 ns before the step). Light 150 uA (range 1)
     or 600 uA (range 2) when lit. VCM 1.0 V awake, 0.98 V in a lit power-down. In power-down S is
     r_sw x light below VCM and IIN 50 mV below S, VOUT at VCM; awake, VOUT goes from its start (0.4 V
     dark, 1.0 V lit) to its final value (VCM + 5 mV dark, VCM + light x zt (/4 in range 2) lit) as
     exp(-t / tau), one tau per wake-up, and S dips (1.5 V lit, 0.2 V dark) with 0.1 us.
-    idd: idd_pd[0] in the first power-down, in the second 5 uA to 30 us then idd_pd[1]; 1.3 mA awake."""
+    idd: idd_pd[0] in the first power-down, in the second 5 uA to 30 us then idd_pd[1]; 1.3 mA awake.
+    The VCM pin's current: the light plus ivcm_pd[0] in the first power-down, ivcm_pd[1] in the
+    second; the light awake (the op-amp then holds S)."""
     n = int(round(t_end * 1e8)) + 1
     t = [k * 1e-8 for k in range(n)]
     light = (150e-6 * (1 + 3 * (rng == 2))) if lit else 0.0
@@ -988,14 +990,16 @@ def wake_table(rng=1, lit=False, taus=(1e-6, 1e-6), idd_pd=(0.2e-6, 0.3e-6), r_s
             s = vcm - r_sw * light
             vout = vcm
             ia = idd_pd[0] if x < 3e-6 else (5e-6 if x < 30e-6 else idd_pd[1])
+            iv = light + ivcm_pd[0 if x < 3e-6 else 1]
         else:
             fin = final if vout_end is None else vout_end
             vout = fin + (start - fin) * math.exp(-(x - tf) / taus[k])
             s = vcm + (s_end - 1.0) - (1.5 if lit else 0.2) * math.exp(-(x - tf) / 0.1e-6)
             ia = 1.3e-3
+            iv = light
         row = {"time": x, "v(vout)": vout, "v(vcm)": vcm, "v(pd)": 1.2 if in_pd else 0.0, "v(vddd)": 1.2,
                "v(iin)": s - 0.05 * (light > 0), "v(xdut.s)": s, "idda": ia, "iddd": 0.01e-6,
-               "@ipd[current]": light}
+               "ivcm": iv, "@ipd[current]": light}
         if pd is not None:
             row["v(pd)"] = pd(x)
         for c in WAKE_COLUMNS:
@@ -1013,6 +1017,7 @@ def test_wake_known_answer_dark():
     assert f["wake_r1d_us"] == pytest.approx(wake_known(1e-6, 0.605, 0.01005), abs=0.02)   # 4.10 us
     # the larger power-down: 0.3 uA late in the second (its 5 uA to 30 us is before the window), + VDDD
     assert f["idd_pd_r1d_ua"] == pytest.approx(0.31, abs=1e-6)
+    assert f["ivcm_pd_r1d_ua"] == pytest.approx(2.0, abs=1e-6)
     assert f["s_min_pd_r1d_v"] == pytest.approx(1.0)
     assert f["s_min_wake_r1d_v"] == pytest.approx(0.8, abs=1e-3)
     assert "pd_switch_r1d_ohm" not in f
@@ -1029,6 +1034,13 @@ def test_wake_known_answer_lit(rng):
     assert f[f"s_min_pd_r{rng}l_v"] == pytest.approx(0.98 - 100 * light, abs=1e-9)
     assert f[f"iin_min_pd_r{rng}l_v"] == pytest.approx(0.98 - 100 * light - 0.05, abs=1e-9)
     assert f[f"s_min_wake_r{rng}l_v"] == pytest.approx(-0.5, abs=2e-3)
+    assert f"ivcm_pd_r{rng}l_ua" not in f
+
+
+@pytest.mark.parametrize("ivcm", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_wake_vcm_current_larger_power_down_in_both_orders(ivcm):
+    assert dict(measure.wake_figures(wake_table(ivcm_pd=ivcm), 1, False))["ivcm_pd_r1d_ua"] == \
+        pytest.approx(3.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
@@ -1065,7 +1077,7 @@ def test_wake_rejects_bad_tables():
         measure.wake_figures(wake_table(pd=lambda x: 1.2 if x < 3e-6 else 0.0), 1, False)
     with pytest.raises(ValueError):                                          # its second fall 1 us late
         measure.wake_figures(wake_table(pd=lambda x: 1.2 if x < 3e-6 or 23e-6 <= x < 44e-6 else 0.0), 1, False)
-    for col in ("v(vout)", "v(xdut.s)", "idda", "iddd", "@ipd[current]", "v(pd)"):
+    for col in ("v(vout)", "v(xdut.s)", "idda", "iddd", "ivcm", "@ipd[current]", "v(pd)"):
         tab = wake_table()
         del tab[col]
         with pytest.raises(ValueError):
@@ -1088,7 +1100,8 @@ def test_wake_bench_worst_case_in_both_orders(tmp_path, slow):
             tau = 2e-6 if name == slow else 0.5e-6
             write_wake(tmp_path / name, wake_table(rng=rm + 1, lit=bool(lit), taus=(tau, tau),
                                                    r_sw=300.0 if rm else 100.0,
-                                                   idd_pd=(0.2e-6, 0.6e-6 if name == slow else 0.3e-6)))
+                                                   idd_pd=(0.2e-6, 0.6e-6 if name == slow else 0.3e-6),
+                                                   ivcm_pd=(0.5e-6, 4e-6 if name == "wake_r1_l0.txt" else 2e-6)))
     f = measure.wake_bench(str(tmp_path))
     d = dict(f)
     rise = 1.5 if slow.endswith("l1.txt") else 0.605
@@ -1096,6 +1109,7 @@ def test_wake_bench_worst_case_in_both_orders(tmp_path, slow):
     assert d["wake_us"] == pytest.approx(wake_known(2e-6, rise, band), abs=0.03)
     assert d["idd_pd_ua"] == pytest.approx(0.61, abs=1e-6)
     assert d["pd_switch_ohm"] == pytest.approx(300.0, rel=1e-6)            # range 2's, the larger
+    assert d["ivcm_pd_ua"] == pytest.approx(4.0, abs=1e-6)                  # range 2 dark's
     assert d["iin_min_pd_v"] == pytest.approx(0.98 - 300 * 600e-6 - 0.05, abs=1e-9)
     assert d["s_min_pd_v"] == pytest.approx(0.98 - 300 * 600e-6, abs=1e-9)
     assert sum(1 for name, _ in f if name == "wake_us") == 1
