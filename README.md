@@ -10,7 +10,8 @@ of their temperature coefficients); in test mode the tester sinks 100 uA and dri
 equations of "Design and investigation of resistor matrix for active analog RC filters"
 (translated title), sections 1 and 2, with coefficients fitted from the kit's models. A second
 range (RANGE = 1) divides the photocurrent by four ahead of the summing node: 2.5 kOhm at the same
-fused code, linear to 600 uA.
+fused code, linear to 600 uA. In test mode the tester reads the fused code back and verifies the
+part on the same comparator (read mode, READ with TEST); PD powers the whole IP down to under 1 uA.
 
 ```
                         Cf (cmim, 0.9 pF)
@@ -24,8 +25,9 @@ fused code, linear to 600 uA.
  (tester: 100 uA sink)            VCM -----+-------+           +-----^-----+
                  G7/G7B..G0/G0B (VDDA) <-- 8 x ls_up <-- D7..D0 (VDDD)  |
                                         TEST --> ls_up ------------------+--> TG of ITEST
-                                       RANGE --> ls_up --> RG/RGB: divider's TGs, buffer's enable
- logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST ? search register : TRIM_IN (combinational)
+                                       RANGE --> ls_up --> and not PD --> RG/RGB: divider's TGs, buffer's enable
+                                          PD --> ls_up --> bias off, S and VOUT to VCM, range 2 off
+ logic alnorm_ctrl (SystemVerilog, VDDD): D = TEST and not READ ? search register : TRIM_IN (combinational)
  bias: beta multiplier with start-up, 10 uA to the op-amp (IB1), the comparator (IB2), the buffer (IB3)
 
  range 2 (RANGE = 1): IIN --[R_a 1 kOhm]--[TG_a]-- VCMB (vcmbuf, unity gain from VCM, on in range 2)
@@ -142,8 +144,8 @@ The drawn blocks (KLayout on IHP's PCells; 227.7 x 217.7 um and 113.9 x 70.5 um)
 | `layout/matrix.py`, `layout/opamp.py` | the drawn blocks, one KLayout script a block on IHP's PCells (`make layout`, GDS in build/gds/) |
 | `layout/merge.py` | the merged extracted netlists the TIA's benches simulate: Magic's fingers back into one device each (`make extracted`) |
 | `layout/rules.py` | two kit rules measured by the project's own script on each GDS: LU.b and the wide-line spacing |
-| `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; normal mode combinational |
-| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `matrix_mc`, `ac`, `loop`, `noise`, `startup`, `supply`, `zt_supply`, `overload`, `model`, `logic`, `flow`); range 2 runs in trim, drift, ac, loop, noise, supply and overload; `benches/measure.py` holds the decks' measurements |
+| `rtl/alnorm_ctrl.sv` | the test-mode logic: wait, 8-step search MSB first with cmp through a two-flop synchroniser, DONE, CODE_OUT; read mode (the fused code on the matrix and CODE_OUT); normal and read mode combinational |
+| `benches/*.sp`, `benches/*.py` | the sign-off benches (`trim`, `trim_vref`, `drift`, `range`, `matrix_mc`, `ac`, `loop`, `noise`, `startup`, `supply`, `zt_supply`, `overload`, `verify` (read-back and verify in read mode), `wake` (power-down and wake-up), `model`, `logic`, `flow`); range 2 runs in trim, drift, ac, loop, noise, supply and overload; `benches/measure.py` holds the decks' measurements |
 | `benches/blocks/` | each block's own design benches: `make block BENCH=opamp_ol CORNER=tt` |
 | `benches/cosim/ctrl_fuse.sv` | the logic with the bench-side fuse model, for ngspice's d_cosim |
 | `model/matrix.py` | the matrix's design equations: all 256 codes from the fitted coefficients, R_L's sizing, mismatch draws (`make model`) |
