@@ -457,7 +457,9 @@ def decode(levels, vddd):
     return code
 
 
-def trim_figures(tab, path="trim_wave.txt"):
+def search_done(tab, path, t_last):
+    """The time axis, VDDD and DONE's rise of a search bench's table (trim, verify). DONE must start
+    low and rise by t_last; else ValueError."""
     t = column(tab, "time", path)
     vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
     done = column(tab, "v(done)", path)
@@ -465,8 +467,13 @@ def trim_figures(tab, path="trim_wave.txt"):
         t_done = rise_time(t, done, vddd / 2)
     except ValueError:
         raise ValueError("DONE never rose: the search did not finish") from None
-    if t_done > T_READ or done[0] > vddd / 2:
+    if t_done > t_last or done[0] > vddd / 2:
         raise ValueError(f"DONE rose at {t_done * 1e6:.3g} us, not within the search")
+    return t, vddd, t_done
+
+
+def trim_figures(tab, path="trim_wave.txt"):
+    t, vddd, t_done = search_done(tab, path, T_READ)
     code = decode([value_at(t, column(tab, f"v(co{k})", path), T_READ) for k in range(8)], vddd)
     coden = decode([value_at(t, column(tab, f"v(d{k})", path), T_NORMAL) for k in range(8)], vddd)
     vout = column(tab, "v(vout)", path)
@@ -643,15 +650,7 @@ def verify_figures(tab, path="verify_wave.txt"):
     verdict (CMP 1 at the lower level and 0 at the upper) against whether its Zt = (VOUT - VCM) /
     100 uA in its upper window lies in its range's window. The pins (TEST, READ, RANGE, the misreads)
     and VREF's level are checked in every window, so a deck whose timeline differs fails."""
-    t = column(tab, "time", path)
-    vddd = value_at(t, column(tab, "v(vddd)", path), T_VDDD)
-    done = column(tab, "v(done)", path)
-    try:
-        t_done = rise_time(t, done, vddd / 2)
-    except ValueError:
-        raise ValueError("DONE never rose: the search did not finish") from None
-    if t_done > T_FUSED or done[0] > vddd / 2:
-        raise ValueError(f"DONE rose at {t_done * 1e6:.3g} us, not within the search")
+    t, vddd, t_done = search_done(tab, path, T_FUSED)
     if t[-1] < VERIFY_CASES[-1][4] - 1e-12:
         raise ValueError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before the last window")
     co = [column(tab, f"v(co{k})", path) for k in range(8)]
