@@ -11,7 +11,7 @@ VIB1 IB1S IB1 0
 VIB2 IB2S IB2 0
 
 * op-amp: current drawn out of IIN moves VOUT up; S is the summing node
-XOA VCM S VOA IB1 VDDA VSS opamp
+XOA VCM S VOA IB1 PDH PDHB VDDA VSS opamp
 * Loop-break probe: a 0 V source, a wire in every run but the loop bench's double injection.
 * An integrator's netlist shorts it.
 VPRB VOA VOUT 0

@@ -1,5 +1,8 @@
 * opamp: two-stage Miller op-amp, PMOS input, of the Alnorm TIA
-.subckt opamp INP INN OUT IB VDDA VSS
+.subckt opamp INP INN OUT IB PD PDB VDDA VSS
+* PD at VDDA (PDB at VSS) powers it down: IB is then held at VSS by the bias, and three switches
+* hold every node that would otherwise float, so that no current flows (XM6 off with the output
+* held at VCM outside)
 * bias: IB into an NMOS diode, x2.5 into the PMOS-gate diode
 * NMOS diode for IB: 2 x 4u/2u, about 0.8 V at 10 uA (the bias expects 0.6-1.2 V)
 XMB1A IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
@@ -49,4 +52,16 @@ XM7 OUT pgate VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=60
 XRZ out1 cz VSS rppd w=2u l=10u b=0
 * Miller cap: 40u x 40u cmim = 2.4 pF: GBW 135 MHz tt, 100 MHz slow_hot (opamp_ol.sp, schematic)
 XCC cz OUT cap_cmim w=40u l=40u
+* power-down switches: minimum devices (l at Gat.a3/Gat.a4, w 0.3u: a contact's active), each holding
+* a node that nothing holds once IB is at VSS. Off in normal mode at fast_hot: 47 pA (XMPD1, XMPD2)
+* and 0.13 nA (XMPU) against the first stage's 294 uA a side (schematic op, pd-opamp-output-stage.md)
+* out1 to VSS: the gate of the output sink XM6, else left to fall only on XM4's subthreshold current
+* (XM6 sank 27-35 uA from the VCM pin 20 us into a power-down); its drain, 0.2 fF (junction and
+* overlap), against out1's 0.30 pF
+XMPD1 out1 PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+* d1 to VSS: the mirror's gate, so that XM3 and XM4 are off too and out1's switch holds no current
+XMPD2 d1 PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+* pgate to VDDA: the PMOS bias gate (XM5, XM7, XMB3), which otherwise creeps up on its diode's own
+* subthreshold current: the tail and the output stage's load off at once
+XMPU pgate PDB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1
 .ends opamp

@@ -305,6 +305,40 @@ for x in (px + 8.5, m7a.x + 15.0):
     for y in (yV1 - 2.0, t_vdd1, t_vdd2, m5b.top + 2.0):
         via2(x, y, 1 if y in (yV1 - 2.0, m5b.top + 2.0) else 2)
 
+# power-down switches (w 0.3u, minimum l), off in normal mode
+# XMPD2 (d1) and XMPD1 (out1) in row B's gap, each drain under its own Metal3 vertical, sources down
+# to the VSS track, gates on one strap up to PD's Metal3 vertical between them
+yS, y_sd = 6.0, 5.2
+sw = [Mos("nmosHV", 0.3, 0.45, 1, x - 0.98, yS) for x in (X_D1, X_OUT1)]
+for m in sw:
+    box("Metal1", m.strip(0) - 0.08, t_vss_b, m.strip(0) + 0.08, m.top)
+    via1(m.strip(0), t_vss_b, 1)
+    box("Metal1", m.strip(1) - 0.08, y_sd, m.strip(1) + 0.08, m.top)
+    via1(m.strip(1), y_sd, 1)
+    via2(m.strip(1), y_sd, 1)
+m3(X_D1, y_sd - 0.4, t_d1_a)
+m3(X_OUT1, y_sd - 0.4, ys6)
+X_PD = (X_D1 + X_OUT1) / 2
+strap(fingers(sw[0]) + fingers(sw[1]), sw[0].strap_y())
+m3(X_PD, -1.5, sw[0].strap_y() + 0.4)
+via1(X_PD, sw[0].strap_y(), 1)
+via2(X_PD, sw[0].strap_y(), 1)
+box("ThickGateOx", sw[0].x - 0.27, yS - 0.52, sw[1].x + 1.4, sw[0].strap_y() + 0.54)
+# XMPU (pgate) in the upper PMOS row's gap between XM5 and XM7: drain down onto the pgate strap (on
+# XMB3's diode bridge), source up to the VDDA track, gate strap out to the right to PDB's Metal3
+mu = Mos("pmosHV", 0.3, 0.4, 1, mb3.strip(1) - 0.93, yV1 + 13.0)
+box("Metal1", mu.strip(1) - 0.08, ysp, mu.strip(1) + 0.08, mu.top)
+box("Metal1", mu.strip(0) - 0.08, mu.bot, mu.strip(0) + 0.08, t_vdd2)
+via1(mu.strip(0), t_vdd2, 1)
+X_PDB = mu.x + 2.0
+box("GatPoly", mu.finger(0) - 0.2, mu.strap_y() - 0.2, X_PDB + 0.3, mu.strap_y() + 0.2)
+box("Cont", X_PDB - 0.08, mu.strap_y() - 0.08, X_PDB + 0.08, mu.strap_y() + 0.08)
+box("Metal1", X_PDB - 0.145, mu.strap_y() - 0.2, X_PDB + 0.145, mu.strap_y() + 0.2)  # M1.d: 0.09 um2
+via1(X_PDB, mu.strap_y(), 1)
+via2(X_PDB, mu.strap_y(), 1)
+y_top = m5b.top + 3.24
+m3(X_PDB, mu.strap_y() - 0.4, y_top)
+
 # compensation beside the second stage: Rz, then Cc
 xr = 68.9
 yr = ys6 + 0.28
@@ -334,6 +368,8 @@ label("Metal2", "VDDA", px + 1.0, m5b.top + 2.0)
 label("Metal2", "INN", 1.4, y_inn)
 label("Metal2", "INP", 1.4, y_inp)
 label("Metal2", "OUT", 71.0, t_out_b[0])
+label("Metal3", "PD", X_PD, -1.2)
+label("Metal3", "PDB", X_PDB, y_top - 0.3)
 
 ly.write(sys.argv[1])
 if "--png" in sys.argv:

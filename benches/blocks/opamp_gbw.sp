@@ -7,7 +7,8 @@ IIB vdda ib 10u
 * common mode 1.0 V (the TIA's VCM) through a real source resistance
 VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
-XDUT vcm inn out ib vdda 0 opamp
+* the op-amp running: its PD at VSS, PDB at its supply
+XDUT vcm inn out ib 0 vdda vdda 0 opamp
 * loop closed at DC (unity feedback, for the operating point) and broken for AC:
 * a large L from OUT to INN, a large C injecting the test signal at INN
 LBRK out inn 1e6

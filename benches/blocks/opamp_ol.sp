@@ -12,7 +12,8 @@ RIB3 ib3 0 80k
 * common mode from the TIA's VCM reference, through a real source resistance
 VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
-XDUT vcm inn out ib1 vdda_amp 0 opamp
+* the op-amp running: its PD at VSS, PDB at its supply
+XDUT vcm inn out ib1 0 vdda_amp vdda_amp 0 opamp
 * loop closed at DC (unity feedback, for the operating point) and broken for AC:
 * a large L from OUT to INN, a large C injecting the test signal at INN
 LBRK out inn 1e6
@@ -30,7 +31,7 @@ CFB out sumj 0.9p
 VSUMJ sumj 0 1.0
 * swing: a second op-amp on IB2 (the comparator's line) in a non-inverting gain of 3.3 from VCM, so
 * that it tries for 3.3 V and clips; it sources the divider (about 85 uA) and 65 uA more: 150 uA
-XSW vcm sfb sout ib2 vdda_sw 0 opamp
+XSW vcm sfb sout ib2 0 vdda_sw vdda_sw 0 opamp
 RS1 sout sfb 23k
 RS2 sfb 0 10k
 ISL sout 0 65u

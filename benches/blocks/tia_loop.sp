@@ -16,7 +16,8 @@ XDCMP ib2 ib2 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=2
 VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
 CCM vcm 0 10n
-XDUT vcm inn out ib1 vdda 0 opamp
+* the op-amp running: its PD at VSS, PDB at its supply
+XDUT vcm inn out ib1 0 vdda vdda 0 opamp
 * loop break for Tian's method at the op-amp's INN: probe source (+ at INN) and injection into INN
 VPRB inn sumj dc 0 ac 0
 IPRB 0 inn dc 0 ac 0

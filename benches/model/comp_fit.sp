@@ -12,7 +12,8 @@ XBIAS ib1 ib ib3 0 vdda vdda 0 bias
 RIB3 ib3 0 80k
 VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
-XOA vcm oafb oafb ib1 vdda 0 opamp
+* the op-amp running: its PD at VSS, PDB at its supply
+XOA vcm oafb oafb ib1 0 vdda vdda 0 opamp
 * enabled (VDDA level)
 VEN en 0 {vdd}
 * INN = VREF = 2.0 V from the tester through 1 kOhm; INP = VOUT of the TIA through 1 kOhm, 1 pF

@@ -11,13 +11,14 @@ VCM vcm_src 0 1.0
 RCM vcm_src vcm 100
 * the TIA's loop with a 10 kOhm bench resistor in the matrix's place: IPD draws the photocurrent
 * out of INN, so OUT carries the matrix's 100 uA; next stage 1 pF
-XDUT vcm inn out ib1 vdda 0 opamp
+* the op-amp running: its PD at VSS, PDB at its supply
+XDUT vcm inn out ib1 0 vdda vdda 0 opamp
 RFB out inn 10k
 IPD inn 0 0
 CL out 0 1p
 * output ceiling: a second op-amp on IB2 in a non-inverting gain of 3.3 from VCM, so that it tries
 * for 3.3 V and clips; it sources the divider (about 85 uA) and 65 uA more: 150 uA
-XSW vcm sfb sout ib2 vdda 0 opamp
+XSW vcm sfb sout ib2 0 vdda vdda 0 opamp
 RS1 sout sfb 23k
 RS2 sfb 0 10k
 ISL sout 0 65u
