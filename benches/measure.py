@@ -977,7 +977,8 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
     VG_TOL_V of VCM, VOUT - VCM within VOUT_DARK_TOL_V dark, within light x WAKE_R_SPAN lit);
     s_min_pd_v, iin_min_pd_v, the lowest S and IIN in power-down, s_min_wake_v and iin_min_wake_v
     while awake; lit: pd_switch_ohm, (VCM - S) / light averaged late in the second power-down; dark:
-    ivcm_pd_ua, the current the VCM pin feeds the IP, averaged as idd_pd (lit, the light is in it)."""
+    ivcm_pd_ua, the VCM pin's current either way (its magnitude), averaged as idd_pd (lit, the light
+    is in it)."""
     t = column(tab, "time", path)
     if any(t[i] < t[i - 1] for i in range(1, len(t))):
         raise ValueError(f"{path}: time goes back")
@@ -1008,7 +1009,8 @@ def wake_figures(tab, rng, lit, path="wake_r0_l0.txt"):
     awake = [i for i, x in enumerate(t) if any(a < x <= b for a, b in awake_win)]
     figs = [(f"idd_pd_{tag}_ua", idd_pd * 1e6)]
     if not lit:
-        figs.append((f"ivcm_pd_{tag}_ua", max(average(t, ivcm, max(IDD_FROM, b - IDD_SPAN), b) for _, b in pd_win) * 1e6))
+        figs.append((f"ivcm_pd_{tag}_ua", max(abs(average(t, ivcm, max(IDD_FROM, b - IDD_SPAN), b))
+                                              for _, b in pd_win) * 1e6))
     wakes = []
     for t0, end in awake_win:
         t1 = end - SETTLED_SPAN

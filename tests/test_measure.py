@@ -1333,3 +1333,11 @@ def test_wake_bench_worst_case_in_both_orders(tmp_path, slow):
     os.remove(tmp_path / "wake_r1_l1.txt")
     with pytest.raises(ValueError):
         measure.wake_bench(str(tmp_path))
+
+
+def test_wake_vcm_current_either_way():
+    """The VCM pin's current counts by its magnitude: -3 uA out of the IP is larger than 1 uA in."""
+    f = dict(measure.wake_figures(wake_table(ivcm_pd=(1e-6, -3e-6)), 1, False))
+    assert f["ivcm_pd_r1d_ua"] == pytest.approx(3.0, abs=1e-6)
+    f = dict(measure.wake_figures(wake_table(ivcm_pd=(-3e-6, 1e-6)), 1, False))
+    assert f["ivcm_pd_r1d_ua"] == pytest.approx(3.0, abs=1e-6)
