@@ -47,8 +47,16 @@ XMRP2 RGB PDHB VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XMRIP RG RGB VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XMRIN RG RGB VSS VSS sg13_hv_nmos w=4u l=0.45u
 * S to VCM: at most 0.5 kOhm with the light of range 2's full scale (600 uA) through it; nmos only,
-* S sits near VCM (1.0 V), where a pmos would add little. Off, it sees S - VCM of a few mV at most.
-XMPS S PDH VCM VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* S sits near VCM (1.0 V), where a pmos would add little. Its gate pgs is not PDH: running, it is
+* tied to S by XMPT, so the switch stays off (Vgs = 0) when an overload pulls S below VSS; a gate
+* at VSS would turn on there and pull the overload's current from the VCM pin, whose 100 Ohm and
+* 10 nF then take microseconds to recover (doc/notes/pd-switch-overload.md). In power-down XMPT
+* opens and XMPG lifts pgs to VDDA.
+XMPS S pgs VCM VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* the tie: on while running (gate PDHB at VDDA), whatever S's excursion below VSS
+XMPT pgs PDHB S VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* the lift: on in power-down only
+XMPG pgs PDHB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 * VOUT to VCM: the op-amp's output stage is off, so VOUT is parked here as well as through the matrix
 XMPO VOUT PDH VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1
 

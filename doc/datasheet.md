@@ -298,6 +298,30 @@ Raising TEST again after a dropped TEST, or dropping READ after a READ raised mi
 fresh search (8 waiting clocks, then 24). Once done
 has risen, it stays high until rst_n falls: pulse rst_n low before you search the same die again.
 
+## Power-down
+
+PD = 1 (VDDD level, through the IP's own level shifter) powers the whole IP down: the bias's
+mirror and core are held in their zero-current state and its start-up is held off, its three bias
+lines are tied to VSS so every consumer's diode sits at 0 V, the op-amp's own switches hold its
+first stage and its bias gate off, range 2's divider and VCM buffer are held off whatever RANGE
+is, and two switches hold the summing node S and VOUT at VCM. PD overrides RANGE; hold TEST low.
+
+| Parameter | Limit | Row |
+|---|---|---|
+| Supply current, VDDA plus VDDD, dark and full-scale light, both ranges | <= 1 uA | idd_pd |
+| Current into the IP from the VCM pin, dark | <= 1 uA | ivcm_pd |
+| VOUT within 1 % of its settled value after PD falls, from dark and full-scale light, each range | <= 10 us | wake_us |
+| S to VCM under full-scale light (150 uA, 600 uA) | <= 500 Ohm | pd_switch |
+| Lowest S and IIN in power-down, full-scale light | >= 0 V | pd_s_min, pd_iin_min |
+
+The electrical table gives each row's figures at the five corners (wake bench). Light that falls
+on the photodiode in power-down still flows: it returns through S's switch to the VCM pin, so your
+VCM source must take the full-scale photocurrent (150 uA in range 1, 600 uA in range 2) while PD is
+high; S and IIN stay above VSS, so no junction to the substrate conducts (design review Y5). The
+wake-up starts the bias from its zero-current state through its start-up, as at power-up; from
+full-scale light in range 2 the photodiode node IIN dips below VSS for less than 1 us as the
+divider takes over from range 1's switch (PD_IIN_DIP), as in an overload.
+
 ## Application notes
 
 - Photodiode and bandwidth: the bandwidth rows were run with 2 pF on IIN and 1 pF on VOUT. The
