@@ -48,7 +48,10 @@ RD0 d0_src D0 1k
 .nodeset v(xdut.xlst.outi)={vdd*test_mode} v(xdut.xlst.outbi)={vdd*(1-test_mode)}
 .nodeset v(xdut.rg)={vdd*range_mode} v(xdut.rgb)={vdd*(1-range_mode)}
 .nodeset v(xdut.xlsr.outi)={vdd*range_mode} v(xdut.xlsr.outbi)={vdd*(1-range_mode)}
+.nodeset v(xdut.rgl)={vdd*range_mode} v(xdut.rglb)={vdd*(1-range_mode)}
+* running: PD low, its level shifter's outputs at their rails, S's power-down switch's gate on S
+.nodeset v(xdut.pdh)=0 v(xdut.pdhb)={vdd} v(xdut.xlsp.outi)=0 v(xdut.xlsp.outbi)={vdd}
 * and the analog nodes at VCM (the summing node, the photodiode node, VCMB held by the VCM buffer's
 * 100 kOhm in range 1) with VOUT dark: the drift bench's operating point at 60 C once failed every
 * stepping without them (doc/notes/trim-timestep-rshunt.md)
-.nodeset v(xdut.s)=1 v(IIN)=1 v(xdut.vcmb)=1 v(VOUT)=1
+.nodeset v(xdut.s)=1 v(IIN)=1 v(xdut.vcmb)=1 v(VOUT)=1 v(xdut.pgs)=1
