@@ -21,6 +21,7 @@ BEGIN, END = "<!-- electrical: begin -->", "<!-- electrical: end -->"
 TIA = "TIA, matrix and op-amp extracted"
 SOURCE = {"trim": TIA, "drift": TIA, "trim_vref": TIA, "range": TIA, "ac": TIA, "loop": TIA,
           "noise": TIA, "startup": TIA, "supply": TIA, "zt_supply": TIA, "overload": TIA,
+          "verify": TIA, "wake": TIA,
           "matrix_mc": "matrix extracted, alone",
           "model": "model fitted from the blocks (matrix and op-amp extracted)",
           "logic": "logic RTL and model, Icarus",

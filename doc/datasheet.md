@@ -362,7 +362,7 @@ divider takes over from range 1's switch (PD_IIN_DIP), as in an overload.
 - Supplies: decouple VDDA and VDDD on chip; the runs used 1 Ohm and 100 nF. VCM from 100 Ohm with
   10 nF.
 - Start-up: the bias has a start-up injector that leaves the zero-current state on any supply ramp
-  (startup bench, every corner, ramps from 0 V with every node at 0); the IP needs no enable.
+  (startup bench, every corner, ramps from 0 V with every node at 0, PD low); the IP needs no enable beyond PD low.
 - VREF in the field: the comparator is off when TEST = 0; VREF may stay driven.
 - The 0 V probes: ip/alnorm_tia.spice holds three 0 V sources, VPRB (between the op-amp's
   output and VOUT, the loop bench's injection point) and VIB1, VIB2 (on the two bias lines, read
@@ -380,11 +380,17 @@ every bench at the five corners (and 20 mismatch samples for the mismatch rows):
 transistors with the logic in d_cosim, then Zt in normal mode), trim_vref (the comparator
 undecided at the last step), drift, range, matrix_mc, ac, loop (including test mode with the
 tester's network, and the photodiode at 0.5 and 2.5 pF), noise, startup, supply, zt_supply (Zt
-against VDDA at the fused code), overload, the model against the transistors, the logic's bench
-around the model with its reset test, and the logic through OpenROAD. Range 2 runs in the trim,
+against VDDA at the fused code), overload, verify (the search, then read mode with the fused code
+and with bit 7 and bit 0 misread, in both ranges at the window's two VREF levels: every decision
+and every verdict, and the read-back), wake (power-down current and wake-up, dark and at full
+scale in each range), the model against the transistors, the logic's bench around the model with
+its reset test and its read mode (walking ones and zeros read back, the verify decisions in both
+ranges, read mode entered and left mid-search), and the logic through OpenROAD. Range 2 runs in the trim,
 drift, ac, loop, noise, supply and overload benches. The drawn blocks have
 configurations of their own (signoff/matrix.toml, signoff/opamp.toml: DRC, LVS, extraction and
-their rows). Planted faults must each fail their check: a logic slip, a bias without start-up, a
+their rows). Planted faults must each fail their check: a logic slip, read mode leaving the search
+register on the matrix (fails the logic bench), a bias without start-up, a start-up left ungated in
+power-down (fails idd_pd), a
 swapped mirror finger in the op-amp layout, the divider's R_a returned to the VCM pin instead of
 the VCM buffer (fails zt2_tt: Zt2 2.4 % low through the bench's 100 Ohm VCM source), and a matrix
 branch whose materials are split the wrong way (the matrix re-drawn and re-extracted; the model fitted from it fails the project's row
@@ -401,7 +407,8 @@ branch whose materials are split the wrong way (the matrix re-drawn and re-extra
 - Photodiode models, ESD and pads, package and bond wires, and supply ripple (PSRR) are not
   simulated; the photodiode is a current source with 2 pF.
 - The fuses and their programming are outside the IP; the benches model a blown fuse as a register
-  that takes code_out when done rises.
+  that takes code_out when done rises, and a fuse that reads wrong as bit 7 or bit 0 flipped as it
+  is read.
 - Ageing, radiation and long-term drift of the poly resistors are not simulated.
 - The crossings of process and passives outside the five corners ran at design time only
   (`make crossings`, schematic), not in sign-off.
