@@ -943,8 +943,8 @@ def overload_bench(folder):
 # ---------------------------------------------------------------------------------------------
 # wake: power-down current, the S switch under light, and the wake-up after PD falls (benches/wake.sp)
 
-WAKE_PD = ((0.0, 3e-6), (23e-6, 43e-6))   # PD high: from the operating point, then from running
-WAKE_END = 63e-6            # the run's end; PD low from each fall to the next rise or the end
+WAKE_PD = ((0.0, 3e-6), (15e-6, 25e-6))   # PD high: from the operating point, then from running
+WAKE_END = 37e-6            # the run's end; PD low from each fall to the next rise or the end
 WAKE_EDGE_TOL = 50e-9       # PD's edges seen on the pin within this of the timeline
 WAKE_GUARD = 20e-9          # a window read up to this before the edge that ends it
 IDD_SPAN = 5e-6             # idd: averaged over the last 5 us of a power-down (all of 1-3 us in the first)

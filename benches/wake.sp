@@ -4,13 +4,14 @@ Alnorm wake: power-down current, the S switch under light, and the wake-up after
 * (range_mode 0, 1), each dark and at its full scale (150 uA, 600 uA; lit 0, 1); the light is steady
 * through the whole case. Timeline of a case:
 *   0-3 us    PD high from the operating point: the state an endless power-down leaves
-*   3 us      PD falls (wake 1); awake to 23 us
-*   23 us     PD rises: the TIA powers down from its running, lit or dark, state
-*   23-43 us  power-down; the bias and every consumer settle off
-*   43 us     PD falls (wake 2); awake to 63 us
+*   3 us      PD falls (wake 1); awake to 15 us
+*   15 us     PD rises: the TIA powers down from its running, lit or dark, state
+*   15-25 us  power-down; the bias and every consumer settle off
+*   25 us     PD falls (wake 2); awake to 37 us
+* Each awake window is 12 us, longer than the 10 us of the wake_us row.
 * Each case writes wake_r{range_mode}_l{lit}.txt, which the post script `python3 benches/measure.py
 * wake` reads: idd_pd_ua (VDDA plus VDDD, read at the IP's pins behind the decoupling, averaged over
-* the last 5 us of the 20 us power-down and over the first one's 1-3 us), wake_us (from PD's fall
+* the last 5 us of the 10 us power-down and over the first one's 1-3 us), wake_us (from PD's fall
 * until VOUT stays within 1 % of its settled value, VOUT averaged over the last 1 us of the awake
 * window), pd_switch_ohm ((VCM - S) / light, late in the power-down, lit cases), the lowest S and
 * IIN in power-down and while waking, and ivcm_pd_ua, the current that the VCM pin feeds the IP late
@@ -45,7 +46,7 @@ RTE 0 TEST 100
 VRNG range_src 0 {vddd*range_mode}
 RRG range_src RANGE 100
 * PD from the logic: VDDD level, 5 ns edges, 100 Ohm of driver and 10 fF of route
-VPD pd_src 0 PWL(0 {vddd} 3u {vddd} 3.005u 0 23u 0 23.005u {vddd} 43u {vddd} 43.005u 0)
+VPD pd_src 0 PWL(0 {vddd} 3u {vddd} 3.005u 0 15u 0 15.005u {vddd} 25u {vddd} 25.005u 0)
 RPD pd_src PD 100
 CPDW PD 0 10f
 * photodiode: 2 pF, full scale of the range drawn out of IIN when lit (150 uA range 1, 600 uA range 2)
@@ -73,7 +74,7 @@ foreach r 0 1
     alterparam range_mode = $r
     alterparam lit = $l
     reset
-    tran 5n 63u 0 10n
+    tran 5n 37u 0 10n
     let idda = i(vama)
     let iddd = i(vamd)
     let ivcm = -i(vcms)

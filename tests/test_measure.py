@@ -1176,14 +1176,14 @@ WAKE_COLUMNS = ["time", "v(vout)", "v(vcm)", "v(pd)", "v(vddd)", "v(iin)", "v(xd
 
 
 def wake_table(rng=1, lit=False, taus=(1e-6, 1e-6), idd_pd=(0.2e-6, 0.3e-6), r_sw=100.0, zt=10e3,
-               pd=None, t_end=63e-6, vout_end=None, s_end=1.0, ivcm_pd=(0.5e-6, 2e-6)):
-    """One case of benches/wake.sp, 10 ns steps. PD (VDDD 1.2 V) high to 3 us and from 23 to 43 us
+               pd=None, t_end=37e-6, vout_end=None, s_end=1.0, ivcm_pd=(0.5e-6, 2e-6)):
+    """One case of benches/wake.sp, 10 ns steps. PD (VDDD 1.2 V) high to 3 us and from 15 to 25 us
     (steps between two samples, so each edge is seen 5 ns before the step). Light 150 uA (range 1)
     or 600 uA (range 2) when lit. VCM 1.0 V awake, 0.98 V in a lit power-down. In power-down S is
     r_sw x light below VCM and IIN 50 mV below S, VOUT at VCM; awake, VOUT goes from its start (0.4 V
     dark, 1.0 V lit) to its final value (VCM + 5 mV dark, VCM + light x zt (/4 in range 2) lit) as
     exp(-t / tau), one tau per wake-up, and S dips (1.5 V lit, 0.2 V dark) with 0.1 us.
-    idd: idd_pd[0] in the first power-down, in the second 5 uA to 30 us then idd_pd[1]; 1.3 mA awake.
+    idd: idd_pd[0] in the first power-down, in the second 5 uA to 19 us then idd_pd[1]; 1.3 mA awake.
     The VCM pin's current: the light plus ivcm_pd[0] in the first power-down, ivcm_pd[1] in the
     second; the light awake (the op-amp then holds S)."""
     n = int(round(t_end * 1e8)) + 1
@@ -1193,14 +1193,14 @@ def wake_table(rng=1, lit=False, taus=(1e-6, 1e-6), idd_pd=(0.2e-6, 0.3e-6), r_s
     start = 1.0 if lit else 0.4
     tab = {c: [] for c in WAKE_COLUMNS}
     for x in t:
-        in_pd = (x < 3e-6 - 1e-12) or (23e-6 - 1e-12 <= x < 43e-6 - 1e-12)
-        k = 0 if x < 23e-6 else 1
-        tf = (3e-6, 43e-6)[k]
+        in_pd = (x < 3e-6 - 1e-12) or (15e-6 - 1e-12 <= x < 25e-6 - 1e-12)
+        k = 0 if x < 15e-6 else 1
+        tf = (3e-6, 25e-6)[k]
         vcm = 0.98 if in_pd and lit else 1.0
         if in_pd:
             s = vcm - r_sw * light
             vout = vcm
-            ia = idd_pd[0] if x < 3e-6 else (5e-6 if x < 30e-6 else idd_pd[1])
+            ia = idd_pd[0] if x < 3e-6 else (5e-6 if x < 19e-6 else idd_pd[1])
             iv = light + ivcm_pd[0 if x < 3e-6 else 1]
         else:
             fin = final if vout_end is None else vout_end
@@ -1226,7 +1226,7 @@ def wake_known(tau, a, band):
 def test_wake_known_answer_dark():
     f = dict(measure.wake_figures(wake_table(), 1, False))
     assert f["wake_r1d_us"] == pytest.approx(wake_known(1e-6, 0.605, 0.01005), abs=0.02)   # 4.10 us
-    # the larger power-down: 0.3 uA late in the second (its 5 uA to 30 us is before the window), + VDDD
+    # the larger power-down: 0.3 uA late in the second (its 5 uA to 19 us is before the window), + VDDD
     assert f["idd_pd_r1d_ua"] == pytest.approx(0.31, abs=1e-6)
     assert f["ivcm_pd_r1d_ua"] == pytest.approx(2.0, abs=1e-6)
     assert f["s_min_pd_r1d_v"] == pytest.approx(1.0)
@@ -1254,10 +1254,10 @@ def test_wake_vcm_current_larger_power_down_in_both_orders(ivcm):
         pytest.approx(3.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("taus", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
+@pytest.mark.parametrize("taus", [(1.2e-6, 0.5e-6), (0.5e-6, 1.2e-6)])
 def test_wake_longer_wake_up_in_both_orders(taus):
     f = dict(measure.wake_figures(wake_table(taus=taus), 1, False))
-    assert f["wake_r1d_us"] == pytest.approx(wake_known(2e-6, 0.605, 0.01005), abs=0.03)   # 8.2 us
+    assert f["wake_r1d_us"] == pytest.approx(wake_known(1.2e-6, 0.605, 0.01005), abs=0.03)   # 4.9 us
 
 
 @pytest.mark.parametrize("idd", [(0.8e-6, 0.3e-6), (0.3e-6, 0.8e-6)])
@@ -1267,27 +1267,27 @@ def test_wake_idd_larger_power_down_in_both_orders(idd):
 
 
 def test_wake_unsettled_or_dead_gives_the_window():
-    # VOUT still 0.4 V from its end at 10 us a tau: not within 1 % at 62 us, so the whole window
+    # VOUT still far from its end at 30 us a tau: not within 1 % at 36 us, so the whole window
     assert dict(measure.wake_figures(wake_table(taus=(1e-6, 30e-6)), 1, False))["wake_r1d_us"] == \
-        pytest.approx(20.005, abs=1e-3)
+        pytest.approx(12.005, abs=1e-3)
     # settled, but not where a running TIA holds it: the loop dead (S 0.2 V off VCM), VOUT below
     # VCM under light (a swapped sign), VOUT at VCM under light (no gain)
     for kw in ({"s_end": 1.2}, {"lit": True, "vout_end": 0.5}, {"lit": True, "vout_end": 1.0}):
         lit = kw.get("lit", False)
         f = dict(measure.wake_figures(wake_table(**kw), 1, lit))
-        assert f[f"wake_r1{'l' if lit else 'd'}_us"] == pytest.approx(20.005, abs=1e-3)
+        assert f[f"wake_r1{'l' if lit else 'd'}_us"] == pytest.approx(12.005, abs=1e-3)
 
 
 def test_wake_rejects_bad_tables():
     with pytest.raises(ValueError):
-        measure.wake_figures(wake_table(t_end=60e-6), 1, False)             # ends in the awake window
+        measure.wake_figures(wake_table(t_end=34e-6), 1, False)             # ends in the awake window
     with pytest.raises(ValueError):                                          # PD starts low
-        measure.wake_figures(wake_table(pd=lambda x: 0.0 if x < 1e-6 or 3e-6 <= x < 23e-6 or x >= 43e-6 else 1.2),
+        measure.wake_figures(wake_table(pd=lambda x: 0.0 if x < 1e-6 or 3e-6 <= x < 15e-6 or x >= 25e-6 else 1.2),
                              1, False)
     with pytest.raises(ValueError):                                          # PD never rises again
         measure.wake_figures(wake_table(pd=lambda x: 1.2 if x < 3e-6 else 0.0), 1, False)
     with pytest.raises(ValueError):                                          # its second fall 1 us late
-        measure.wake_figures(wake_table(pd=lambda x: 1.2 if x < 3e-6 or 23e-6 <= x < 44e-6 else 0.0), 1, False)
+        measure.wake_figures(wake_table(pd=lambda x: 1.2 if x < 3e-6 or 15e-6 <= x < 26e-6 else 0.0), 1, False)
     for col in ("v(vout)", "v(xdut.s)", "idda", "iddd", "ivcm", "@ipd[current]", "v(pd)"):
         tab = wake_table()
         del tab[col]
@@ -1308,7 +1308,7 @@ def test_wake_bench_worst_case_in_both_orders(tmp_path, slow):
     for rm in (0, 1):
         for lit in (0, 1):
             name = f"wake_r{rm}_l{lit}.txt"
-            tau = 2e-6 if name == slow else 0.5e-6
+            tau = 1.2e-6 if name == slow else 0.5e-6
             write_wake(tmp_path / name, wake_table(rng=rm + 1, lit=bool(lit), taus=(tau, tau),
                                                    r_sw=300.0 if rm else 100.0,
                                                    idd_pd=(0.2e-6, 0.6e-6 if name == slow else 0.3e-6),
@@ -1317,7 +1317,7 @@ def test_wake_bench_worst_case_in_both_orders(tmp_path, slow):
     d = dict(f)
     rise = 1.5 if slow.endswith("l1.txt") else 0.605
     band = 0.025 if slow.endswith("l1.txt") else 0.01005
-    assert d["wake_us"] == pytest.approx(wake_known(2e-6, rise, band), abs=0.03)
+    assert d["wake_us"] == pytest.approx(wake_known(1.2e-6, rise, band), abs=0.03)
     assert d["idd_pd_ua"] == pytest.approx(0.61, abs=1e-6)
     assert d["pd_switch_ohm"] == pytest.approx(300.0, rel=1e-6)            # range 2's, the larger
     assert d["ivcm_pd_ua"] == pytest.approx(4.0, abs=1e-6)                  # range 2 dark's
