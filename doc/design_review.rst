@@ -260,8 +260,19 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - high
      - Range 2 verified for gross faults only (+-15 mV, +-6 %); mismatch samples in the verify
        bench.
-     - The verify bench, both ranges, 20 samples.
-     - Not built: signoff/pending ``verify_errors`` (issue 13).
+     - ``verify`` (benches/verify.sp: the search, then read mode with the fused code and with bit 7
+       and bit 0 misread, each in both ranges at the window's two VREF levels) at five corners and
+       20 samples at tt, rows ``verify_errors``, ``verify_mc`` and ``readback``; on the model, the
+       logic bench's verify cases in both ranges.
+     - CI of commit 4de36f4, matrix and op-amp extracted: 0 wrong decisions, 0 wrong verdicts and 0
+       read-back errors at every corner and in every sample; the smallest distance of VOUT from a
+       VREF level 11.8 mV at slow_cold (range 2, where the comparator decides at 1.25 V of common
+       mode) and 5.9 mV across mismatch (tt sample 2, range 2 at -3.66 %). Range 2 at the fused
+       code lies -3.66 to +2.72 % from 2.5 kOhm over the 20 samples: its untrimmed offsets reach
+       about 1.8 % sigma, not the plan's 1 % (doc/notes/verify-range2-margin.md), so the +-6 % window
+       holds with about one sigma to spare. Bit 7 misread moves Zt by +27.5 % (tt) and -22 % (fast
+       corners): both levels agree, a fail; bit 0 misread stays inside the window, and read-back
+       finds it.
    * - Y3
      - Zt2's and drift2's budgets did not close.
      - high
@@ -285,5 +296,15 @@ erodes a margin or a budget; *low* is a matter of method or of reading.
      - high
      - A switch of at most 0.5 kOhm from S to VCM in power-down; wake-up from dark and from
        full-scale light in each range.
-     - The wake bench.
-     - Not built: signoff/pending ``power_down`` (issue 13).
+     - ``wake`` (benches/wake.sp: power-down from the operating point and from the running state,
+       then the wake-up, dark and at full scale in each range) at five corners: rows ``idd_pd``,
+       ``wake_us``, ``pd_switch``, ``ivcm_pd``, ``pd_s_min``, ``pd_iin_min``; the planted fault
+       ``pd_startup_ungated`` (the start-up left ungated) must fail ``idd_pd``.
+     - CI of commit 4de36f4, matrix and op-amp extracted: S's switch 63 to 180 Ohm (slow_hot) under
+       150 and 600 uA; S at least 0.78 V and IIN at least 0.43 V in power-down; wake-up 0.72 to
+       0.98 us; supply current at most 0.129 uA (fast_hot), the VCM pin's at most 0.072 uA
+       (fast_cold); the planted fault fails idd_pd (faults 6 of 6). While waking from range 2 at full scale
+       IIN dips to -0.54 V (slow_cold) for 0.48 us at most as the divider takes over. Mended on the
+       way: the op-amp's own power-down switches (its output sink had drawn 27-35 uA from the VCM
+       pin: doc/notes/pd-opamp-output-stage.md) and S's switch gate tied to S while running (an
+       overload had turned it on: doc/notes/pd-switch-overload.md).

@@ -4,7 +4,7 @@
 .subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
 
 * bias: 10 uA to the op-amp (IB1), the comparator (IB2) and the VCM buffer (IB3)
-XBIAS IB1S IB2S IB3 PDH VDDA VSS bias
+XBIAS IB1S IB2S IB3 PDH PDHB VDDA VSS bias
 * Current probes on the two bias lines: 0 V sources, each a wire, read by the startup bench.
 * An integrator's netlist shorts them.
 VIB1 IB1S IB1 0

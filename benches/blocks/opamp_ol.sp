@@ -5,8 +5,8 @@ RSUP vsup vdda 1
 VAMP vdda vdda_amp 0
 VBIA vdda vdda_bias 0
 VSWS vdda vdda_sw 0
-* the bias running: PD at VSS
-XBIAS ib1 ib2 ib3 0 vdda_bias 0 bias
+* the bias running: PD at VSS, PDB at its supply
+XBIAS ib1 ib2 ib3 0 vdda_bias vdda_bias 0 bias
 * IB3 (the VCM buffer's line) into a diode load as the buffer's, here a resistor to VSS
 RIB3 ib3 0 80k
 * common mode from the TIA's VCM reference, through a real source resistance

@@ -6,8 +6,8 @@
 * supply from the corner through 1 Ohm
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
-* the bias running: PD at VSS
-XBIAS ib1 ib2 ib3 0 vdda 0 bias
+* the bias running: PD at VSS, PDB at its supply
+XBIAS ib1 ib2 ib3 0 vdda vdda 0 bias
 * IB3 (the VCM buffer's line) into a diode load as the buffer's, here a resistor to VSS
 RIB3 ib3 0 80k
 * IB2's consumer (the comparator's diode), a like device

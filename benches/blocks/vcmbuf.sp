@@ -4,8 +4,8 @@ VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
 VBUF vdda vdda_buf 0
 VBIA vdda vdda_bias 0
-* the bias running: PD at VSS
-XBIAS ib1 ib2 ib3 0 vdda_bias 0 bias
+* the bias running: PD at VSS, PDB at its supply
+XBIAS ib1 ib2 ib3 0 vdda_bias vdda_bias 0 bias
 * IB1 and IB2 (the op-amp's and the comparator's lines) into diode loads as theirs, here resistors
 RIB1 ib1 0 80k
 RIB2 ib2 0 80k

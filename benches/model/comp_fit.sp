@@ -6,8 +6,8 @@ VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 1
 * the bias block, as in the top: IB2 into the comparator, IB1 into the op-amp (a follower at VCM
 * here, its load on the bias as in the TIA)
-* the bias running: PD at VSS
-XBIAS ib1 ib ib3 0 vdda 0 bias
+* the bias running: PD at VSS, PDB at its supply
+XBIAS ib1 ib ib3 0 vdda vdda 0 bias
 * IB3 (the VCM buffer's line) into a diode load as the buffer's, here a resistor to VSS
 RIB3 ib3 0 80k
 VCM vcm_src 0 1.0

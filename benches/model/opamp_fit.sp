@@ -2,8 +2,8 @@ model opamp_fit: op-amp offset, chord gain and output ceiling, and Cf, for the r
 * supply from the corner through 1 Ohm; both op-amps biased by the bias block
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
-* the bias running: PD at VSS
-XBIAS ib1 ib2 ib3 0 vdda 0 bias
+* the bias running: PD at VSS, PDB at its supply
+XBIAS ib1 ib2 ib3 0 vdda vdda 0 bias
 * IB3 (the VCM buffer's line) into a diode load as the buffer's, here a resistor to VSS
 RIB3 ib3 0 80k
 * common mode from the TIA's VCM reference, through a real source resistance

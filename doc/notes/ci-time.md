@@ -52,3 +52,15 @@ shortened.
 With range 2 in the trim, drift, ac, loop, noise, supply and overload benches, the zt_supply and
 overload benches added, and the range bench's code period at 1.2 us
 (doc/notes/range-settle-slow-hot.md), `.ci/run` on a clean clone took 20 min 25 s (commit 347e753).
+
+## With read mode and power-down (issue 13)
+CI on clean clones, 2026-12-25: commit 4de36f4 40 min 0 s (spec 1510 s, faults 800 s), commit
+68ab36c 37 min (spec 1294 s, faults 749 s, two faults unjudged: doc/notes/pd-bias-pgate-switch.md).
+The spec part is bound by the machine's 8 cores: its runs add up to about 10,000 s of one core. New
+in it: the verify bench (5 corners and 20 samples, about 70 s each: 1,770 s) and the wake bench
+(5 corners, 130 to 235 s each with 63 us a case; 37 us a case since, 89 s at fast_hot). The runs at
+slow_cold take two to four times the other corners since power-down was added (the range bench
+1318 s against 541 to 648 s, the loop bench 450 s against 92 to 131 s;
+doc/notes/slow-cold-op-fallback.md). The faults run after the spec part, their corners two at a
+time: pd_startup_ungated (the wake bench at five corners) took 800 s and no_startup (the startup
+bench at five corners) 363 s. `make trim` takes 59 s at tt on one core (52 s at the issue's start).

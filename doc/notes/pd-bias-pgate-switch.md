@@ -16,11 +16,14 @@ the bias with only its pgate pull-up XMPDP (pmos 1u/0.45u, gate on PDB) taken ou
 on the beta multiplier's PMOS gate, driven from the PD level shifter's output, is what the solver
 paid for at slow_cold; the run time of a single cut run moves by some 10 % from other changes.
 
-**Fix.** XMPDP is gone (and with it the bias's PDB port). In power-down nbias is held at VSS, so the
-core's NMOS are off and the mirror's diode carries only their leakage: pgate rests near VDDA and
-the copies carry the same leakage into the bias lines' clamps. The start-up's hold on su keeps the
-injector from turning the mirror on. `signoff sim signoff/alnorm.toml wake` after the change (2026-12-25): idd_pd 0.0013 uA at
-slow_cold, 0.134 uA at fast_hot; wake_us 0.72 and 0.96 us; ivcm_pd 0.0015 and 0.057 uA; the other
-wake rows as before. The startup bench at slow_cold and fast_cold held (0.24 us and 0 us), and the
-planted fault pd_startup_ungated still fails idd_pd (704 uA at tt). The same 24 us cut of the range
-deck with XMPDP gone ran in 60 s.
+**Tried, and taken back.** XMPDP out (and the bias's PDB port with it), commit 68ab36c: the wake
+rows held (idd_pd 0.0014 uA at slow_cold, 0.134 uA at fast_hot), and CI on a clean clone of that
+commit took the range bench at slow_cold from 1318 to 763 s and the spec part from 1510 to 1294 s.
+But two planted faults could no longer be judged there: with the start-up's injector gone
+(no_startup) the startup bench's 1 ms supply ramp at tt stopped on 'timestep too small' at 0.41 ms
+(node vdda_dec), and with the start-up left ungated (pd_startup_ungated) the wake bench at fast_cold
+stopped the same way at its second wake-up. With nothing holding pgate, a bias whose core stays
+dead leaves its PMOS gates to leakage alone, which the solver could not follow; a fault that cannot
+be simulated is not caught. XMPDP is back (commit after 68ab36c), and the slow_cold run times stay
+as in the first paragraph: part of CI's time (doc/notes/ci-time.md, signoff/pending
+op_fallback_slow_cold).

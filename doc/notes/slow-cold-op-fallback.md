@@ -20,4 +20,7 @@ fallback (0 at commit bdc8036, before power-down). Deleting the bias's power-dow
 op-amp's in a copy of the run left 11 and 7 fallbacks in the part of the run that had finished, so
 neither alone is the cause; a nodeset on the range gate's inner node changed nothing. Each bench that
 linearises checks its operating point (every gate at its rail, S and VOUT at VCM), so a wrong state
-fails its run, and every row holds; the fallback stays a note in the sign-off's output.
+fails its run, and every row holds; the fallback stays a note in the sign-off's output. CI of commit 4de36f4 counted 1 such operating point in ac, 18 in loop and 1 in overload at
+slow_cold, 1 in startup at slow_cold and at fast_cold, and 1 in wake at fast_cold
+(signoff/pending op_fallback_slow_cold); doc/notes/pd-bias-pgate-switch.md names the part the
+solver pays for at slow_cold, and why it stays.
