@@ -28,6 +28,9 @@ Features:
 - Normal mode needs no clock and no reset: the fused code reaches the matrix through gates only.
 - More than 10 MHz of bandwidth with your 2 pF photodiode and a 1 pF next stage, at most 10 nA
   rms input noise from 10 kHz to 10 MHz at 125 C, at most 2 mA from VDDA.
+- Read-back and verify in test mode (READ with TEST): the fused code on the matrix and on code_out,
+  checked on the same comparator at two VREF levels in each range.
+- Power-down (PD): at most 1 uA from the supplies at every corner, awake again within 10 us.
 - Range 2 for strong light: RANGE = 1 divides the photocurrent by four ahead of the summing node,
   so the same fused code gives 2.5 kOhm and the linear input grows from 150 uA to 600 uA; no
   second trim. Its own rows: 2.5 kOhm within 1.5 % at range 1's code, drift, bandwidth, phase
@@ -79,7 +82,7 @@ Analog top `alnorm_tia`, in its port order:
 | IIN | in | VDDA | photodiode input: the current drawn out of it moves VOUT up. In range 1 it is the summing node; in range 2 it feeds the divider. Photodiodes of 0.5 to 2.5 pF (the loop bench's range) |
 | ITEST | in | VDDA | test force: your tester's 100 uA sink, through 5.1 kOhm and a switch closed only when TEST = 1; leave it open in the field |
 | VOUT | out | VDDA | output, VCM + I_IN x Zt; drives the next stage's 1 pF; linear to 150 uA in range 1 and 600 uA in range 2 |
-| VCM | in | VDDA | common-mode reference, 1.0 V, from a source of 100 Ohm or less, decoupled. It feeds only the op-amp's + input and the buffer's input: no photocurrent returns through it in either range |
+| VCM | in | VDDA | common-mode reference, 1.0 V, from a source of 100 Ohm or less, decoupled. While running it feeds only the op-amp's + input and the buffer's input: no photocurrent returns through it in either range; in power-down the light returns through it |
 | VREF | in | VDDA | comparator reference: your tester drives VCM + 1.0 V in test mode; hold it at VCM + 1.0 V or leave it driven in the field (the comparator is off) |
 | TEST | in | VDDD | 1: test mode (comparator on, ITEST switch closed, D from the search); 0: normal mode |
 | RANGE | in | VDDD | 0: range 1, 10 kOhm, to 150 uA; 1: range 2, 2.5 kOhm, to 600 uA (divider and VCM buffer on). Static, or changed with VOUT settled again within 2 us. Hold 0 in test mode: the search runs in range 1 |
@@ -272,9 +275,11 @@ Steps and timing (clock periods T = 1 us):
    doc/notes/verify-timeline.md, schematic with matrix and op-amp extracted).
 9. Verify in range 2 (RANGE = 1): VREF at VCM + 0.25 V - 15 mV and + 15 mV, CMP = 1 then 0: Zt2
    within +-6 % of 2.5 kOhm. This is a check for gross faults only (an open or shorted R_a, R_b or
-   divider switch moves Zt2 by 25 % or more): in range 2 the op-amp's offset is 3.5 times larger
-   against a quarter of the signal, about 1 % of it, so a +-1.5 % window would reject good parts
-   (design review Y2). The comparator decides there at 1.25 V of common mode.
+   divider switch moves Zt2 by 25 % or more): range 1's search trims the offsets into the code, but
+   range 2 at that code carries them untrimmed, the op-amp's with a noise gain of 3.5 and the VCM
+   buffer's through R_a and R_b, against a quarter of the signal: the verify bench's 20 mismatch
+   samples put Zt2 at -3.66 to +2.72 % there (about 1.8 % sigma), so a +-1.5 % window would reject
+   good parts (design review Y2). The comparator decides there at 1.25 V of common mode.
 10. Drop READ and TEST, switch the sink off, and set RANGE as the field needs; the clock may stop.
 11. In the field trim_in holds the fused code, and code = trim_in through gates: no clock and no
    reset act on it (the trim_clock row shows no shift with the clock running or stopped).
@@ -318,7 +323,7 @@ is, and two switches hold the summing node S and VOUT at VCM. PD overrides RANGE
 | Parameter | Limit | Row |
 |---|---|---|
 | Supply current, VDDA plus VDDD, dark and full-scale light, both ranges | <= 1 uA | idd_pd |
-| Current into the IP from the VCM pin, dark | <= 1 uA | ivcm_pd |
+| Current through the VCM pin, either way, dark | <= 1 uA | ivcm_pd |
 | VOUT within 1 % of its settled value after PD falls, from dark and full-scale light, each range | <= 10 us | wake_us |
 | S to VCM under full-scale light (150 uA, 600 uA) | <= 500 Ohm | pd_switch |
 | Lowest S and IIN in power-down, full-scale light | >= 0 V | pd_s_min, pd_iin_min |
@@ -341,7 +346,8 @@ the run named in the electrical table), as in an overload: see "Overload" in the
   both ranges, at every corner (row pm_cpd; the least margin is at fast_hot, range 1, 2.5 pF, code
   255). At 3 pF fast_hot fell to 53.5 deg (loop bench, sim, matrix and op-amp extracted,
   2026-12-24): stay within 2.5 pF, or re-run benches/loop.sp with yours.
-- VCM's load: VCM feeds only the op-amp's + input and the VCM buffer's input. In range 2 three
+- VCM's load: while running, VCM feeds only the op-amp's + input and the VCM buffer's input (in
+  power-down it takes the light back: see "Power-down"). In range 2 three
   quarters of the photocurrent (450 uA at 600 uA, about 4.5 mA in an overload) return through
   R_a to the on-chip buffer's output VCMB, not to the VCM pin; the pin needs no more than in
   range 1 (the benches drive it from 100 Ohm). The buffer's offset moves VOUT, not Zt2: the chord
