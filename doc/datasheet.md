@@ -278,7 +278,8 @@ Steps and timing (clock periods T = 1 us):
    divider switch moves Zt2 by 25 % or more): range 1's search trims the offsets into the code, but
    range 2 at that code carries them untrimmed, the op-amp's with a noise gain of 3.5 and the VCM
    buffer's through R_a and R_b, against a quarter of the signal: the verify bench's 20 mismatch
-   samples put Zt2 at -3.66 to +2.72 % there (about 1.8 % sigma), so a +-1.5 % window would reject
+   samples put Zt2 at -3.66 to +2.72 % there (in the run named in the electrical table; about 1.8 %
+   sigma, doc/notes/verify-range2-margin.md), so a +-1.5 % window would reject
    good parts (design review Y2). The comparator decides there at 1.25 V of common mode.
 10. Drop READ and TEST, switch the sink off, and set RANGE as the field needs; the clock may stop.
 11. In the field trim_in holds the fused code, and code = trim_in through gates: no clock and no
