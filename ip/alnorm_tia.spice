@@ -32,7 +32,9 @@ XLS2 D2 G2 G2B VDDA VDDD VSS ls_up
 XLS1 D1 G1 G1B VDDA VDDD VSS ls_up
 XLS0 D0 G0 G0B VDDA VDDD VSS ls_up
 XLST TEST TEN TENB VDDA VDDD VSS ls_up
+* RANGE's shifter feeds the range gate below (its OUTB, RGLB, drives only its own load)
 XLSR RANGE RGL RGLB VDDA VDDD VSS ls_up
+* PD's shifter, the same cell: PDH and PDHB drive about 40 um of switch gates and the range gate
 XLSP PD PDH PDHB VDDA VDDD VSS ls_up
 
 * power-down
@@ -53,11 +55,13 @@ XMRIN RG RGB VSS VSS sg13_hv_nmos w=4u l=0.45u
 * 10 nF then take microseconds to recover (doc/notes/pd-switch-overload.md). In power-down XMPT
 * opens and XMPG lifts pgs to VDDA.
 XMPS S pgs VCM VSS sg13_hv_nmos w=20u l=0.45u ng=2
-* the tie: on while running (gate PDHB at VDDA), whatever S's excursion below VSS
+* the tie: on while running (gate PDHB at VDDA), whatever S's excursion below VSS; minimum width,
+* it carries only XMPS's gate charge
 XMPT pgs PDHB S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* the lift: on in power-down only
+* the lift: on in power-down only; minimum width, for the same gate charge
 XMPG pgs PDHB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
-* VOUT to VCM: the op-amp's output stage is off, so VOUT is parked here as well as through the matrix
+* VOUT to VCM: the op-amp's output stage is off, so VOUT is parked here as well as through the matrix;
+* 2u (a few kOhm at Vgs of about 2 V): it carries only leakage, and adds little drain on VOUT
 XMPO VOUT PDH VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * range 2: the photodiode node IIN divided by four ahead of S; R_a returns to the VCM buffer,
