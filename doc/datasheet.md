@@ -66,12 +66,19 @@ The analog top is `alnorm_tia` (ip/alnorm_tia.spice); the logic `alnorm_ctrl`
 your fuses and the IP's D7..D0.
 
 VOUT = VCM + Vos + I_IN x Zt, where I_IN is the current drawn out of IIN (a photodiode with its
-cathode on IIN and anode below it, or your tester's sink at ITEST). The matrix's resistance
-R(code) = R_FIX + R_L || R_chain(code) falls as the code rises: code 0 is the highest
-transimpedance (about 13.45 kOhm at typical), code 255 the lowest (about 7.90 kOhm; range bench
-at tt in the run named in the electrical table, TIA, matrix and op-amp extracted). The matrix
-follows the mixed series-parallel structure of "Design and investigation of resistor matrix for
-active analog RC filters" (translated title), sections 1 and 2.
+cathode on IIN and anode below it, or your tester's sink at ITEST).
+
+Zt, in every row and curve of this datasheet, is the chord (VOUT(100 uA) - VOUT(0)) / 100 uA
+in normal mode at the fused code, the chord that the search sets. The small-signal
+transimpedance at a given photocurrent is not held to the same band: at the slow corners it
+rises with the photocurrent, to more than 1.5 % above 10 kOhm near 150 uA, because the
+matrix's switches lose gate drive as VOUT rises (signoff/pending `matrix_switch_share`).
+
+The matrix's resistance R(code) = R_FIX + R_L || R_chain(code) falls as the code rises: code 0 is
+the highest transimpedance (about 13.45 kOhm at typical), code 255 the lowest (about 7.90 kOhm;
+range bench at tt in the run named in the electrical table, TIA, matrix and op-amp extracted). The
+matrix follows the mixed series-parallel structure of "Design and investigation of resistor matrix
+for active analog RC filters" (translated title), sections 1 and 2.
 
 ## Pins
 
@@ -81,7 +88,7 @@ Analog top `alnorm_tia`, in its port order:
 |---|---|---|---|
 | IIN | in | VDDA | photodiode input: the current drawn out of it moves VOUT up. In range 1 it is the summing node; in range 2 it feeds the divider. Photodiodes of 0.5 to 2.5 pF (the loop bench's range) |
 | ITEST | in | VDDA | test force: your tester's 100 uA sink, through 5.1 kOhm and a switch closed only when TEST = 1; leave it open in the field |
-| VOUT | out | VDDA | output, VCM + I_IN x Zt; drives the next stage's 1 pF; linear to 150 uA in range 1 and 600 uA in range 2 |
+| VOUT | out | VDDA | output, VCM + I_IN x Zt; drives the next stage's 1 pF; linear to 150 uA in range 1 (Zt is the chord: see Block diagram) and 600 uA in range 2 |
 | VCM | in | VDDA | common-mode reference, 1.0 V, from a source of 100 Ohm or less, decoupled. While running it feeds only the op-amp's + input and the buffer's input: no photocurrent returns through it in either range; in power-down the light returns through it |
 | VREF | in | VDDA | comparator reference: your tester drives VCM + 1.0 V in test mode; hold it at VCM + 1.0 V or leave it driven in the field (the comparator is off) |
 | TEST | in | VDDD | 1: test mode (comparator on, ITEST switch closed, D from the search); 0: normal mode |
@@ -256,8 +263,9 @@ Steps and timing (clock periods T = 1 us):
 3. The search runs 24 clocks, three for each bit from bit 7 down: the trial bit is set, the TIA and
    comparator settle for one clock, cmp is synchronised over two clocks, and the bit is kept if
    VOUT > VREF (the resistance still above 10 kOhm) or cleared. The search finds the largest code
-   whose VOUT at 100 uA is above VREF plus the comparator's offset: within one step above
-   10 kOhm, whatever the op-amp's and comparator's offsets do to the decision.
+   whose VOUT at 100 uA is above VREF plus the comparator's offset: within one step above the
+   level that VREF and the two offsets set, so the offsets can leave the found Zt a little below
+   10 kOhm (the mismatch row of the electrical table).
 4. About 32 us after TEST rose, done rises. Read code_out[7:0] while TEST is still high, and
    check done = 1.
 5. Reject the die if code_out is 0 or 255 (a saturated search: the resistors lie outside the trim
