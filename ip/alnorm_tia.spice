@@ -1,6 +1,4 @@
 * alnorm_tia: Alnorm trimmable photodiode TIA, top level
-* PD (VDDD level) powers the TIA down: every current stops, S and VOUT are held at VCM (the light
-* still flowing returns through the S switch), and range 2's blocks are held off whatever RANGE is.
 .subckt alnorm_tia IIN ITEST VOUT VCM VREF TEST RANGE PD D7 D6 D5 D4 D3 D2 D1 D0 CMP VDDA VDDD VSS cf_w=24.4u
 
 * bias: 10 uA to the op-amp (IB1), the comparator (IB2) and the VCM buffer (IB3)

@@ -1,16 +1,4 @@
 * comparator: continuous-time comparator of Alnorm's trim search (test mode only).
-* NMOS pair with a PMOS mirror load -> matched PMOS/NMOS gain stage -> CMOS inverter.
-* OUT = VDDA when INP > INN; EN = 0 (VDDA-level enable): every branch open, OUT = 0.
-* IB: 10 uA sourced by the bias block (PMOS mirror output) into the diode MNB.
-*
-* Offset budget: the gain stage copies the mirror diode (XMP2 = one of XMPL1's 16 units) and
-* the tail (XMN2 = one of XMTAIL's 32 units), so it balances exactly where the pair balances,
-* at any corner and VDDA;
-* the inverter's trip-point gap is then divided by A1*A2 (~10^4), not by A1.
-* The INP transistor drives the mirror diode (low impedance): INP sees a Miller gain of ~2, not A1.
-* Measured (schematic, tt): systematic Vos -0.04..+0.03 mV at all corners, sigma(Vos) 0.52 mV (10
-* samples), decision 160 ns worst (slow_hot), cin 0.41 pF (over the 0.3 pF budget: see the note).
-* Currents in test mode: 10 (IB) + 80 (tail) + 2.5 (gain stage) = 92.5 uA; 0 with EN = 0.
 .subckt comparator INP INN OUT EN IB VDDA VSS
 
 * --- enable: one VDDA inverter makes ENB; switches open every branch when EN = 0

@@ -1,13 +1,4 @@
 * divider: range 2's current divider of the Alnorm TIA, ahead of the summing node
-*
-* Range 1 (RG = 0): TG_b joins the photodiode node P to the summing node S; TG_a and TG_c open.
-* Range 2 (RG = VDDA): TG_b open; P returns to VCMB (the VCM buffer) through R_a + TG_a and to S
-* through R_b + TG_c, so a quarter of the photocurrent reaches S:
-*   Zt2 = R(code) R_a' / (R_a' + R_b'),  R_a' = R_a + R_TGa,  R_b' = R_b + R_TGc = 3 R_a'
-* R_a and R_b are 2 and 6 identical 500 Ohm units (rhigh in series with rsil, the matrix's split
-* R_rsil / R_rhigh = 0.719 at 27 C, heads included), drawn common-centroid B A B B B B A B, so
-* process, temperature and the kit's mismatch mean move both alike. TG_a is three copies of TG_c,
-* both at VCM with the same gate drive: R_TGc = 3 R_TGa, and the switches scale with the ratio.
 .subckt divider P S VCMB RG RGB VDDA VSS cs2_w=31.6u
 
 * R_a: units 1 and 2 (1000 Ohm), P to TG_a

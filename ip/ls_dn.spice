@@ -1,7 +1,4 @@
 * ls_dn: comparator output (0 / VDDA) to the 1.2 V logic (VDDD 1.08 to 1.32 V), non-inverting.
-* Two sg13_hv inverters on VDDD: the thick gate takes VDDA (up to 3.6 V) on the first stage, and
-* with IN = VDDA the first PMOS sees Vgs = VDDD - VDDA > 0, fully off: no static current in either
-* state. No pull-up cross-couple is needed since the input swing exceeds VDDD.
 .subckt ls_dn IN OUT VDDD VSS
 XMP1 inb IN VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1   ; pull-up at VDDD 1.08 V, ss -40 C (|Vgs| - Vth ~ 0.3 V)
 XMN1 inb IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; gate driven to VDDA: strong pull-down

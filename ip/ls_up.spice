@@ -1,7 +1,4 @@
 * ls_up: 1.2 V logic (VDDD) to VDDA level shifter, cross-coupled pmos latch with nmos pull-downs
-* OUT follows IN at VDDA level, OUTB is its complement; no static current in either state.
-* Hardest case: VDDD 1.08 V, VDDA 3.6 V, slow_cold (hv nmos driven with only 1.08 V of gate):
-* the pull-downs are 8x wider than the latch pmos so they win the fight at Vgs = 1.08 V.
 .subckt ls_up IN OUT OUTB VDDA VDDD VSS
 * input inverter on VDDD gives the complement for the second pull-down (hv devices: 1.32 V max is fine)
 XMIP inb IN VDDD VDDD sg13_hv_pmos w=2u l=0.45u   ; input inverter, drives 8u of nmos gate

@@ -1,20 +1,8 @@
 * matrix: 8-bit trimmable feedback resistor of the Alnorm TIA
-*
-* Parts, after "Design and investigation of resistor matrix for active analog RC filters"
-* (translated title), sections 1 and 2: R(code) = R_FIX + R_L || R_chain(code)
-*   fixed series resistor R_FIX: XRFH, XRFS (xfix to B)
-*   fixed parallel resistor R_L: XRLH1-5, XRLS1-20 (A to xfix), sets R(code 0)
-*   series branches R_Nk in the current path: XRNk*, bits 0..7 in ascending order from A
-*   parallel branches R_Pk across each R_Nk, switched by the TG XMNk/XMPk: XRPk*
-* Setting bit k (Gk = VDDA, GkB = 0) closes its TG and lowers R_chain by
-* D_k = R_Nk^2 / (R_Nk + R_Pk + R_TGk). Figures from model/matrix.py (tt, 27 C, 100 uA):
-* 13.45 kOhm at code 0, 7.90 kOhm at code 255, largest step 0.294 %.
-*
-* Every resistor is rhigh in series with rsil, R_rsil / R_rhigh = 0.719 at 27 C with heads, so
-* first-order drift cancels about 42.5 C. Each rhigh piece is 4 um long, so the heads are the same
-* fraction of every resistor; pieces in series, each its own instance, set the mismatch of a
-* weight (n pieces n times as wide: sigma / n).
 .subckt matrix A B G7 G7B G6 G6B G5 G5B G4 G4B G3 G3B G2 G2B G1 G1B G0 G0B VDDA VSS
+* every resistor: rhigh in series with rsil, R_rsil / R_rhigh = 0.719 at 27 C with the heads, so
+* first-order drift cancels at about 42.5 C; every rhigh piece 4 um long, so the heads are the same
+* fraction of each resistor; n pieces in series, each its own instance, n times as wide: sigma / n
 * fixed parallel resistor R_L = 95.0 kOhm: compresses the steps towards code 0 smoothly; its
 * mismatch scales R, not a step, so its rhigh is narrow
 XRLH1 A rl_1 VSS rhigh w=0.585u l=4u b=0

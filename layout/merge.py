@@ -1,21 +1,12 @@
-"""Merged extracted netlist: Magic's MOS fingers back into one device each.
-
-    python3 layout/merge.py build/extracted/CELL.spice build/extracted/CELL_merged.spice
-
-Magic writes a MOS a finger. Fingers of one model and length with the same gate and bulk, and
-the same two diffusion nets (either way round), are one device of the schematic: they become one
-line with w and the junction areas and perimeters summed and ng the finger count. A dummy, every
-terminal on one net, is dropped, as LVS drops it. Every other line (capacitors, resistors, the
-MIM) is kept as it is, so the wiring capacitance stays whole. A floating net (a resistor body's
-own node, held by capacitors alone) is tied to ground through 1 TOhm, not the 1e15 Ohm that the
-extraction writes: with 1e15 Ohm the operating point fails gmin and source stepping. So is the
-net of a dummy resistor, shorted head to head and held by nothing else.
-"""
+"""Merged extracted netlist: Magic's MOS fingers back into one device each."""
 import re
 import sys
 
 MOS = re.compile(r"sg13_(hv|lv)_(n|p)mos$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# A floating net (a resistor body's own node, held by capacitors alone) is tied to ground through
+# 1 TOhm, not the 1e15 Ohm that the extraction writes: with 1e15 Ohm the operating point fails gmin
+# and source stepping. So is the net of a dummy resistor, shorted head to head (tie_dummy_nets).
 RFLOAT = re.compile(r"^(Rfloat\S*\s+\S+\s+0\s+)1e15\s*$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -41,6 +32,11 @@ def read_lines(path):
     return lines
 
 
+# Magic writes a MOS a finger. Fingers of one model and length with the same gate and bulk, and the
+# same two diffusion nets (either way round), are one device of the schematic: one line with w and
+# the junction areas and perimeters summed and ng the finger count. A dummy, every terminal on one
+# net, is dropped, as LVS drops it. Every other line (capacitors, resistors, the MIM) is kept as it
+# is, so the wiring capacitance stays whole.
 def merge(lines):
     """The merged lines, and (fingers read, devices written, dummies dropped)."""
     out, groups, order = [], {}, []

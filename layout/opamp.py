@@ -1,5 +1,4 @@
 # opamp: layout of the two-stage Miller op-amp (ip/opamp.spice) on IHP's SG13G2 PCells
-# usage: $PYTHON_EXE layout/opamp.py build/gds/opamp.gds [--png doc/img/opamp_layout.png]
 import os
 import sys
 
@@ -371,6 +370,7 @@ label("Metal2", "OUT", 71.0, t_out_b[0])
 label("Metal3", "PD", X_PD, -1.2)
 label("Metal3", "PDB", X_PDB, y_top - 0.3)
 
+# $PYTHON_EXE layout/opamp.py build/gds/opamp.gds [--png doc/img/opamp_layout.png]
 ly.write(sys.argv[1])
 if "--png" in sys.argv:
     import klayout.lay as lay

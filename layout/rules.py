@@ -1,6 +1,4 @@
 """rules: LU.b and the wide-line spacing of IHP SG13G2, measured on a GDS."""
-# usage: $PYTHON_EXE layout/rules.py build/gds/CELL.gds
-# layers and values from the kit's DRC deck; figures only, no verdict
 import json
 import math
 import os
@@ -9,6 +7,7 @@ import sys
 
 import klayout.db as db
 
+# layers and values from the kit's DRC deck; figures only, no verdict
 DECK = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                     "drc", "rule_decks")
 LAYERS = ["activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "ind_drw",
