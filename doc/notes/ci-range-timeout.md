@@ -13,7 +13,9 @@ range bench at tt took 1206 s against 635 s in the CI of commit 4de36f4: slow_co
 stretched past 1800 s. Why slow_cold costs twice the other corners is in
 doc/notes/pd-bias-pgate-switch.md.
 
-**Fix.** `minutes = 20` on the range bench, as the trim, drift and startup benches have: a
-time-out of 60 minutes with the patience of 3. No figure, limit or row changes. CI's time stays
-over 25 minutes (signoff/pending ci_time, op_fallback_slow_cold); the bench's slow_cold cost is
-the work of that row.
+**Fix.** A time-out of its own on the range bench. `minutes = 20`, as the trim, drift and startup
+benches have, was the first try (commit 76fa188): the tool's message showed that `minutes` is the
+whole time-out, not a figure that the patience of 3 multiplies, and the next CI on a clean clone
+stopped the same run after 20 minutes. `minutes = 60` now: about 2.7 times the run alone. No
+figure, limit or row changes. CI's time stays over 25 minutes (signoff/pending ci_time,
+op_fallback_slow_cold); the bench's slow_cold cost is the work of that row.
